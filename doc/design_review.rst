@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit existed, and each fault below was shown
+with a worked case. The fix went into the plan, and the last column names the run that covers it now or
+says that its part is not built yet. Figures quoted here come from the runs named in the datasheet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gate delay at ss is about 1.4 times tt and at ff about 0.75 times. A code-0 pulse planned at 110 ps at
+       tt grows to about 154 ps at ss, over the 150 ps limit, and a code-7 pulse of 420 ps shrinks to about
+       308 ps at ff.
+     - blocks pulse_min
+     - Code 0 is the undelayed tap (at most 95 ps at tt, 140 ps at ss) and code 7 reaches at least 440 ps at
+       tt and 315 ps at ff.
+     - ``pulse`` bench, run at tt, ss and ff.
+   * - R2
+     - A trim step follows the gate delay of its node and is half as large at ff. A 5-bit trim reaches only
+       23 to 30 ps above code 16 at ff, so a 30 ps skew with comparator offset saturates the search.
+     - blocks ui_error at ff
+     - 6-bit trims reset to 32, steps of 1.4 to 3.5 ps, at least 40 ps each side of code 32 at ff.
+     - ``clocks`` design bench prints step and reach at each corner. The ``phase`` bench is not built yet.
+   * - R3
+     - Comparator offset moves the decision on a pattern and on its complement apart. A search on the pattern
+       alone runs past the crossing at +5 mV offset and reports saturation on a lane with no skew.
+     - blocks ui_error
+     - The loop forms e from both decisions, steps into the deadband, walks out to both edges and sets the
+       midpoint.
+     - Not built yet (logic and its bench).
+   * - R4
+     - One 200 ns RC section leaves 9 mV pp of differential ripple, which strobes synchronous with the pattern
+       turn into about 2.5 ps of trim error. A 1 us settle leaves 10 mV on the first decision.
+     - degrades ui_error
+     - Two RC sections of about 200 ns each, settle reset value 10 (4 us).
+     - Not built yet (tx_phdet).
+   * - R5
+     - The termination is about 124 ohm at ss. At 4.0 mA the long-trace swing is 466 mVpp, 14 mV under the
+       limit before mirror error and poly heads.
+     - degrades swing
+     - Main current 2.3 + 0.5 swing mA, 3.8 mA at the default code. Termination sized by the model's total.
+     - ``driver`` bench at tt, ss and ff.
+   * - R6
+     - With 4 mA of main and 4 mA of pulse current the pads see 50 ohm at the edge and about 52 ohm settled,
+       for an ideal boost of only 5.2 dB.
+     - blocks boost
+     - Pulse current 1.5 (1 + pe_i) mA, 6 mA at pe_i 3, for an ideal 7.5 dB.
+     - ``boost`` bench at tt, ss and ff.
+   * - R7
+     - The 0.8 UI lead of clk250 was set at the pins, but the latches close on buffered phases about 200 ps
+       later, so lane 3 closes 6 ps after the 8:4 output may change.
+     - blocks prbs
+     - clk250 passes through its own tx_clkbuf at code 32, so the insertion delays cancel.
+     - ``lane`` bench at tt with clk250 through its own buffer. The trim extremes wait for the ``phase``
+       bench.
+   * - R8
+     - With only pe_p and pe_n, both low between pulses, the PMOS pulse switches are both on and push up to
+       3 mA into the output common mode.
+     - blocks vcm
+     - tx_pulsegen gives pe_pb and pe_nb from the same final stage, so idle opens all four pulse switches.
+     - ``driver`` and ``boost`` benches print the common-mode ripple at pulse edges.
+   * - R9
+     - At swing 7 and pe_i 3 at ss the pads reach 1.19 V, leaving about 0.5 V for a top source and its switch.
+     - degrades boost and eye margin
+     - Sources and switches deliver 95 % of their current with 0.5 V, and the firmware prefers small codes.
+     - ``driver`` bench, second case at swing 7 and pe_i 3.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With only clk250 and rst_n the gearbox picks the word half from a toggle set by reset release. A reset
+       released one cycle later sends w8..w15 first, and lanes released in different cycles sit 4 ns apart.
+     - blocks prbs in the product
+     - A word-sync input, wsync, is added to tx_gearbox. It is launched with each word and is high for the
+       first 4 ns of it, and a clk250 rise that samples it high outputs w0..w7. No toggle decides the order.
+     - ``tests/test_gearbox.py`` releases reset in two different clk250 cycles and compares the bytes.
+   * - S2
+     - The byte changes on clk250 rise but lane 0 uses b0 about 2.1 ns later at ss. A full-cycle check at 4 ns
+       accepts b0 at 2.8 ns, and the lane bench, which uses a separately synthesised gearbox with no clock
+       tree, can't show the miss.
+     - blocks prbs in the product
+     - The flow must constrain b0..b7 against the buffered clk250 edges at tx_mux84, setup to the fall and
+       hold to the rise, clock tree and buffer delay included.
+     - Not built yet (routed mertx_logic and its flow script). Listed in signoff/pending.

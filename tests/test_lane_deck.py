@@ -1,0 +1,94 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from mertx import lane  # noqa: E402
+from mertx.prbs import prbs7  # noqa: E402
+
+UI = lane.UI
+
+
+def clk250_rises(setup, count):
+    return [setup.clk250_first + m * 8 * UI for m in range(count)]
+
+
+def level_at(events, time):
+    level = 0
+    for start, new in events:
+        if start + lane.DATA_EDGE <= time:
+            level = new
+    return level
+
+
+def test_clk250_leads_ph0_by_0p8_ui():
+    setup = lane.LaneSetup()
+    ph0_rises = [setup.ph0_first + n * 4 * UI for n in range(4)]
+    lead = min(rise - setup.clk250_first for rise in ph0_rises if rise > setup.clk250_first)
+    assert lead == pytest.approx(0.8 * UI)
+
+
+def test_words_launch_one_ns_after_their_clk250_rise():
+    setup = lane.LaneSetup(words=4)
+    words, sync = lane.word_events(setup)
+    launches = [time for time, _ in sync[0::2]]
+    starts = clk250_rises(setup, 8)[0::2]
+    assert launches == pytest.approx([start + 1e-9 for start in starts])
+
+
+def test_wsync_is_high_at_the_capture_rise_only():
+    setup = lane.LaneSetup(words=4)
+    _, sync = lane.word_events(setup)
+    rises = clk250_rises(setup, 8)
+    assert [level_at(sync, rise) for rise in rises[1:]] == [1, 0, 1, 0, 1, 0, 1]
+
+
+def test_word_bits_follow_the_stream():
+    setup = lane.LaneSetup(words=3)
+    words, _ = lane.word_events(setup)
+    bits = prbs7(3 * 16)
+    rises = clk250_rises(setup, 6)
+    for n in range(3):
+        capture = rises[2 * n + 1]
+        assert [level_at(words[k], capture) for k in range(16)] == list(bits[16 * n:16 * n + 16])
+
+
+def test_codes_become_ties():
+    setup = lane.LaneSetup(codes=lane.Codes(swing=3, pe_i=2, pe_dur=4, trims=(32, 0, 63, 1)))
+    text = lane.deck(setup, "h", "n", "c", 10e-9, "d")
+    driver = re.search(r"^xdrv .*$", text, flags=re.M).group(0).split()
+    assert driver[7:12] == ["vdd_drv_n", "vdd_drv_n", "0", "0", "vdd_drv_n"]
+    pulse = re.search(r"^xpg .*$", text, flags=re.M).group(0).split()
+    assert pulse[3:7] == ["0", "0", "vdd_pre_n", "vdd_pre_n"]
+    trims = [re.search(rf"^xcb{k} .*$", text, flags=re.M).group(0).split()[2:8] for k in range(4)]
+    assert trims[0] == ["0"] * 5 + ["vdd_clk_n"]
+    assert trims[1] == ["0"] * 6
+    assert trims[2] == ["vdd_clk_n"] * 6
+    assert trims[3] == ["vdd_clk_n"] + ["0"] * 5
+
+
+@pytest.mark.parametrize("codes", [
+    lane.Codes(swing=8), lane.Codes(pe_i=-1), lane.Codes(pe_dur=9), lane.Codes(pe_en=2),
+    lane.Codes(trims=(32, 32, 32)), lane.Codes(trims=(32, 32, 32, 64)),
+])
+def test_bad_codes_raise(codes):
+    with pytest.raises(ValueError):
+        lane.deck(lane.LaneSetup(codes=codes), "h", "n", "c", 10e-9, "d")
+
+
+def test_unknown_trace_raises():
+    with pytest.raises(ValueError):
+        lane.deck(lane.LaneSetup(trace="nokit"), "h", "n", "c", 10e-9, "d")
+
+
+def test_standins_drop_only_their_cells():
+    netlist = "\n".join([
+        ".subckt tx_pad pad vdd vss", "xd pad vss d", ".ends",
+        ".subckt tx_bias iref vbn vdd vss", "xm vbn vbn vss vss n", ".ends tx_bias",
+    ])
+    kept = lane.without_cells(netlist, ("tx_pad",))
+    assert "tx_pad" not in kept and ".subckt tx_bias" in kept and "xm vbn" in kept
