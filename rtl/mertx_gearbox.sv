@@ -6,20 +6,20 @@ module mertx_gearbox (
   output logic [7:0]  b
 );
 
-  logic [1:0] reset_sync;
-  logic       run_n;
+  logic [1:0] rst_sync;
+  logic       rst_sync_n;
   logic [7:0] upper;
 
   // reset synchroniser
   always_ff @(posedge clk250 or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
 
-  assign run_n = reset_sync[1];
+  assign rst_sync_n = rst_sync[1];
 
   // wsync high marks the first rise of a word
-  always_ff @(posedge clk250 or negedge run_n)
-    if (!run_n) begin
+  always_ff @(posedge clk250 or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       b     <= 8'h00;
       upper <= 8'h00;
     end else if (wsync) begin

@@ -65,7 +65,11 @@ def lane_command(arguments):
     vdd = float(environment["SIGNOFF_VDD"])
 
     standins = tuple(name for name in arguments.standin.split(",") if name) if arguments.standin else ()
-    setup = lane.LaneSetup(trace=arguments.trace, standins=standins)
+    codes = lane.Codes(
+        swing=arguments.swing, pe_en=arguments.pe_en, pe_i=arguments.pe_i, pe_dur=arguments.pe_dur,
+        trims=tuple(arguments.trim),
+    )
+    setup = lane.LaneSetup(trace=arguments.trace, codes=codes, standins=standins)
     trace_delay = channel.trace_delay(arguments.trace)
     netlist = environment["SIGNOFF_NETLIST"]
     if standins:
@@ -83,6 +87,8 @@ def lane_command(arguments):
     eye, energy = lane_figures(data, setup, vdd, trace_delay)
     total, split = energy
 
+    print(f"codes: swing {codes.swing}, pe_en {codes.pe_en}, pe_i {codes.pe_i}, pe_dur {codes.pe_dur}, "
+          f"trims {' '.join(str(t) for t in codes.trims)}")
     print(f"bit_errors = {eye.bit_errors}")
     print(f"bits_compared = {eye.bits_compared}")
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
@@ -93,7 +99,8 @@ def lane_command(arguments):
     measure.plot_eye(
         data["time"], data["v(farp)"] - data["v(farn)"], eye, lane.UI,
         setup.settle + trace_delay, setup.compare_bits, work / "eye.png",
-        title=f"far end, {environment['SIGNOFF_CORNER']}, {eye.bits_compared} bits, transistor lane",
+        title=f"far end, {environment['SIGNOFF_CORNER']}, {eye.bits_compared} bits, "
+        + ("with stand-ins" if standins else "transistor lane"),
     )
     if standins:
         print(f"note: stand-ins in this run: {', '.join(standins)}; not a transistor lane")
@@ -106,6 +113,12 @@ def main(argv=None):
     lane_parser = commands.add_parser("lane")
     lane_parser.add_argument("--trace", default="long", choices=("long", "short"))
     lane_parser.add_argument("--standin", default="", help="cells replaced by behavioural stand-ins")
+    defaults = lane.Codes()
+    lane_parser.add_argument("--swing", type=int, default=defaults.swing)
+    lane_parser.add_argument("--pe-en", type=int, default=defaults.pe_en)
+    lane_parser.add_argument("--pe-i", type=int, default=defaults.pe_i)
+    lane_parser.add_argument("--pe-dur", type=int, default=defaults.pe_dur)
+    lane_parser.add_argument("--trim", type=int, nargs=4, default=list(defaults.trims))
     arguments = parser.parse_args(argv)
     try:
         return lane_command(arguments)

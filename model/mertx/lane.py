@@ -221,7 +221,7 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=9",
+        "option numdgt=15",
         "run",
         f"wrdata {data_file} v(farp) v(farn) v(padp) v(padn) v(y) v(dp) {supplies}",
         ".endc",

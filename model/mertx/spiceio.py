@@ -69,9 +69,14 @@ def read_wrdata(path):
         row, column = (int(index) for index in np.argwhere(bad)[0])
         raise MeasureError(f"{path}: {names[column]} is {table[row, column]} in data row {row + 1}")
     steps = np.diff(table[:, 0])
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}: time not strictly increasing at data row {row + 1} ({table[row, 0]:.9g} s)")
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 1
+        raise MeasureError(f"{path}: time goes back at data row {row + 1} ({table[row, 0]:.9g} s)")
+
+    # ngspice can write several rows at one printed time where it cuts a step far below the
+    # print resolution; the last of them is the point it kept
+    last = np.concatenate((steps > 0, [True]))
+    table = table[last]
 
     data = {"time": table[:, 0].copy()}
     for column, name in enumerate(names[1:], start=1):

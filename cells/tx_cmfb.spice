@@ -1,0 +1,28 @@
+.subckt tx_cmfb vctr vcmref vbn vcmfb vdd vss
+* tail, about 4 uA from vbn
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, low gm sets the loop crossover, long for offset
+xinr mir vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinc o1 vctr tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror load
+xldr mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldc o1 mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second stage, 200 uA to drive the top source gates
+xout vcmfb o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsink vcmfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+
+* miller network, zero near 0.8 MHz
+* the output common mode carries the trace capacitance and is a pole below 1 MHz, so the
+* amplifier must be flat (gm1 times rz, about -15 dB) where the loop crosses at about 4 MHz
+xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=100
+xcc cz vcmfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* wires, about 30 um each
+cw_tail tail vss 3f
+cw_mir mir vss 3f
+cw_o1 o1 vss 3f
+cw_cz cz vss 2f
+.ends tx_cmfb

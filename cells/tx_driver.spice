@@ -1,0 +1,103 @@
+.subckt tx_driver dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vdd vss
+* code complements
+xinvn_s0 s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xinvp_s0 s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn_s1 s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xinvp_s1 s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn_s2 s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xinvp_s2 s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn_i0 i0b i0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xinvp_i0 i0b i0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn_i1 i1b i1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xinvp_i1 i1b i1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* main top source, 100 uA lvt units at 0.2 V overdrive on vcmfb
+xtopm tm vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=23 m=23
+xtopm0 tm gtm0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=5 m=5
+xtopm1 tm gtm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=10 m=10
+xtopm2 tm gtm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=20 m=20
+
+* main bottom source, units of the bias reference
+xbotm bm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=23 m=23
+xbotm0 bm gbm0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=5 m=5
+xbotm1 bm gbm1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
+xbotm2 bm gbm2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20
+
+* pe top and bottom sources
+xtopp tpe vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=15 m=15
+xtopp0 tpe gtp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=15 m=15
+xtopp1 tpe gtp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=30 m=30
+xbotp bpe vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
+xbotp0 bpe gbp0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
+xbotp1 bpe gbp1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=30 m=30
+
+* slice gates follow the codes, off slices are parked at the rails
+xseltn_s0 gtm0 s0 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltp_s0 gtm0 s0b vcmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp_s0 gtm0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb_s0 gbm0 s0 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn_s0 gbm0 s0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltn_s1 gtm1 s1 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltp_s1 gtm1 s1b vcmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp_s1 gtm1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb_s1 gbm1 s1 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn_s1 gbm1 s1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltn_s2 gtm2 s2 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltp_s2 gtm2 s2b vcmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp_s2 gtm2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb_s2 gbm2 s2 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn_s2 gbm2 s2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltn_i0 gtp0 i0 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltp_i0 gtp0 i0b vcmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp_i0 gtp0 i0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb_i0 gbp0 i0 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn_i0 gbp0 i0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltn_i1 gtp1 i1 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseltp_i1 gtp1 i1b vcmfb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp_i1 gtp1 i1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselb_i1 gbp1 i1 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn_i1 gbp1 i1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* main bridge, pmos bodies on the top node to drop the body effect
+xswpp outp dn tm tm sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xswpn outn dp tm tm sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xswnp outp dn bm vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xswnn outn dp bm vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* pe bridge, all four off when idle
+xpepp outp pe_pb tpe tpe sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xpepn outn pe_nb tpe tpe sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xpenn outn pe_p bpe vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpenp outp pe_n bpe vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* termination, 50 ohm each by the model's total
+xtermp outp vctr sky130_fd_pr__res_generic_po w=20 l=20.7
+xtermn outn vctr sky130_fd_pr__res_generic_po w=20 l=20.7
+
+* centre-tap capacitor, halves the common-mode impedance at the switching edges
+xcmcap vctr vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* holds the top source gates against the pe source turn-on kick
+xdectop vcmfb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* wires, bridge straps about 80 um, slice gates about 100 um
+cw_tm tm vss 8f
+cw_bm bm vss 8f
+cw_tpe tpe vss 8f
+cw_bpe bpe vss 8f
+cw_gtm0 gtm0 vss 10f
+cw_gtm1 gtm1 vss 10f
+cw_gtm2 gtm2 vss 10f
+cw_gbm0 gbm0 vss 10f
+cw_gbm1 gbm1 vss 10f
+cw_gbm2 gbm2 vss 10f
+cw_gtp0 gtp0 vss 10f
+cw_gtp1 gtp1 vss 10f
+cw_gbp0 gbp0 vss 10f
+cw_gbp1 gbp1 vss 10f
+cw_s0b s0b vss 3f
+cw_s1b s1b vss 3f
+cw_s2b s2b vss 3f
+cw_i0b i0b vss 3f
+cw_i1b i1b vss 3f
+.ends tx_driver

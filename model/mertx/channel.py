@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+"""FR4 trace models: exact RLGC lines and the ladders that stand for them in ngspice."""
+
+import argparse
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+
+import numpy as np
+from scipy.optimize import brentq, least_squares, minimize_scalar, nnls
+
+LIGHT_SPEED = 299792458.0
+MU0 = 4e-7 * math.pi
+NYQUIST = 1e9
+UNIT_INTERVAL = 500e-12
+
+TARGET_LOSS_DB = {"long": 14.0, "short": 3.0}
+
+# ladder shape and fit band
+SECTION_LOSS_DB = 2.5
+SKIN_BRANCHES = 3
+DIELECTRIC_BRANCHES = 3
+FIT_BAND = (1e7, 1e10)
+FIT_POINTS = 80
+MAX_FIT_ERROR_NYQUIST_DB = 0.05
+MAX_FIT_ERROR_DB = 0.3
+CHECK_BAND = 5e9
+
+# pulse used to place the T line
+PULSE_EDGE = 50e-12
+PULSE_START = 1e-9
+PULSE_STEP = 1e-12
+PULSE_POINTS = 2**16
+
+
+@dataclass(frozen=True)
+class CrossSection:
+    """Symmetric stripline, one side of an uncoupled 100 ohm pair."""
+
+    z0: float = 50.0
+    er: float = 4.0
+    tan_delta: float = 0.02
+    width: float = 0.15e-3
+    thickness: float = 35e-6
+    resistivity: float = 1.724e-8
+
+    @property
+    def velocity(self):
+        return LIGHT_SPEED / math.sqrt(self.er)
+
+    @property
+    def inductance(self):
+        return self.z0 / self.velocity
+
+    @property
+    def capacitance(self):
+        return 1.0 / (self.z0 * self.velocity)
+
+    @property
+    def plane_spacing(self):
+        # stripline impedance, Z0 = 60/sqrt(er) ln(4b / (0.67 pi w (0.8 + t/w))), solved for b
+        strip = 0.67 * math.pi * self.width * (0.8 + self.thickness / self.width)
+        return strip / 4.0 * math.exp(self.z0 * math.sqrt(self.er) / 60.0)
+
+    @property
+    def rdc(self):
+        return self.resistivity / (self.width * self.thickness)
+
+    @property
+    def rs(self):
+        # skin current on the strip's perimeter, plus the two planes at height h,
+        # each carrying half the return spread as under a thin wire (1/(2 pi h))
+        surface = math.sqrt(math.pi * MU0 * self.resistivity)
+        height = (self.plane_spacing - self.thickness) / 2.0
+        return surface * (1.0 / (2.0 * (self.width + self.thickness)) + 1.0 / (4.0 * math.pi * height))
+
+    def resistance(self, frequency):
+        return self.rdc + self.rs * np.sqrt(frequency)
+
+    def conductance(self, frequency):
+        return 2.0 * np.pi * frequency * self.capacitance * self.tan_delta
+
+
+FR4 = CrossSection()
+
+
+def _frequencies(frequency):
+    f = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f < 0):
+        raise ValueError("frequencies must be finite and non-negative")
+    return f
+
+
+def _check_length(length):
+    number = isinstance(length, (int, float, np.integer, np.floating)) and not isinstance(length, bool)
+    if not number or not math.isfinite(length) or length <= 0:
+        raise ValueError(f"trace length must be a positive number of metres, not {length!r}")
+
+
+def _network(f, s, z0):
+    import skrf
+
+    frequency = skrf.Frequency.from_f(f, unit="Hz")
+    return skrf.Network(frequency=frequency, s=s, z0=z0)
+
+
+@dataclass(frozen=True)
+class Trace:
+    name: str
+    length: float
+    section: CrossSection = FR4
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"trace name must be an identifier, not {self.name!r}")
+        _check_length(self.length)
+
+    @property
+    def delay(self):
+        return self.length / self.section.velocity
+
+    @property
+    def rdc_total(self):
+        return self.section.rdc * self.length
+
+    def rlgc(self, frequency):
+        f = _frequencies(frequency)
+        cs = self.section
+        ones = np.ones_like(f)
+        return cs.resistance(f), cs.inductance * ones, cs.conductance(f), cs.capacitance * ones
+
+    def s_matrix(self, frequency):
+        f = _frequencies(frequency)
+        r, l, g, c = self.rlgc(f)
+        z0 = self.section.z0
+        s = np.zeros((f.size, 2, 2), dtype=complex)
+
+        # written with exp(-gamma l) so long lines at high frequency do not overflow
+        ac = f > 0
+        w = 2.0 * np.pi * f[ac]
+        series = r[ac] + 1j * w * l[ac]
+        shunt = g[ac] + 1j * w * c[ac]
+        gl = np.sqrt(series * shunt) * self.length
+        zc = np.sqrt(series / shunt)
+        decay = np.exp(-gl)
+        decay2 = decay * decay
+        mismatch = 0.5 * (zc / z0 + z0 / zc)
+        denominator = (1.0 + decay2) + (1.0 - decay2) * mismatch
+        s21 = 2.0 * decay / denominator
+        s11 = (1.0 - decay2) * 0.5 * (zc / z0 - z0 / zc) / denominator
+        s[ac, 0, 0] = s[ac, 1, 1] = s11
+        s[ac, 0, 1] = s[ac, 1, 0] = s21
+
+        dc = ~ac
+        rl = r[dc] * self.length / z0
+        s[dc, 0, 0] = s[dc, 1, 1] = rl / (2.0 + rl)
+        s[dc, 0, 1] = s[dc, 1, 0] = 2.0 / (2.0 + rl)
+        return s
+
+    def s21(self, frequency):
+        return self.s_matrix(frequency)[:, 1, 0]
+
+    def loss_db(self, frequency=NYQUIST):
+        return -20.0 * np.log10(np.abs(self.s21(frequency)))
+
+    def network(self, frequency):
+        f = _frequencies(frequency)
+        return _network(f, self.s_matrix(f), self.section.z0)
+
+    @property
+    def ladder(self):
+        return fit_ladder(self)
+
+
+def solve_length(loss_db, section=FR4, frequency=NYQUIST):
+    if not isinstance(loss_db, (int, float)) or not math.isfinite(loss_db) or loss_db <= 0:
+        raise ValueError(f"loss must be a positive number of dB, not {loss_db!r}")
+
+    def excess(length):
+        return float(Trace("probe", length, section).loss_db(frequency)[0]) - loss_db
+
+    upper = 1.0
+    while excess(upper) < 0:
+        upper *= 2.0
+        if upper > 1e3:
+            raise ValueError(f"{loss_db} dB is out of reach")
+    length = brentq(excess, 1e-6, upper, xtol=1e-9)
+
+    # lengths are kept to 0.1 mm, worth about 1 mdB on the long trace
+    return round(length, 4)
+
+
+@lru_cache(maxsize=None)
+def trace(name):
+    if name not in TARGET_LOSS_DB:
+        raise ValueError(f"unknown trace {name!r}, expected one of {sorted(TARGET_LOSS_DB)}")
+    return Trace(name, solve_length(TARGET_LOSS_DB[name]))
+
+
+def trace_delay(name):
+    """One-way delay l/v of a named trace, which the ladder's pulse centre follows."""
+    return trace(name).delay
+
+
+def _round(value, digits=6):
+    return float(f"{value:.{digits}g}")
+
+
+def _skin_impedance(s, series_r, series_l, skin):
+    z = series_r + s * series_l
+    for r, l in skin:
+        z = z + s * l * r / (r + s * l)
+    return z
+
+
+def _dielectric_admittance(s, dielectric):
+    y = np.zeros_like(s)
+    for r, c in dielectric:
+        y = y + s * c / (1.0 + s * r * c)
+    return y
+
+
+def _pi_cascade(z, y, y_end, sections):
+    a, b, c, d = np.ones_like(z), np.zeros_like(z), y_end, np.ones_like(z)
+    for index in range(sections):
+        b, d = a * z + b, c * z + d
+        arm = y if index < sections - 1 else y_end
+        a, c = a + b * arm, c + d * arm
+    return a, b, c, d
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """Pi cascade of lossy sections, then a lossless line carrying the delay."""
+
+    name: str
+    sections: int
+    series_r: float
+    series_l: float
+    skin: tuple
+    dielectric: tuple
+    delay: float
+    z0: float = 50.0
+
+    def dielectric_arm(self, end=False):
+        if not end:
+            return self.dielectric
+        return tuple((_round(2.0 * r), _round(0.5 * c)) for r, c in self.dielectric)
+
+    def series_impedance(self, frequency):
+        s = 2j * np.pi * _frequencies(frequency)
+        return _skin_impedance(s, self.series_r, self.series_l, self.skin)
+
+    def shunt_admittance(self, frequency, end=False):
+        s = 2j * np.pi * _frequencies(frequency)
+        return _dielectric_admittance(s, self.dielectric_arm(end))
+
+    def s_matrix(self, frequency, with_line=True):
+        f = _frequencies(frequency)
+        a, b, c, d = _pi_cascade(self.series_impedance(f), self.shunt_admittance(f),
+                                 self.shunt_admittance(f, end=True), self.sections)
+        z0 = self.z0
+        denominator = a + b / z0 + c * z0 + d
+        s = np.empty((f.size, 2, 2), dtype=complex)
+        s[:, 0, 0] = (a + b / z0 - c * z0 - d) / denominator
+        s[:, 1, 1] = (-a + b / z0 - c * z0 + d) / denominator
+        s[:, 1, 0] = s[:, 0, 1] = 2.0 / denominator
+
+        # a matched lossless line only delays the waves
+        if with_line:
+            phase = np.exp(-2j * np.pi * f * self.delay)
+            s[:, 1, 0] *= phase
+            s[:, 0, 1] *= phase
+            s[:, 1, 1] *= phase * phase
+        return s
+
+    def s21(self, frequency, with_line=True):
+        return self.s_matrix(frequency, with_line)[:, 1, 0]
+
+    def loss_db(self, frequency=NYQUIST):
+        return -20.0 * np.log10(np.abs(self.s21(frequency)))
+
+    def network(self, frequency):
+        f = _frequencies(frequency)
+        return _network(f, self.s_matrix(f), self.z0)
+
+    @property
+    def node_count(self):
+        """Nodes of one side, ports and T line internals excluded."""
+        junctions = self.sections
+        series = self.sections * (1 + len(self.skin))
+        shunt = (self.sections + 1) * len(self.dielectric)
+        return junctions + series + shunt
+
+    def spice_side(self):
+        lines = [f".subckt {self.name}_side in out"]
+        junction = ["in"] + [f"j{index}" for index in range(1, self.sections + 1)]
+
+        # dielectric branches, halved at both ends
+        for index, node in enumerate(junction):
+            arm = self.dielectric_arm(end=index in (0, self.sections))
+            for branch, (r, c) in enumerate(arm, 1):
+                inner = f"d{index}_{branch}"
+                lines.append(f"rd{index}_{branch} {node} {inner} {r:.6g}")
+                lines.append(f"cd{index}_{branch} {inner} 0 {c:.6g}")
+
+        # series arms with skin branches
+        for index in range(1, self.sections + 1):
+            chain = [junction[index - 1]] + [f"s{index}_{k}" for k in range(len(self.skin) + 1)]
+            chain.append(junction[index])
+            lines.append(f"rs{index} {chain[0]} {chain[1]} {self.series_r:.6g}")
+            lines.append(f"ls{index} {chain[1]} {chain[2]} {self.series_l:.6g}")
+            for branch, (r, l) in enumerate(self.skin, 1):
+                lines.append(f"rk{index}_{branch} {chain[branch + 1]} {chain[branch + 2]} {r:.6g}")
+                lines.append(f"lk{index}_{branch} {chain[branch + 1]} {chain[branch + 2]} {l:.6g}")
+
+        lines.append(f"t1 {junction[-1]} 0 out 0 z0={self.z0:g} td={self.delay * 1e9:.6g}n rel=10")
+        lines.append(f".ends {self.name}_side")
+        return lines
+
+    def spice(self, trace):
+        cs = trace.section
+        lines = [
+            f"* {self.name}: generated by model/mertx/channel.py, do not edit by hand. "
+            f"Length {trace.length * 1e3:.1f} mm, Rdc {cs.rdc:.4g} ohm/m, Rs {cs.rs:.4g} ohm/(m sqrt(Hz))",
+            f"* FR4 stripline, w {cs.width * 1e3:g} mm, t {cs.thickness * 1e6:g} um, er {cs.er:g}, "
+            f"tan(delta) {cs.tan_delta:g}, each side an uncoupled {cs.z0:g} ohm line with {trace.rdc_total:.3f} ohm at DC",
+            f"* loss at 1 GHz {float(trace.loss_db()[0]):.3f} dB exact, {float(self.loss_db()[0]):.3f} dB ladder, "
+            f"l/v {trace.delay * 1e9:.4f} ns, T line {self.delay * 1e9:.4f} ns",
+            "",
+            f".subckt {self.name} inp inn outp outn",
+            f"xp inp outp {self.name}_side",
+            f"xn inn outn {self.name}_side",
+            f".ends {self.name}",
+            "",
+        ]
+        return "\n".join(lines + self.spice_side()) + "\n"
+
+
+def trapezoid(time, start=PULSE_START, width=UNIT_INTERVAL, edge=PULSE_EDGE):
+    """Unit pulse with linear edges, `width` measured at half height."""
+    rise = np.clip((time - start) / edge, 0.0, 1.0)
+    fall = np.clip((time - start - width) / edge, 0.0, 1.0)
+    return rise - fall
+
+
+def pulse_response(transfer, step=PULSE_STEP, points=PULSE_POINTS, **pulse):
+    """Far-end voltage for a unit pulse EMF behind Z0 into Z0, by FFT of S21."""
+    time = np.arange(points) * step
+    frequency = np.fft.rfftfreq(points, step)
+    source = np.fft.rfft(trapezoid(time, **pulse))
+    return time, np.fft.irfft(source * transfer(frequency) / 2.0, points)
+
+
+def _branch_fit(target, scale, frequency, count, corners):
+    """Branches whose real parts x^2/(1+x^2) sum to target, error taken relative to scale."""
+    x = (frequency[:, None] / corners[None, :]) ** 2
+    basis = x / (1.0 + x)
+    weight = 1.0 / scale
+    amplitude, _ = nnls(basis * weight[:, None], target * weight)
+    amplitude = np.maximum(amplitude, 1e-6 * target.max())
+
+    def error(q):
+        x = (frequency[:, None] / np.exp(q[count:])[None, :]) ** 2
+        return ((x / (1.0 + x)) @ np.exp(q[:count]) - target) * weight
+
+    result = least_squares(error, np.concatenate([np.log(amplitude), np.log(corners)]))
+    return np.exp(result.x[:count]), np.exp(result.x[count:])
+
+
+def _unpack(q, skin, dielectric):
+    r = np.exp(q[:skin])
+    fr = np.exp(q[skin:2 * skin])
+    g = np.exp(q[2 * skin:2 * skin + dielectric])
+    fg = np.exp(q[2 * skin + dielectric:2 * (skin + dielectric)])
+    lx = math.exp(q[-1])
+    skin_pairs = tuple((float(rk), float(rk / (2 * np.pi * fk))) for rk, fk in zip(r, fr))
+    dielectric_pairs = tuple((float(1 / gk), float(gk / (2 * np.pi * fk))) for gk, fk in zip(g, fg))
+    return lx, skin_pairs, dielectric_pairs
+
+
+@lru_cache(maxsize=None)
+def fit_ladder(tr):
+    cs = tr.section
+    name = f"trace_{tr.name}"
+    loss = float(tr.loss_db()[0])
+    sections = max(2, math.ceil(loss / SECTION_LOSS_DB))
+    share = tr.length / sections
+    series_r = _round(cs.rdc * share)
+
+    # branch real parts first, each judged against the section's whole loss
+    wide = np.geomspace(FIT_BAND[0], 2 * FIT_BAND[1], 200)
+    alpha = (cs.resistance(wide) / (2 * cs.z0) + cs.conductance(wide) * cs.z0 / 2) * share
+    r, fr = _branch_fit(cs.rs * np.sqrt(wide) * share, 2 * cs.z0 * alpha, wide, SKIN_BRANCHES,
+                        np.geomspace(3e7, 1e10, SKIN_BRANCHES))
+    g, fg = _branch_fit(cs.conductance(wide) * share, 2 * alpha / cs.z0, wide, DIELECTRIC_BRANCHES,
+                        np.geomspace(1e8, 2e10, DIELECTRIC_BRANCHES))
+    branches = np.log(np.concatenate([r, fr, g, fg]))
+
+    # then the cascade's |S21| in dB, weighted towards Nyquist
+    band = np.append(np.geomspace(*FIT_BAND, FIT_POINTS), NYQUIST)
+    weight = 1.0 + 3.0 * np.exp(-0.5 * np.log(band / NYQUIST) ** 2)
+    weight[-1] = 10.0
+    exact_db = 20.0 * np.log10(np.abs(tr.s21(band)))
+    s = 2j * np.pi * band
+
+    def residual(q):
+        lx, skin, dielectric = _unpack(q, SKIN_BRANCHES, DIELECTRIC_BRANCHES)
+        y = _dielectric_admittance(s, dielectric)
+        a, b, c, d = _pi_cascade(_skin_impedance(s, series_r, lx, skin), y, y / 2.0, sections)
+        s21 = 2.0 / (a + b / cs.z0 + c * cs.z0 + d)
+        return weight * (20.0 * np.log10(np.abs(s21)) - exact_db)
+
+    # the extra series inductance offsets the dielectric branches' capacitance,
+    # and the fit has more than one minimum in it, so it starts from three values of it
+    best = None
+    for lx in (0.5e-9 * share, 2e-9 * share, 5e-9 * share):
+        result = least_squares(residual, np.append(branches, math.log(lx)), max_nfev=1000)
+        if best is None or result.cost < best.cost:
+            best = result
+
+    lx, skin, dielectric = _unpack(best.x, SKIN_BRANCHES, DIELECTRIC_BRANCHES)
+    lx = _round(lx)
+    skin = tuple((_round(r), _round(l)) for r, l in skin)
+    dielectric = tuple((_round(r), _round(c)) for r, c in dielectric)
+    ladder = Ladder(name, sections, series_r, lx, skin, dielectric, 0.0, cs.z0)
+
+    error = 20.0 * np.log10(np.abs(ladder.s21(band, False))) - exact_db
+    nyquist = float(ladder.loss_db()[0]) - loss
+    worst = float(np.max(np.abs(error[band <= CHECK_BAND])))
+    if abs(nyquist) > MAX_FIT_ERROR_NYQUIST_DB or worst > MAX_FIT_ERROR_DB:
+        raise RuntimeError(f"{name}: ladder fit off by {nyquist:+.3f} dB at 1 GHz, {worst:.3f} dB worst")
+
+    # the T line takes l/v less the ladder's own delay, set so that the
+    # one-UI pulse lines up with the exact one in the least-squares sense,
+    # which is the peak of their cross-correlation
+    time, exact = pulse_response(tr.s21)
+    _, body = pulse_response(lambda f: ladder.s21(f, False))
+    frequency = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
+    body_spectrum = np.fft.rfft(body)
+    correlation = np.fft.irfft(np.conj(body_spectrum) * np.fft.rfft(exact), PULSE_POINTS)
+    lag = int(np.argmax(np.where(time <= tr.delay, correlation, -np.inf)))
+
+    def mismatch(delay):
+        shifted = np.fft.irfft(body_spectrum * np.exp(-2j * np.pi * frequency * delay), PULSE_POINTS)
+        return float(np.sum((shifted - exact) ** 2))
+
+    delay = minimize_scalar(mismatch, bounds=(time[lag] - PULSE_STEP, time[lag] + PULSE_STEP),
+                            method="bounded", options={"xatol": 1e-15}).x
+    delay = round(delay * 1e13) / 1e13
+    return Ladder(name, sections, series_r, lx, skin, dielectric, delay, cs.z0)
+
+
+def plot(path, traces):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency = np.linspace(1e7, 5e9, 500)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for tr, color, dark in zip(traces, ("tab:red", "tab:blue"), ("darkred", "navy")):
+        axes.plot(frequency / 1e9, -tr.loss_db(frequency), color=color, linewidth=2.5, alpha=0.6,
+                  label=f"{tr.name}, exact")
+        axes.plot(frequency / 1e9, -tr.ladder.loss_db(frequency), color=dark, linewidth=1, linestyle="--",
+                  label=f"{tr.name}, ladder")
+        at_nyquist = -float(tr.loss_db()[0])
+        axes.plot([1.0], [at_nyquist], "o", color=color)
+        axes.plot([1.0], [-float(tr.ladder.loss_db()[0])], "x", color=dark)
+        axes.annotate(f"{at_nyquist:.2f} dB at 1 GHz", (1.0, at_nyquist), textcoords="offset points",
+                      xytext=(8, 6))
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("|S21| (dB)")
+    axes.set_xlim(0, 5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower left", fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+def write_spice(directory, names=tuple(TARGET_LOSS_DB)):
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in names:
+        tr = trace(name)
+        path = directory / f"trace_{name}.spice"
+        path.write_text(tr.ladder.spice(tr))
+        paths.append(path)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the FR4 trace ladders for ngspice.")
+    parser.add_argument("--out", required=True, help="directory for trace_long.spice and trace_short.spice")
+    parser.add_argument("--plot", help="PNG of |S21| against frequency")
+    args = parser.parse_args(argv)
+
+    write_spice(args.out)
+    traces = [trace(name) for name in TARGET_LOSS_DB]
+    if args.plot:
+        pathlib.Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
+        plot(args.plot, traces)
+
+    cs = FR4
+    print(f"Rdc {cs.rdc:.4g} ohm/m, Rs {cs.rs:.4g} ohm/(m sqrt(Hz)), L {cs.inductance:.4g} H/m, C {cs.capacitance:.4g} F/m")
+    for tr in traces:
+        ladder = tr.ladder
+        print(f"{tr.name}: {tr.length * 1e3:.1f} mm, {float(tr.loss_db()[0]):.3f} dB exact, "
+              f"{float(ladder.loss_db()[0]):.3f} dB ladder, l/v {tr.delay * 1e9:.4f} ns, "
+              f"T line {ladder.delay * 1e9:.4f} ns, {ladder.sections} sections, {ladder.node_count} nodes a side")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

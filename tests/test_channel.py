@@ -1,0 +1,261 @@
+import math
+import pathlib
+import shutil
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from mertx import channel  # noqa: E402
+
+NAMES = ("long", "short")
+TARGET_TOLERANCE_DB = 0.2
+AC_TOLERANCE_DB = 0.3
+
+
+def run_ngspice(deck, directory):
+    executable = shutil.which("ngspice")
+    assert executable, "ngspice is not on PATH"
+    path = directory / "deck.cir"
+    path.write_text(deck)
+    result = subprocess.run([executable, "-b", path.name], cwd=directory, capture_output=True, text=True,
+                            timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "error" not in log.lower(), log
+    return log
+
+
+def include_trace(name, directory):
+    source = ROOT / "benches" / "channel" / f"trace_{name}.spice"
+    shutil.copy(source, directory / source.name)
+    return f".include {source.name}"
+
+
+def half_height_edges(time, wave):
+    level = wave.max() / 2.0
+    top = int(np.argmax(wave))
+    rise = int(np.argmax(wave[:top + 1] > level))
+    fall = top + int(np.argmax(wave[top:] < level))
+
+    def cross(index):
+        t0, t1, w0, w1 = time[index - 1], time[index], wave[index - 1], wave[index]
+        return t0 + (level - w0) / (w1 - w0) * (t1 - t0)
+
+    return cross(rise), cross(fall)
+
+
+# exact line
+
+@pytest.mark.parametrize("name", NAMES)
+def test_exact_loss_at_nyquist(name):
+    tr = channel.trace(name)
+    loss = float(tr.loss_db()[0])
+    assert abs(loss - channel.TARGET_LOSS_DB[name]) <= TARGET_TOLERANCE_DB
+
+    network = tr.network([channel.NYQUIST])
+    assert network.z0[0, 0] == pytest.approx(50.0)
+    assert -20 * math.log10(abs(network.s[0, 1, 0])) == pytest.approx(loss, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_exact_line_agrees_with_scikit_rf(name):
+    import skrf
+    from skrf.media import DistributedCircuit
+
+    tr = channel.trace(name)
+    f = np.geomspace(1e6, 2e10, 50)
+    r, l, g, c = tr.rlgc(f)
+    media = DistributedCircuit(skrf.Frequency.from_f(f, unit="Hz"), z0_port=50, C=c, L=l, R=r, G=g)
+    line = media.line(tr.length, unit="m")
+    np.testing.assert_allclose(tr.s_matrix(f), line.s, atol=1e-9)
+
+
+def test_lossless_line_is_a_pure_delay():
+    section = channel.CrossSection(tan_delta=0.0, resistivity=0.0)
+    tr = channel.Trace("lossless", 0.3, section)
+    f = np.array([0.0, 1e8, 1e9, 3e9])
+    expected = np.exp(-2j * np.pi * f * 0.3 * 2.0 / channel.LIGHT_SPEED)
+    np.testing.assert_allclose(tr.s21(f), expected, atol=1e-12)
+    np.testing.assert_allclose(tr.s_matrix(f)[:, 0, 0], 0.0, atol=1e-12)
+
+
+def test_dc_limit_is_the_copper_resistance():
+    tr = channel.trace("long")
+    dc = 2.0 / (2.0 + tr.rdc_total / 50.0)
+    assert tr.s21([0.0])[0] == pytest.approx(dc, abs=1e-12)
+    assert tr.s21([1.0])[0] == pytest.approx(dc, abs=1e-4)
+    assert tr.rdc_total == pytest.approx(channel.FR4.rdc * tr.length)
+
+
+def test_cross_section_numbers():
+    cs = channel.FR4
+    assert cs.inductance == pytest.approx(333.6e-9, rel=1e-3)
+    assert cs.capacitance == pytest.approx(133.4e-12, rel=1e-3)
+    assert math.sqrt(cs.inductance / cs.capacitance) == pytest.approx(50.0)
+    assert cs.rdc == pytest.approx(1.724e-8 / (0.15e-3 * 35e-6))
+    assert cs.conductance(1e9) == pytest.approx(2 * math.pi * 1e9 * cs.capacitance * 0.02)
+
+
+def test_long_trace_loses_more_than_short():
+    long_trace, short_trace = channel.trace("long"), channel.trace("short")
+    assert long_trace.length > 4 * short_trace.length
+    assert long_trace.delay == pytest.approx(long_trace.length * 2.0 / channel.LIGHT_SPEED)
+
+
+def test_pulse_response_area_matches_dc_gain():
+    tr = channel.trace("short")
+    time, wave = channel.pulse_response(tr.s21)
+    area = float(np.sum(wave) * channel.PULSE_STEP)
+    assert area == pytest.approx(float(tr.s21([0.0]).real[0]) / 2.0 * channel.UNIT_INTERVAL, rel=1e-3)
+
+
+# ladder in ngspice
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ladder_pulse_matches_exact(name, tmp_path):
+    tr = channel.trace(name)
+    ladder = tr.ladder
+    stop = channel.PULSE_START + tr.delay + 5e-9
+    deck = f"""pulse through trace_{name}
+{include_trace(name, tmp_path)}
+vp srcp 0 pulse(0 1 1n 50p 50p 450p 1u)
+vn srcn 0 pulse(0 -1 1n 50p 50p 450p 1u)
+rsp srcp inp 50
+rsn srcn inn 50
+xt inp inn outp outn trace_{name}
+rlp outp 0 50
+rln outn 0 50
+.tran 1p {stop * 1e9:.3f}n 0 1p
+.control
+run
+wrdata pulse.txt v(outp) v(outn)
+.endc
+.end
+"""
+    run_ngspice(deck, tmp_path)
+    data = np.loadtxt(tmp_path / "pulse.txt")
+    assert data[-1, 0] == pytest.approx(stop, rel=1e-3)
+
+    time, exact = channel.pulse_response(tr.s21)
+    _, fitted = channel.pulse_response(ladder.s21)
+    keep = time <= data[-1, 0]
+    time, exact, fitted = time[keep], exact[keep], fitted[keep]
+    positive = np.interp(time, data[:, 0], data[:, 1])
+    negative = np.interp(time, data[:, 0], data[:, 3])
+    np.testing.assert_allclose(negative, -positive, atol=1e-9)
+
+    peak = exact.max()
+    window = (time > channel.PULSE_START + tr.delay - 1e-9) & (time < channel.PULSE_START + tr.delay + 4e-9)
+
+    def rms(wave, reference):
+        return float(np.sqrt(np.mean((wave - reference)[window] ** 2)) / peak)
+
+    # against the ladder's own S21 the netlist must be exact
+    assert positive.max() == pytest.approx(fitted.max(), rel=0.01)
+    assert rms(positive, fitted) < 0.01
+
+    # against the exact line, the causal ladder can only come this close
+    rise, fall = half_height_edges(time, positive)
+    exact_rise, exact_fall = half_height_edges(time, exact)
+    assert positive.max() == pytest.approx(peak, rel=0.05)
+    assert abs((rise + fall) / 2 - (exact_rise + exact_fall) / 2) < 20e-12
+    assert abs((fall - rise) - (exact_fall - exact_rise)) < 75e-12
+    assert rms(positive, exact) < 0.08
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ladder_ac_matches_exact(name, tmp_path):
+    tr = channel.trace(name)
+    deck = f"""ac through trace_{name}
+{include_trace(name, tmp_path)}
+vp srcp 0 dc 0 ac 1
+vn srcn 0 dc 0 ac 1 180
+rsp srcp inp 50
+rsn srcn inn 50
+xt inp inn outp outn trace_{name}
+rlp outp 0 50
+rln outn 0 50
+.control
+ac lin 1 1g 1g
+wrdata nyquist.txt v(outp) v(outn)
+ac dec 10 1e7 1e10
+wrdata sweep.txt v(outp) v(outn)
+.endc
+.end
+"""
+    run_ngspice(deck, tmp_path)
+
+    nyquist = np.atleast_2d(np.loadtxt(tmp_path / "nyquist.txt"))
+    assert nyquist[0, 0] == pytest.approx(1e9)
+    positive = 2 * complex(nyquist[0, 1], nyquist[0, 2])
+    negative = -2 * complex(nyquist[0, 4], nyquist[0, 5])
+    assert negative == pytest.approx(positive, abs=1e-9)
+    assert abs(20 * math.log10(abs(positive)) + float(tr.loss_db()[0])) < AC_TOLERANCE_DB
+
+    sweep = np.loadtxt(tmp_path / "sweep.txt")
+    f = sweep[:, 0]
+    spice = 2 * (sweep[:, 1] + 1j * sweep[:, 2])
+    np.testing.assert_allclose(spice, tr.ladder.s21(f), atol=1e-6)
+    error = 20 * np.log10(np.abs(spice)) - 20 * np.log10(np.abs(tr.s21(f)))
+    assert np.max(np.abs(error[f <= 5e9])) < channel.MAX_FIT_ERROR_DB
+
+
+# generated files
+
+def test_committed_files_match_generator(tmp_path):
+    plot = tmp_path / "channel_loss.png"
+    subprocess.run([sys.executable, str(ROOT / "model" / "mertx" / "channel.py"), "--out", str(tmp_path),
+                    "--plot", str(plot)], check=True, capture_output=True, timeout=600)
+    for name in NAMES:
+        generated = (tmp_path / f"trace_{name}.spice").read_text()
+        committed = (ROOT / "benches" / "channel" / f"trace_{name}.spice").read_text()
+        assert generated == committed, f"benches/channel/trace_{name}.spice is stale, run make channel"
+        assert generated.startswith(f"* trace_{name}: generated by model/mertx/channel.py")
+        assert f".subckt trace_{name} inp inn outp outn" in generated
+
+    header = plot.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert struct.unpack(">II", header[16:24]) == (600, 400)
+
+
+# bad input
+
+@pytest.mark.parametrize("name", ["medium", "", "LONG", None])
+def test_unknown_trace_raises(name):
+    with pytest.raises(ValueError):
+        channel.trace(name)
+
+
+@pytest.mark.parametrize("length", [0.0, -0.5, float("nan"), float("inf"), "2", None, True])
+def test_bad_length_raises(length):
+    with pytest.raises(ValueError):
+        channel.Trace("custom", length)
+
+
+@pytest.mark.parametrize("loss", [0.0, -3.0, float("nan"), 1e6])
+def test_bad_loss_raises(loss):
+    with pytest.raises(ValueError):
+        channel.solve_length(loss)
+
+
+@pytest.mark.parametrize("frequency", [[-1e9], [float("nan")], []])
+def test_bad_frequency_raises(frequency):
+    with pytest.raises(ValueError):
+        channel.trace("short").s21(frequency)
+
+
+def test_bad_trace_name_raises():
+    with pytest.raises(ValueError):
+        channel.Trace("two words", 0.1)
+
+
+def test_command_without_output_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "mertx" / "channel.py")],
+                            capture_output=True, cwd=tmp_path, timeout=60)
+    assert result.returncode != 0
