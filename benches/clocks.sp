@@ -158,7 +158,7 @@ let trimduty = 0
 let trimskew = 0
 * trim sweep, eight codes a run
 op
-let vhigh = v(vdd)[0]
+let vhigh = v(vdd)
 set vhigh = $&vhigh
 destroy all
 alter vt0_0 dc = 0
@@ -1037,7 +1037,7 @@ meas tran dr_clk250 trig v(clk) val=$&half rise=2 targ v(ck250) val=$&half rise=
 meas tran df_clk250 trig v(clk) val=$&half fall=2 targ v(ck250) val=$&half fall=2
 meas tran sr_clk250 trig v(ck250) val=$&half rise=2 targ v(ck250b) val=$&half fall=2
 meas tran sf_clk250 trig v(ck250) val=$&half fall=2 targ v(ck250b) val=$&half rise=2
-let skew = max(skew, max(abs(sr_clk250), abs(sf_clk250)))
+let skew250 = max(abs(sr_clk250), abs(sf_clk250))*1e12
 let duty = max(duty, abs(dr_clk250 - df_clk250))
 let ins = dr_ph0*1e12
 echo "clkbuf_delay_ps = $&ins"
@@ -1045,6 +1045,8 @@ let ins = dr_clk250*1e12
 echo "clkbuf_delay_clk250_ps = $&ins"
 let skew = skew*1e12
 echo "clkbuf_skew_ps = $&skew"
+* the clk250 buffer drives the 8:4 mux on cko alone, so its skew is printed apart
+echo "clkbuf_skew_clk250_ps = $&skew250"
 * duty error in percent of the 2 ns period, clk250 scaled to its own 4 ns
 let duty = duty/2e-9*100
 echo "duty_error_pct = $&duty"

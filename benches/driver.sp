@@ -4,10 +4,10 @@ driver, bias and common-mode amplifier into the long trace
 .include ../cells/tx_cmfb.spice
 .include ../cells/tx_driver.spice
 .include ../cells/tx_pad.spice
-.include /tmp/driver/trace_long.spice
+.include channel/trace_long.spice
 
 * default codes: swing 3, pe_i 1
-.param bs0=1 bs1=1 bs2=0 bi0=1 bi1=0 pestat=0
+.param bs0=1 bs1=1 bs2=0 bi0=1 bi1=0 pestat=0 dhi=1
 
 vsup vdd 0 {vdd}
 
@@ -25,9 +25,10 @@ vi0 i0 0 {bi0*vdd}
 vi1 i1 0 {bi1*vdd}
 
 * data falls at 8 ns and rises at 16 ns, a 250 ps pulse on each transition
+* dhi=0 starts with data low for the settled swing
 * pestat holds pe_p on from the start for the delivery check
-vdp dpsrc 0 pwl(0 {vdd} 8n {vdd} 8.05n 0 16n 0 16.05n {vdd})
-vdn dnsrc 0 pwl(0 0 8n 0 8.05n {vdd} 16n {vdd} 16.05n 0)
+vdp dpsrc 0 pwl(0 {dhi*vdd} 8n {dhi*vdd} 8.05n 0 16n 0 16.05n {vdd})
+vdn dnsrc 0 pwl(0 {vdd-dhi*vdd} 8n {vdd-dhi*vdd} 8.05n {vdd} 16n {vdd} 16.05n 0)
 vpep pepsrc 0 pwl(0 {pestat*vdd} 16n {pestat*vdd} 16.05n {vdd} 16.25n {vdd} 16.3n {pestat*vdd})
 vpepb pepbsrc 0 pwl(0 {vdd-pestat*vdd} 16n {vdd-pestat*vdd} 16.05n 0 16.25n 0 16.3n {vdd-pestat*vdd})
 vpen pensrc 0 pwl(0 0 8n 0 8.05n {vdd} 8.25n {vdd} 8.3n 0)
@@ -52,22 +53,31 @@ cfarp farp 0 200f
 cfarn farn 0 200f
 
 .control
-* default codes, swing, common mode and ripple at both edges
-tran 5p 18.5n
+* ripple at both edges, default codes
+* the trace delay is 15 ns, so the far-end reflection is outside both windows
+tran 5p 18.5n 0 20p
 let vcm = (v(outp) + v(outn)) / 2
-let vdiff = v(outp) - v(outn)
-meas tran vcm_high find vcm at=7.5n
-meas tran vcm_low find vcm at=15.5n
-meas tran vd_high find vdiff at=7.5n
-meas tran vd_low find vdiff at=15.5n
 meas tran cm_max_fall max vcm from=8n to=10n
 meas tran cm_min_fall min vcm from=8n to=10n
 meas tran cm_max_rise max vcm from=16n to=18n
 meas tran cm_min_rise min vcm from=16n to=18n
-let vcm_v = (vcm_high + vcm_low) / 2
-let swing_mvpp = 1000 * (vd_high - vd_low)
 let cm_ripple_mvpp = 1000 * max(cm_max_fall - cm_min_fall, cm_max_rise - cm_min_rise)
-print vcm_v swing_mvpp cm_ripple_mvpp
+print cm_ripple_mvpp
+
+* settled common mode and swing from the operating points with data high and low
+op
+let vcm_high = (v(outp) + v(outn)) / 2
+let vd_high = v(outp) - v(outn)
+set vcm_high = $&vcm_high
+set vd_high = $&vd_high
+alterparam dhi=0
+reset
+op
+let vcm_low = (v(outp) + v(outn)) / 2
+let vd_low = v(outp) - v(outn)
+let vcm_v = ($vcm_high + vcm_low) / 2
+let swing_mvpp = 1000 * ($vd_high - vd_low)
+print vcm_v swing_mvpp
 
 * swing 7 and pe_i 3 with pe_p held on, same mismatch sample
 alterparam bs0=1
@@ -76,6 +86,7 @@ alterparam bs2=1
 alterparam bi0=1
 alterparam bi1=1
 alterparam pestat=1
+alterparam dhi=1
 reset
 op
 let main_top = @m.xdrv.xswpp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xswpn.msky130_fd_pr__pfet_01v8[id]
@@ -92,15 +103,5 @@ let headroom_top_v = v(vdd) - v(outp)
 let headroom_bottom_v = v(outn)
 print main_delivery_sw7 pe_delivery_pe3 main_top_delivery_sw7 main_bottom_delivery_sw7
 print pe_top_delivery_pe3 pe_bottom_delivery_pe3 headroom_top_v headroom_bottom_v
-
-* ripple at the falling edge at swing 7 and pe_i 3
-alterparam pestat=0
-reset
-tran 5p 10.5n
-let vcm = (v(outp) + v(outn)) / 2
-meas tran cm_max_pe3 max vcm from=8n to=10n
-meas tran cm_min_pe3 min vcm from=8n to=10n
-let cm_ripple_pe3_mvpp = 1000 * (cm_max_pe3 - cm_min_pe3)
-print cm_ripple_pe3_mvpp
 .endc
 .end

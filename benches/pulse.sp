@@ -48,7 +48,7 @@ while code < 8
   alter vcode0 dc = $&b0
   alter vcode1 dc = $&b1
   alter vcode2 dc = $&b2
-  tran 2p 4n
+  tran 2p 5n
   let half = v(vdd)[0]/2
   let low = 0.2*v(vdd)[0]
   let high = 0.8*v(vdd)[0]
@@ -65,7 +65,7 @@ while code < 8
   echo "width_pb_code$&code = $&wpb_ps"
   echo "width_nb_code$&code = $&wnb_ps"
   if code = 0
-    let dmin = vecmax(wp_ps) 
+    let dmin = wp_ps
     if wn_ps > wp_ps
       let dmin = wn_ps
     end
@@ -91,6 +91,17 @@ while code < 8
     echo "start_pb_ps = $&spb"
     echo "start_n_ps = $&sn"
     echo "start_nb_ps = $&snb"
+    let worst = vecmax(abs(sp))
+    if abs(spb) > worst
+      let worst = abs(spb)
+    end
+    if abs(sn) > worst
+      let worst = abs(sn)
+    end
+    if abs(snb) > worst
+      let worst = abs(snb)
+    end
+    echo "start_offset_ps = $&worst"
     meas tran trp trig v(dp) val=$&low rise=1 targ v(dp) val=$&high rise=1
     meas tran tfp trig v(dp) val=$&high fall=1 targ v(dp) val=$&low fall=1
     meas tran trn trig v(dn) val=$&low rise=1 targ v(dn) val=$&high rise=1

@@ -14,10 +14,10 @@ xldc o1 mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xout vcmfb o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsink vcmfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 
-* miller network, zero near 0.8 MHz
+* miller network, zero near 0.5 MHz
 * the output common mode carries the trace capacitance and is a pole below 1 MHz, so the
-* amplifier must be flat (gm1 times rz, about -15 dB) where the loop crosses at about 4 MHz
-xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=100
+* amplifier must be flat (gm1 times rz) where the loop crosses, about 1.4 MHz on the long trace
+xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=150
 xcc cz vcmfb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * wires, about 30 um each

@@ -108,6 +108,26 @@ def test_long_trace_loses_more_than_short():
     assert long_trace.delay == pytest.approx(long_trace.length * 2.0 / channel.LIGHT_SPEED)
 
 
+def test_exact_input_impedance_limits():
+    tr = channel.trace("long")
+    z = tr.input_impedance([0.0, 1e9, 5e9])
+    assert z[0].real == pytest.approx(50.0 + tr.rdc_total, rel=1e-9)
+    assert abs(z[1]) == pytest.approx(50.0, rel=0.01)
+    assert abs(z[2]) == pytest.approx(50.0, rel=0.01)
+
+
+def test_near_end_step_known_answers():
+    start = channel.PULSE_START
+    time, wave = channel.near_end_step(lambda f: np.full(f.shape, 100.0))
+    assert np.interp(start - 0.2e-9, time, wave) == pytest.approx(0.0, abs=1e-9)
+    assert np.interp(start + 1e-9, time, wave) == pytest.approx(1e-3 * 100.0 / 3.0, rel=1e-6)
+
+    # an inductor shorts the termination with time constant L/50
+    time, wave = channel.near_end_step(lambda f: 2j * np.pi * f * 50e-9)
+    expected = 50e-3 * math.exp(-(1e-9 - 10e-12) / 1e-9)
+    assert np.interp(start + 1e-9, time, wave) == pytest.approx(expected, rel=0.01)
+
+
 def test_pulse_response_area_matches_dc_gain():
     tr = channel.trace("short")
     time, wave = channel.pulse_response(tr.s21)
@@ -204,6 +224,62 @@ wrdata sweep.txt v(outp) v(outn)
     np.testing.assert_allclose(spice, tr.ladder.s21(f), atol=1e-6)
     error = 20 * np.log10(np.abs(spice)) - 20 * np.log10(np.abs(tr.s21(f)))
     assert np.max(np.abs(error[f <= 5e9])) < channel.MAX_FIT_ERROR_DB
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ladder_input_impedance_matches_exact(name, tmp_path):
+    tr = channel.trace(name)
+    deck = f"""input impedance of trace_{name}
+{include_trace(name, tmp_path)}
+iin 0 a dc 0 ac 1
+xt a 0 b 0 trace_{name}
+rl b 0 50
+.control
+ac dec 20 1e7 5e9
+wrdata zin.txt v(a)
+.endc
+.end
+"""
+    run_ngspice(deck, tmp_path)
+    data = np.loadtxt(tmp_path / "zin.txt")
+    f = data[:, 0]
+    spice = data[:, 1] + 1j * data[:, 2]
+    assert f[0] == pytest.approx(1e7) and f[-1] == pytest.approx(5e9)
+
+    np.testing.assert_allclose(spice, tr.ladder.input_impedance(f), rtol=1e-3)
+    departure = np.abs(spice) / np.abs(tr.input_impedance(f)) - 1.0
+    assert np.max(np.abs(departure)) < 0.10
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ladder_near_end_step_matches_exact(name, tmp_path):
+    tr = channel.trace(name)
+    start = channel.PULSE_START
+    deck = f"""near-end step into trace_{name}
+{include_trace(name, tmp_path)}
+iin 0 a pulse(0 1m {start * 1e9:g}n 20p 20p 100n 200n)
+rt a 0 50
+xt a 0 b 0 trace_{name}
+rl b 0 50
+.tran 1p {(start + 5.5e-9) * 1e9:g}n 0 1p
+.control
+run
+wrdata step.txt v(a)
+.endc
+.end
+"""
+    run_ngspice(deck, tmp_path)
+    data = np.loadtxt(tmp_path / "step.txt")
+    time, exact = channel.near_end_step(tr.input_impedance)
+    _, fitted = channel.near_end_step(tr.ladder.input_impedance)
+
+    # the exact line's R(f) and G(f) are not a causal pair, so its step starts
+    # about 0.5 mV below zero on the long trace, which the 5 % has to hold
+    for delay in (300e-12, 5e-9):
+        at = start + delay
+        spice = float(np.interp(at, data[:, 0], data[:, 1]))
+        assert spice == pytest.approx(float(np.interp(at, time, fitted)), rel=0.005)
+        assert spice == pytest.approx(float(np.interp(at, time, exact)), rel=0.05)
 
 
 # generated files

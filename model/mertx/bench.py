@@ -31,7 +31,12 @@ def signoff_environment():
     return environment
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
 def run_ngspice(work, deck_name, log_name):
+    # the same start-up settings as signoff's own deck runs
+    (Path(work) / ".spiceinit").write_text(SPICEINIT)
     try:
         result = subprocess.run(
             ["ngspice", "-b", "-o", log_name, deck_name], cwd=work,

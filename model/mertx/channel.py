@@ -19,13 +19,15 @@ UNIT_INTERVAL = 500e-12
 TARGET_LOSS_DB = {"long": 14.0, "short": 3.0}
 
 # ladder shape and fit band
-SECTION_LOSS_DB = 2.5
+SECTION_LOSS_DB = 6.0
 SKIN_BRANCHES = 3
-DIELECTRIC_BRANCHES = 3
+DIELECTRIC_BRANCHES = SKIN_BRANCHES + 1
 FIT_BAND = (1e7, 1e10)
 FIT_POINTS = 80
+IMPEDANCE_WEIGHT = 0.3
 MAX_FIT_ERROR_NYQUIST_DB = 0.05
 MAX_FIT_ERROR_DB = 0.3
+MAX_IMPEDANCE_ERROR = 0.08
 CHECK_BAND = 5e9
 
 # pulse used to place the T line
@@ -162,6 +164,17 @@ class Trace:
     def s21(self, frequency):
         return self.s_matrix(frequency)[:, 1, 0]
 
+    def attenuation(self, frequency):
+        """Real part of the propagation constant, Np/m."""
+        r, l, g, c = self.rlgc(frequency)
+        w = 2.0 * np.pi * _frequencies(frequency)
+        return np.sqrt((r + 1j * w * l) * (g + 1j * w * c)).real
+
+    def input_impedance(self, frequency):
+        """Near-end impedance with Z0 at the far end."""
+        s11 = self.s_matrix(frequency)[:, 0, 0]
+        return self.section.z0 * (1.0 + s11) / (1.0 - s11)
+
     def loss_db(self, frequency=NYQUIST):
         return -20.0 * np.log10(np.abs(self.s21(frequency)))
 
@@ -215,8 +228,8 @@ def _skin_impedance(s, series_r, series_l, skin):
     return z
 
 
-def _dielectric_admittance(s, dielectric):
-    y = np.zeros_like(s)
+def _dielectric_admittance(s, dielectric, shunt_c=0.0):
+    y = s * shunt_c
     for r, c in dielectric:
         y = y + s * c / (1.0 + s * r * c)
     return y
@@ -231,9 +244,23 @@ def _pi_cascade(z, y, y_end, sections):
     return a, b, c, d
 
 
+def _pi_impedance(z, y, y_end, sections, load):
+    # walked back from the load, which stays finite where the ABCD terms overflow
+    zin = 1.0 / (1.0 / load + y_end)
+    for index in range(sections):
+        arm = y if index < sections - 1 else y_end
+        zin = 1.0 / (1.0 / (zin + z) + arm)
+    return zin
+
+
 @dataclass(frozen=True)
 class Ladder:
-    """Pi cascade of lossy sections, then a lossless line carrying the delay."""
+    """Pi cascade of lossy sections, then a lossless line carrying the delay.
+
+    The shunt capacitance is series_l / z0**2 and the dielectric branches sit
+    close to the duals of the skin branches, so each section stays near
+    R/L = G/C and its impedance near z0.
+    """
 
     name: str
     sections: int
@@ -243,6 +270,10 @@ class Ladder:
     dielectric: tuple
     delay: float
     z0: float = 50.0
+
+    @property
+    def shunt_c(self):
+        return _round(self.series_l / self.z0**2)
 
     def dielectric_arm(self, end=False):
         if not end:
@@ -255,7 +286,8 @@ class Ladder:
 
     def shunt_admittance(self, frequency, end=False):
         s = 2j * np.pi * _frequencies(frequency)
-        return _dielectric_admittance(s, self.dielectric_arm(end))
+        shunt_c = _round(0.5 * self.shunt_c) if end else self.shunt_c
+        return _dielectric_admittance(s, self.dielectric_arm(end), shunt_c)
 
     def s_matrix(self, frequency, with_line=True):
         f = _frequencies(frequency)
@@ -279,6 +311,12 @@ class Ladder:
     def s21(self, frequency, with_line=True):
         return self.s_matrix(frequency, with_line)[:, 1, 0]
 
+    def input_impedance(self, frequency):
+        """Near-end impedance with z0 at the far end, which the T line passes unchanged."""
+        f = _frequencies(frequency)
+        return _pi_impedance(self.series_impedance(f), self.shunt_admittance(f),
+                             self.shunt_admittance(f, end=True), self.sections, self.z0)
+
     def loss_db(self, frequency=NYQUIST):
         return -20.0 * np.log10(np.abs(self.s21(frequency)))
 
@@ -298,10 +336,12 @@ class Ladder:
         lines = [f".subckt {self.name}_side in out"]
         junction = ["in"] + [f"j{index}" for index in range(1, self.sections + 1)]
 
-        # dielectric branches, halved at both ends
+        # shunt capacitance and dielectric branches, halved at both ends
         for index, node in enumerate(junction):
-            arm = self.dielectric_arm(end=index in (0, self.sections))
-            for branch, (r, c) in enumerate(arm, 1):
+            end = index in (0, self.sections)
+            shunt_c = _round(0.5 * self.shunt_c) if end else self.shunt_c
+            lines.append(f"cc{index} {node} 0 {shunt_c:.6g}")
+            for branch, (r, c) in enumerate(self.dielectric_arm(end), 1):
                 inner = f"d{index}_{branch}"
                 lines.append(f"rd{index}_{branch} {node} {inner} {r:.6g}")
                 lines.append(f"cd{index}_{branch} {inner} 0 {c:.6g}")
@@ -354,6 +394,21 @@ def pulse_response(transfer, step=PULSE_STEP, points=PULSE_POINTS, **pulse):
     return time, np.fft.irfft(source * transfer(frequency) / 2.0, points)
 
 
+def near_end_step(impedance, current=1e-3, termination=50.0, start=PULSE_START, edge=20e-12,
+                  step=PULSE_STEP, points=2**18):
+    """Near-end voltage for a current step into `termination` in parallel with impedance(f), by FFT.
+
+    The step is a pulse held for half the record, and the record must be long
+    enough for the line to settle before the pulse ends and again before it wraps.
+    """
+    time = np.arange(points) * step
+    frequency = np.fft.rfftfreq(points, step)
+    source = np.fft.rfft(trapezoid(time, start, points * step / 2.0, edge))
+    z = np.asarray(impedance(frequency), dtype=complex)
+    parallel = termination * z / (termination + z)
+    return time, current * np.fft.irfft(source * parallel, points)
+
+
 def _branch_fit(target, scale, frequency, count, corners):
     """Branches whose real parts x^2/(1+x^2) sum to target, error taken relative to scale."""
     x = (frequency[:, None] / corners[None, :]) ** 2
@@ -386,38 +441,49 @@ def fit_ladder(tr):
     cs = tr.section
     name = f"trace_{tr.name}"
     loss = float(tr.loss_db()[0])
-    sections = max(2, math.ceil(loss / SECTION_LOSS_DB))
+    sections = max(2, math.ceil(float(tr.loss_db(FIT_BAND[1])[0]) / SECTION_LOSS_DB))
     share = tr.length / sections
     series_r = _round(cs.rdc * share)
 
-    # branch real parts first, each judged against the section's whole loss
+    # start from balanced sections, Z0 alpha in series and alpha / Z0 in shunt,
+    # with the copper's DC resistance kept whole in series for the DC gain
     wide = np.geomspace(FIT_BAND[0], 2 * FIT_BAND[1], 200)
-    alpha = (cs.resistance(wide) / (2 * cs.z0) + cs.conductance(wide) * cs.z0 / 2) * share
-    r, fr = _branch_fit(cs.rs * np.sqrt(wide) * share, 2 * cs.z0 * alpha, wide, SKIN_BRANCHES,
-                        np.geomspace(3e7, 1e10, SKIN_BRANCHES))
-    g, fg = _branch_fit(cs.conductance(wide) * share, 2 * alpha / cs.z0, wide, DIELECTRIC_BRANCHES,
-                        np.geomspace(1e8, 2e10, DIELECTRIC_BRANCHES))
+    series_loss = cs.z0 * tr.attenuation(wide) * share
+    r, fr = _branch_fit(np.maximum(series_loss - series_r, 0.0), series_loss, wide, SKIN_BRANCHES,
+                        np.geomspace(*FIT_BAND, SKIN_BRANCHES))
+
+    # the shunt dual of the DC resistance comes in through its own branch above
+    # about 15 MHz, because below that R is close to wL and the exact line's
+    # input impedance climbs towards Z0 + Rdc as well
+    g = np.append(r, series_r) / cs.z0**2
+    fg = np.append(fr, 15e6)
     branches = np.log(np.concatenate([r, fr, g, fg]))
 
-    # then the cascade's |S21| in dB, weighted towards Nyquist
+    # then |S21| weighted towards Nyquist, and |Zin| with 50 ohm at the far end
     band = np.append(np.geomspace(*FIT_BAND, FIT_POINTS), NYQUIST)
     weight = 1.0 + 3.0 * np.exp(-0.5 * np.log(band / NYQUIST) ** 2)
     weight[-1] = 10.0
     exact_db = 20.0 * np.log10(np.abs(tr.s21(band)))
+    exact_impedance_db = 20.0 * np.log10(np.abs(tr.input_impedance(band)))
     s = 2j * np.pi * band
 
     def residual(q):
         lx, skin, dielectric = _unpack(q, SKIN_BRANCHES, DIELECTRIC_BRANCHES)
-        y = _dielectric_admittance(s, dielectric)
-        a, b, c, d = _pi_cascade(_skin_impedance(s, series_r, lx, skin), y, y / 2.0, sections)
-        s21 = 2.0 / (a + b / cs.z0 + c * cs.z0 + d)
-        return weight * (20.0 * np.log10(np.abs(s21)) - exact_db)
+        z = _skin_impedance(s, series_r, lx, skin)
+        y = _dielectric_admittance(s, dielectric, lx / cs.z0**2)
+        with np.errstate(all="ignore"):
+            a, b, c, d = _pi_cascade(z, y, y / 2.0, sections)
+            s21_db = 20.0 * np.log10(np.abs(2.0 / (a + b / cs.z0 + c * cs.z0 + d)))
+            impedance_db = 20.0 * np.log10(np.abs(_pi_impedance(z, y, y / 2.0, sections, cs.z0)))
+        error = np.concatenate([weight * (s21_db - exact_db),
+                                IMPEDANCE_WEIGHT * (impedance_db - exact_impedance_db)])
+        return np.where(np.isfinite(error), error, 1e3)
 
-    # the extra series inductance offsets the dielectric branches' capacitance,
-    # and the fit has more than one minimum in it, so it starts from three values of it
+    # the series inductance trades against the branches' own reactance and the
+    # fit has more than one minimum in it, so it starts from three values of it
     best = None
-    for lx in (0.5e-9 * share, 2e-9 * share, 5e-9 * share):
-        result = least_squares(residual, np.append(branches, math.log(lx)), max_nfev=1000)
+    for lx in (1e-12, 0.5e-9 * share, 2e-9 * share):
+        result = least_squares(residual, np.append(branches, math.log(lx)), max_nfev=2000)
         if best is None or result.cost < best.cost:
             best = result
 
@@ -427,11 +493,16 @@ def fit_ladder(tr):
     dielectric = tuple((_round(r), _round(c)) for r, c in dielectric)
     ladder = Ladder(name, sections, series_r, lx, skin, dielectric, 0.0, cs.z0)
 
+    checked = band <= CHECK_BAND
     error = 20.0 * np.log10(np.abs(ladder.s21(band, False))) - exact_db
     nyquist = float(ladder.loss_db()[0]) - loss
-    worst = float(np.max(np.abs(error[band <= CHECK_BAND])))
+    worst = float(np.max(np.abs(error[checked])))
     if abs(nyquist) > MAX_FIT_ERROR_NYQUIST_DB or worst > MAX_FIT_ERROR_DB:
         raise RuntimeError(f"{name}: ladder fit off by {nyquist:+.3f} dB at 1 GHz, {worst:.3f} dB worst")
+    ratio = np.abs(ladder.input_impedance(band[checked]) / tr.input_impedance(band[checked]))
+    departure = float(np.max(np.abs(ratio - 1.0)))
+    if departure > MAX_IMPEDANCE_ERROR:
+        raise RuntimeError(f"{name}: ladder |Zin| off by {departure:.1%}")
 
     # the T line takes l/v less the ladder's own delay, set so that the
     # one-UI pulse lines up with the exact one in the least-squares sense,

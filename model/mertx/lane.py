@@ -44,7 +44,7 @@ class LaneSetup:
     words: int = 14
     ph0_first: float = 1.0e-9
     reset_release: float = 5.3e-9
-    settle: float = 40e-9
+    settle: float = 25e-9
     compare_bits: int = 127
     standins: tuple = ()
 
@@ -216,7 +216,10 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     stop = setup.stop_time(trace_delay)
     supplies = " ".join(f"i({s})" for s in SUPPLIES)
     lines += [
-        f".tran 1p {_ps(stop)} 0 5p",
+        # gear and a 20 ps step ceiling: trapezoidal steps ring on the switch nodes and cost
+        # twice the Newton iterations, with no change to a 500 ps eye
+        ".options klu method=gear",
+        f".tran 1p {_ps(stop)} 0 20p",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

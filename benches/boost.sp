@@ -1,0 +1,95 @@
+mertx pre-emphasis boost at the pads through the long trace
+
+.include channel/trace_long.spice
+
+* swing 3, pulse current 3, pulse duration 3
+.param bs0=1 bs1=1 bs2=0 bi0=1 bi1=1 bd0=1 bd1=1 bd2=0
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* 16 ones then 16 zeros, through a latch output and two series gates
+vdata din 0 pulse({vdd} 0 1n 100p 100p 7.9n 16n)
+rdata din dq 200
+xlin dl dq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlip dl dq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg1n dl vdd dm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1p dl vss dm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2n dm vdd y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2p dm vss y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffn y vss off vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoffp y vdd off vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+voff off 0 0.9
+
+* reference current and common-mode reference
+iiref 0 iref 100u
+rref iref 0 1meg
+vcm cmsrc 0 0.9
+rcm cmsrc vcmref 10k
+
+* static codes
+vs0 s0 0 {bs0*vdd}
+vs1 s1 0 {bs1*vdd}
+vs2 s2 0 {bs2*vdd}
+vi0 i0 0 {bi0*vdd}
+vi1 i1 0 {bi1*vdd}
+vd0 d0 0 {bd0*vdd}
+vd1 d1 0 {bd1*vdd}
+vd2 d2 0 {bd2*vdd}
+
+xpre y dp dn vdd vss tx_predrv
+xpg dp dn d0 d1 d2 vdd pe_p pe_n pe_pb pe_nb vdd vss tx_pulsegen
+xbias iref vbn vdd vss tx_bias
+xcmfb vctr vcmref vbn vcmfb vdd vss tx_cmfb
+xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vdd vss tx_driver
+xpadp outp vdd vss tx_pad
+xpadn outn vdd vss tx_pad
+
+* long trace and far-end load
+xtrace outp outn farp farn trace_long
+rfar farp farn 100
+cfarp farp 0 200f
+cfarn farn 0 200f
+
+.control
+let pe_code = 3
+while pe_code >= 0
+  if pe_code < 3
+    let b0 = pe_code - 2*floor(pe_code/2)
+    let b1 = floor(pe_code/2)
+    alterparam bi0 = $&b0
+    alterparam bi1 = $&b1
+    reset
+  end
+  tran 5p 16.5n
+  let vdiff = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn)) / 2
+  meas tran peak_rise max vdiff from=1n to=3.5n
+  meas tran held_rise find vdiff at=8.9n
+  meas tran peak_fall min vdiff from=9n to=11.5n
+  meas tran held_fall find vdiff at=16.4n
+  let boost_rise = 20*log10(peak_rise/held_rise)
+  let boost_fall = 20*log10(peak_fall/held_fall)
+  let boost = boost_rise
+  if boost_fall < boost_rise
+    let boost = boost_fall
+  end
+  echo "boost_rise_db_pe$&pe_code = $&boost_rise"
+  echo "boost_fall_db_pe$&pe_code = $&boost_fall"
+  echo "boost_db_pe$&pe_code = $&boost"
+  if pe_code = 3
+    echo "boost_db = $&boost"
+    let settled_mvpp = 1000*(held_rise - held_fall)
+    echo "settled_mvpp = $&settled_mvpp"
+    meas tran cm_hi_rise max vcm from=1n to=3.5n
+    meas tran cm_lo_rise min vcm from=1n to=3.5n
+    meas tran cm_hi_fall max vcm from=9n to=11.5n
+    meas tran cm_lo_fall min vcm from=9n to=11.5n
+    let ripple = 1000*max(cm_hi_rise - cm_lo_rise, cm_hi_fall - cm_lo_fall)
+    echo "cm_ripple_mvpp = $&ripple"
+  end
+  let pe_code = pe_code - 1
+end
+.endc
+
+.end
