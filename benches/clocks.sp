@@ -1,4 +1,4 @@
-mertx clock buffers, 8:4 latch-mux and 4:1 mux
+mertx clock buffers, gearbox, 8:4 latch-mux and 4:1 mux
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -16,35 +16,69 @@ rph3 ph3s ph3 100
 vclk clks 0 pulse(0 {vdd} 0.56875n 62.5p 62.5p 1937.5p 4n)
 rclk clks clk 100
 
-* clock buffers at code 32
+* clock buffers, ph1 and ph2 trims set per run, clk250 at code 32
 xbuf0 ph0 vss vss vss vss vss vdd p0 pb0 vdd vss tx_clkbuf
-xbuf1 ph1 vss vss vss vss vss vdd p1 pb1 vdd vss tx_clkbuf
-xbuf2 ph2 vss vss vss vss vss vdd p2 pb2 vdd vss tx_clkbuf
+vtrim1_0 trim1_0 0 0
+vtrim1_1 trim1_1 0 0
+vtrim1_2 trim1_2 0 0
+vtrim1_3 trim1_3 0 0
+vtrim1_4 trim1_4 0 0
+vtrim1_5 trim1_5 0 {vdd}
+xbuf1 ph1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 p1 pb1 vdd vss tx_clkbuf
+vtrim2_0 trim2_0 0 0
+vtrim2_1 trim2_1 0 0
+vtrim2_2 trim2_2 0 0
+vtrim2_3 trim2_3 0 0
+vtrim2_4 trim2_4 0 0
+vtrim2_5 trim2_5 0 {vdd}
+xbuf2 ph2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 p2 pb2 vdd vss tx_clkbuf
 xbuf3 ph3 vss vss vss vss vss vdd p3 pb3 vdd vss tx_clkbuf
+* ckob of the clk250 buffer is left open, as in the lane
 xbufc clk vss vss vss vss vss vdd ck250 ck250b vdd vss tx_clkbuf
 
-* byte sources, 100 ps edges through 200 ohm
-* each byte changes 700 ps after the bench clk250 rise, about 350 ps after the buffered
-* edge, where the gearbox behind the clk250 buffer would change it
-* bytes 01 80 a5 5a f0 0f 36 c9 after 00
-vb0 b0s 0 pwl(0n 0 1.2375n 0 1.3625n {vdd} 5.2375n {vdd} 5.3625n 0 9.2375n 0 9.3625n {vdd} 13.2375n {vdd} 13.3625n 0 21.2375n 0 21.3625n {vdd} 25.2375n {vdd} 25.3625n 0 29.2375n 0 29.3625n {vdd})
-rb0 b0s b0 200
-vb1 b1s 0 pwl(0n 0 13.2375n 0 13.3625n {vdd} 17.2375n {vdd} 17.3625n 0 21.2375n 0 21.3625n {vdd} 29.2375n {vdd} 29.3625n 0)
-rb1 b1s b1 200
-vb2 b2s 0 pwl(0n 0 9.2375n 0 9.3625n {vdd} 13.2375n {vdd} 13.3625n 0 21.2375n 0 21.3625n {vdd} 29.2375n {vdd} 29.3625n 0)
-rb2 b2s b2 200
-vb3 b3s 0 pwl(0n 0 13.2375n 0 13.3625n {vdd} 17.2375n {vdd} 17.3625n 0 21.2375n 0 21.3625n {vdd} 25.2375n {vdd} 25.3625n 0 29.2375n 0 29.3625n {vdd})
-rb3 b3s b3 200
-vb4 b4s 0 pwl(0n 0 13.2375n 0 13.3625n {vdd} 21.2375n {vdd} 21.3625n 0 25.2375n 0 25.3625n {vdd} 29.2375n {vdd} 29.3625n 0)
-rb4 b4s b4 200
-vb5 b5s 0 pwl(0n 0 9.2375n 0 9.3625n {vdd} 13.2375n {vdd} 13.3625n 0 17.2375n 0 17.3625n {vdd} 21.2375n {vdd} 21.3625n 0 25.2375n 0 25.3625n {vdd} 29.2375n {vdd} 29.3625n 0)
-rb5 b5s b5 200
-vb6 b6s 0 pwl(0n 0 13.2375n 0 13.3625n {vdd} 21.2375n {vdd} 21.3625n 0 29.2375n 0 29.3625n {vdd})
-rb6 b6s b6 200
-vb7 b7s 0 pwl(0n 0 5.2375n 0 5.3625n {vdd} 13.2375n {vdd} 13.3625n 0 17.2375n 0 17.3625n {vdd} 21.2375n {vdd} 21.3625n 0 29.2375n 0 29.3625n {vdd})
-rb7 b7s b7 200
+* words, wsync and reset, 100 ps edges through 200 ohm
+* a word every 8 ns, 1 ns after the clk250 rise that starts it, so the gearbox
+* gives bytes 01 80 a5 5a f0 0f 36 c9 from the clk250 rise at 8.6 ns
+vw0 w0s 0 pwl(0n 0 5.5375n 0 5.6625n {vdd} 21.5375n {vdd} 21.6625n 0)
+rw0 w0s w0 200
+vw1 w1s 0 pwl(0n 0 29.5375n 0 29.6625n {vdd})
+rw1 w1s w1 200
+vw2 w2s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd} 21.5375n {vdd} 21.6625n 0 29.5375n 0 29.6625n {vdd})
+rw2 w2s w2 200
+vw3 w3s 0 pwl(0n 0)
+rw3 w3s w3 200
+vw4 w4s 0 pwl(0n 0 21.5375n 0 21.6625n {vdd})
+rw4 w4s w4 200
+vw5 w5s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd})
+rw5 w5s w5 200
+vw6 w6s 0 pwl(0n 0 21.5375n 0 21.6625n {vdd} 29.5375n {vdd} 29.6625n 0)
+rw6 w6s w6 200
+vw7 w7s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd} 29.5375n {vdd} 29.6625n 0)
+rw7 w7s w7 200
+vw8 w8s 0 pwl(0n 0 21.5375n 0 21.6625n {vdd})
+rw8 w8s w8 200
+vw9 w9s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd} 29.5375n {vdd} 29.6625n 0)
+rw9 w9s w9 200
+vw10 w10s 0 pwl(0n 0 21.5375n 0 21.6625n {vdd} 29.5375n {vdd} 29.6625n 0)
+rw10 w10s w10 200
+vw11 w11s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd})
+rw11 w11s w11 200
+vw12 w12s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd} 21.5375n {vdd} 21.6625n 0)
+rw12 w12s w12 200
+vw13 w13s 0 pwl(0n 0)
+rw13 w13s w13 200
+vw14 w14s 0 pwl(0n 0 13.5375n 0 13.6625n {vdd} 21.5375n {vdd} 21.6625n 0 29.5375n 0 29.6625n {vdd})
+rw14 w14s w14 200
+vw15 w15s 0 pwl(0n 0 5.5375n 0 5.6625n {vdd} 13.5375n {vdd} 13.6625n 0 29.5375n 0 29.6625n {vdd})
+rw15 w15s w15 200
+vwsync wsyncs 0 pwl(0n 0 5.5375n 0 5.6625n {vdd} 9.5375n {vdd} 9.6625n 0 13.5375n 0 13.6625n {vdd} 17.5375n {vdd} 17.6625n 0 21.5375n 0 21.6625n {vdd} 25.5375n {vdd} 25.6625n 0 29.5375n 0 29.6625n {vdd} 33.5375n {vdd} 33.6625n 0)
+rwsync wsyncs wsync 200
+* reset released before the first clk250 rise
+vrst rst_ns 0 pwl(0n 0 0.2375n 0 0.3625n {vdd})
+rrst rst_ns rst_n 200
 
 * data path
+xgb w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 ck250 rst_n wsync b0 b1 b2 b3 b4 b5 b6 b7 vdd vss tx_gearbox
 xm84 b0 b1 b2 b3 b4 b5 b6 b7 ck250 q0 q1 q2 q3 vdd vss tx_mux84
 xm4 q0 q1 q2 q3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 y vdd vss tx_mux4
 xpre y dp dn vdd vss tx_predrv
@@ -62,7 +96,6 @@ cw_pb1 pb1 0 10f
 cw_pb2 pb2 0 10f
 cw_pb3 pb3 0 10f
 cw_ck250 ck250 0 10f
-cw_ck250b ck250b 0 10f
 cw_q0 q0 0 10f
 cw_q1 q1 0 10f
 cw_q2 q2 0 10f
@@ -151,6 +184,7 @@ xsw7 sw7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 so7 sob7 vdd vss tx_clkbuf
 csw7 so7 0 20f
 cswb7 sob7 0 20f
 
+.options klu
 .control
 save vdd clk ck250 ck250b y ph0s ph0 ph1 ph2 ph3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 q0 q1 q2 q3 so0 so1 so2 so3 so4 so5 so6 so7 sob0 sob1 sob2 sob3 sob4 sob5 sob6 sob7
 let tr = 0*vector(64)
@@ -209,7 +243,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = 0
 alter vt7_4 dc = 0
 alter vt7_5 dc = 0
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r0 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f0 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -308,7 +342,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = $vhigh
 alter vt7_4 dc = 0
 alter vt7_5 dc = 0
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r8 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f8 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -407,7 +441,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = 0
 alter vt7_4 dc = $vhigh
 alter vt7_5 dc = 0
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r16 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f16 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -506,7 +540,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = $vhigh
 alter vt7_4 dc = $vhigh
 alter vt7_5 dc = 0
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r24 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f24 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -605,7 +639,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = 0
 alter vt7_4 dc = 0
 alter vt7_5 dc = $vhigh
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r32 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f32 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -704,7 +738,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = $vhigh
 alter vt7_4 dc = 0
 alter vt7_5 dc = $vhigh
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r40 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f40 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -803,7 +837,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = 0
 alter vt7_4 dc = $vhigh
 alter vt7_5 dc = $vhigh
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r48 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f48 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -902,7 +936,7 @@ alter vt7_2 dc = $vhigh
 alter vt7_3 dc = $vhigh
 alter vt7_4 dc = $vhigh
 alter vt7_5 dc = $vhigh
-tran 10p 3.5n
+tran 10p 4n
 let half = v(vdd)[0]/2
 meas tran r56 trig v(ph0s) val=$&half rise=2 targ v(so0) val=$&half rise=2
 meas tran f56 trig v(ph0s) val=$&half fall=1 targ v(so0) val=$&half fall=1
@@ -954,7 +988,29 @@ let trimduty = max(trimduty, abs(r63 - f63))
 let trimskew = max(trimskew, abs(x63))
 destroy all
 
-* data path run, sweep buffers back at code 32
+let smin = 1
+let smax = -1
+let code = 0
+while code < 63
+  let step = tr[code + 1] - tr[code]
+  let smin = min(smin, step)
+  let smax = max(smax, step)
+  let code = code + 1
+end
+let smin = smin*1e12
+let smax = smax*1e12
+let reachlo = (tr[32] - tr[0])*1e12
+let reachhi = (tr[63] - tr[32])*1e12
+let trimduty = trimduty/2e-9*100
+let trimskew = trimskew*1e12
+echo "trim_skew_max_ps = $&trimskew"
+echo "trim_step_min_ps = $&smin"
+echo "trim_step_max_ps = $&smax"
+echo "trim_reach_below_ps = $&reachlo"
+echo "trim_reach_above_ps = $&reachhi"
+echo "trim_duty_error_pct = $&trimduty"
+
+* data path, sweep buffers back at code 32
 alter vt0_0 dc = 0
 alter vt0_1 dc = 0
 alter vt0_2 dc = 0
@@ -1003,7 +1059,19 @@ alter vt7_2 dc = 0
 alter vt7_3 dc = 0
 alter vt7_4 dc = 0
 alter vt7_5 dc = $vhigh
-tran 10p 35.65n
+alter vtrim1_0 dc = 0
+alter vtrim1_1 dc = 0
+alter vtrim1_2 dc = 0
+alter vtrim1_3 dc = 0
+alter vtrim1_4 dc = 0
+alter vtrim1_5 dc = $vhigh
+alter vtrim2_0 dc = 0
+alter vtrim2_1 dc = 0
+alter vtrim2_2 dc = 0
+alter vtrim2_3 dc = 0
+alter vtrim2_4 dc = 0
+alter vtrim2_5 dc = $vhigh
+tran 10p 43.65n
 let half = v(vdd)[0]/2
 
 * insertion delay, duty and skew at code 32
@@ -1045,117 +1113,79 @@ let ins = dr_clk250*1e12
 echo "clkbuf_delay_clk250_ps = $&ins"
 let skew = skew*1e12
 echo "clkbuf_skew_ps = $&skew"
-* the clk250 buffer drives the 8:4 mux on cko alone, so its skew is printed apart
+* the clk250 buffer drives the gearbox and the 8:4 mux on cko and leaves ckob open,
+* so its skew is printed apart
 echo "clkbuf_skew_clk250_ps = $&skew250"
 * duty error in percent of the 2 ns period, clk250 scaled to its own 4 ns
 let duty = duty/2e-9*100
 echo "duty_error_pct = $&duty"
 
-* q delay after each buffered clk250 edge that moves a lane
+* q changes after each buffered clk250 edge, against lane 3 and lane 0 closing
 let qmin = 1
 let qmax = 0
-meas tran tq0 trig v(ck250) val=$&half fall=1 targ v(q0) val=$&half cross=1
-let qmin = min(qmin, tq0)
-let qmax = max(qmax, tq0)
-meas tran tq1 trig v(ck250) val=$&half rise=2 targ v(q0) val=$&half cross=2
-let qmin = min(qmin, tq1)
-let qmax = max(qmax, tq1)
-meas tran tq2 trig v(ck250) val=$&half rise=3 targ v(q3) val=$&half cross=1
-let qmin = min(qmin, tq2)
-let qmax = max(qmax, tq2)
-meas tran tq3 trig v(ck250) val=$&half fall=3 targ v(q0) val=$&half cross=3
-let qmin = min(qmin, tq3)
-let qmax = max(qmax, tq3)
-meas tran tq4 trig v(ck250) val=$&half fall=3 targ v(q2) val=$&half cross=1
-let qmin = min(qmin, tq4)
-let qmax = max(qmax, tq4)
-meas tran tq5 trig v(ck250) val=$&half fall=3 targ v(q3) val=$&half cross=2
-let qmin = min(qmin, tq5)
-let qmax = max(qmax, tq5)
-meas tran tq6 trig v(ck250) val=$&half rise=4 targ v(q0) val=$&half cross=4
-let qmin = min(qmin, tq6)
-let qmax = max(qmax, tq6)
-meas tran tq7 trig v(ck250) val=$&half rise=4 targ v(q1) val=$&half cross=1
-let qmin = min(qmin, tq7)
-let qmax = max(qmax, tq7)
-meas tran tq8 trig v(ck250) val=$&half rise=4 targ v(q2) val=$&half cross=2
-let qmin = min(qmin, tq8)
-let qmax = max(qmax, tq8)
-meas tran tq9 trig v(ck250) val=$&half rise=4 targ v(q3) val=$&half cross=3
-let qmin = min(qmin, tq9)
-let qmax = max(qmax, tq9)
-meas tran tq10 trig v(ck250) val=$&half rise=5 targ v(q0) val=$&half cross=5
-let qmin = min(qmin, tq10)
-let qmax = max(qmax, tq10)
-meas tran tq11 trig v(ck250) val=$&half rise=5 targ v(q1) val=$&half cross=2
-let qmin = min(qmin, tq11)
-let qmax = max(qmax, tq11)
-meas tran tq12 trig v(ck250) val=$&half rise=5 targ v(q2) val=$&half cross=3
-let qmin = min(qmin, tq12)
-let qmax = max(qmax, tq12)
-meas tran tq13 trig v(ck250) val=$&half rise=5 targ v(q3) val=$&half cross=4
-let qmin = min(qmin, tq13)
-let qmax = max(qmax, tq13)
-meas tran tq14 trig v(ck250) val=$&half fall=5 targ v(q0) val=$&half cross=6
-let qmin = min(qmin, tq14)
-let qmax = max(qmax, tq14)
-meas tran tq15 trig v(ck250) val=$&half fall=5 targ v(q2) val=$&half cross=4
-let qmin = min(qmin, tq15)
-let qmax = max(qmax, tq15)
-meas tran tq16 trig v(ck250) val=$&half rise=6 targ v(q0) val=$&half cross=7
-let qmin = min(qmin, tq16)
-let qmax = max(qmax, tq16)
-meas tran tq17 trig v(ck250) val=$&half rise=6 targ v(q1) val=$&half cross=3
-let qmin = min(qmin, tq17)
-let qmax = max(qmax, tq17)
-meas tran tq18 trig v(ck250) val=$&half rise=6 targ v(q2) val=$&half cross=5
-let qmin = min(qmin, tq18)
-let qmax = max(qmax, tq18)
-meas tran tq19 trig v(ck250) val=$&half rise=6 targ v(q3) val=$&half cross=5
-let qmin = min(qmin, tq19)
-let qmax = max(qmax, tq19)
-meas tran tq20 trig v(ck250) val=$&half rise=7 targ v(q0) val=$&half cross=8
-let qmin = min(qmin, tq20)
-let qmax = max(qmax, tq20)
-meas tran tq21 trig v(ck250) val=$&half rise=7 targ v(q1) val=$&half cross=4
-let qmin = min(qmin, tq21)
-let qmax = max(qmax, tq21)
-meas tran tq22 trig v(ck250) val=$&half rise=7 targ v(q2) val=$&half cross=6
-let qmin = min(qmin, tq22)
-let qmax = max(qmax, tq22)
-meas tran tq23 trig v(ck250) val=$&half rise=7 targ v(q3) val=$&half cross=6
-let qmin = min(qmin, tq23)
-let qmax = max(qmax, tq23)
-meas tran tq24 trig v(ck250) val=$&half fall=7 targ v(q1) val=$&half cross=5
-let qmin = min(qmin, tq24)
-let qmax = max(qmax, tq24)
-meas tran tq25 trig v(ck250) val=$&half fall=7 targ v(q2) val=$&half cross=7
-let qmin = min(qmin, tq25)
-let qmax = max(qmax, tq25)
-meas tran tq26 trig v(ck250) val=$&half rise=8 targ v(q0) val=$&half cross=9
-let qmin = min(qmin, tq26)
-let qmax = max(qmax, tq26)
-meas tran tq27 trig v(ck250) val=$&half rise=8 targ v(q2) val=$&half cross=8
-let qmin = min(qmin, tq27)
-let qmax = max(qmax, tq27)
-meas tran tq28 trig v(ck250) val=$&half fall=8 targ v(q1) val=$&half cross=6
-let qmin = min(qmin, tq28)
-let qmax = max(qmax, tq28)
-meas tran tq29 trig v(ck250) val=$&half fall=8 targ v(q3) val=$&half cross=7
-let qmin = min(qmin, tq29)
-let qmax = max(qmax, tq29)
-meas tran tq30 trig v(ck250) val=$&half rise=9 targ v(q0) val=$&half cross=10
-let qmin = min(qmin, tq30)
-let qmax = max(qmax, tq30)
-meas tran tq31 trig v(ck250) val=$&half rise=9 targ v(q2) val=$&half cross=9
-let qmin = min(qmin, tq31)
-let qmax = max(qmax, tq31)
+let setup = 1
+let hold = 1
+let edge = 3
+while edge < 22
+  meas tran tedge when v(ck250)=$&half cross=$&edge
+  let tend = tedge + 1e-9
+  let first = 1
+  let last = 0
+  meas tran qhi max v(q0) from=$&tedge to=$&tend
+  meas tran qlo min v(q0) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q0)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q0)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q1) from=$&tedge to=$&tend
+  meas tran qlo min v(q1) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q1)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q1)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q2) from=$&tedge to=$&tend
+  meas tran qlo min v(q2) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q2)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q2)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q3) from=$&tedge to=$&tend
+  meas tran qlo min v(q3) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q3)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q3)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  if last > 0
+    let qmin = min(qmin, first - tedge)
+    let qmax = max(qmax, last - tedge)
+    let tfrom = tedge - 1e-9
+    meas tran tclose3 when v(p1)=$&half fall=1 from=$&tfrom
+    let tfrom = tedge - 0.5e-9
+    meas tran tclose0 when v(p2)=$&half fall=1 from=$&tfrom
+    let setup = min(setup, tclose0 - last)
+    let hold = min(hold, first - tclose3)
+  end
+  let edge = edge + 1
+end
 let qmin = qmin*1e12
 let qmax = qmax*1e12
 echo "mux84_delay_min_ps = $&qmin"
 echo "mux84_delay_max_ps = $&qmax"
+let setup = setup*1e12
+let hold = hold*1e12
+echo "setup_slack_ps = $&setup"
+echo "hold_slack_ps = $&hold"
 
 * y sampled at the ui centres behind the buffered ph0
+let sent = 0*vector(64)
 let sent = 0*vector(64)
 let sent[0] = 1
 let sent[15] = 1
@@ -1186,7 +1216,7 @@ let sent[63] = 1
 let errors = 0
 let k = 0
 while k < 64
-  let ts = 3.25e-9 + dr_ph0 + 0.5e-9*k
+  let ts = 11.25e-9 + dr_ph0 + 0.5e-9*k
   meas tran yk find v(y) at=$&ts
   let got = yk gt half
   let errors = errors + abs(got - sent[k])
@@ -1194,28 +1224,246 @@ while k < 64
 end
 echo "serial_bits = 64"
 echo "serial_errors = $&errors"
+destroy all
 
-let smin = 1
-let smax = -1
-let code = 0
-while code < 63
-  let step = tr[code + 1] - tr[code]
-  let smin = min(smin, step)
-  let smax = max(smax, step)
-  let code = code + 1
+* lane 3 hold with ph1 at its latest
+alter vtrim1_0 dc = $vhigh
+alter vtrim1_1 dc = $vhigh
+alter vtrim1_2 dc = $vhigh
+alter vtrim1_3 dc = $vhigh
+alter vtrim1_4 dc = $vhigh
+alter vtrim1_5 dc = $vhigh
+alter vtrim2_0 dc = 0
+alter vtrim2_1 dc = 0
+alter vtrim2_2 dc = 0
+alter vtrim2_3 dc = 0
+alter vtrim2_4 dc = 0
+alter vtrim2_5 dc = $vhigh
+tran 10p 43.65n
+let half = v(vdd)[0]/2
+
+meas tran dr_ph0 trig v(ph0) val=$&half rise=2 targ v(p0) val=$&half rise=2
+
+* q changes after each buffered clk250 edge, against lane 3 and lane 0 closing
+let qmin = 1
+let qmax = 0
+let setup = 1
+let hold = 1
+let edge = 3
+while edge < 22
+  meas tran tedge when v(ck250)=$&half cross=$&edge
+  let tend = tedge + 1e-9
+  let first = 1
+  let last = 0
+  meas tran qhi max v(q0) from=$&tedge to=$&tend
+  meas tran qlo min v(q0) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q0)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q0)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q1) from=$&tedge to=$&tend
+  meas tran qlo min v(q1) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q1)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q1)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q2) from=$&tedge to=$&tend
+  meas tran qlo min v(q2) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q2)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q2)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q3) from=$&tedge to=$&tend
+  meas tran qlo min v(q3) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q3)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q3)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  if last > 0
+    let qmin = min(qmin, first - tedge)
+    let qmax = max(qmax, last - tedge)
+    let tfrom = tedge - 1e-9
+    meas tran tclose3 when v(p1)=$&half fall=1 from=$&tfrom
+    let tfrom = tedge - 0.5e-9
+    meas tran tclose0 when v(p2)=$&half fall=1 from=$&tfrom
+    let setup = min(setup, tclose0 - last)
+    let hold = min(hold, first - tclose3)
+  end
+  let edge = edge + 1
 end
-let smin = smin*1e12
-let smax = smax*1e12
-let reachlo = (tr[32] - tr[0])*1e12
-let reachhi = (tr[63] - tr[32])*1e12
-let trimduty = trimduty/2e-9*100
-let trimskew = trimskew*1e12
-echo "trim_skew_max_ps = $&trimskew"
-echo "trim_step_min_ps = $&smin"
-echo "trim_step_max_ps = $&smax"
-echo "trim_reach_below_ps = $&reachlo"
-echo "trim_reach_above_ps = $&reachhi"
-echo "trim_duty_error_pct = $&trimduty"
+let setup = setup*1e12
+let hold = hold*1e12
+echo "setup_slack_trim1_63_ps = $&setup"
+echo "hold_slack_trim1_63_ps = $&hold"
+
+* y sampled at the ui centres behind the buffered ph0
+let sent = 0*vector(64)
+let sent = 0*vector(64)
+let sent[0] = 1
+let sent[15] = 1
+let sent[16] = 1
+let sent[18] = 1
+let sent[21] = 1
+let sent[23] = 1
+let sent[25] = 1
+let sent[27] = 1
+let sent[28] = 1
+let sent[30] = 1
+let sent[36] = 1
+let sent[37] = 1
+let sent[38] = 1
+let sent[39] = 1
+let sent[40] = 1
+let sent[41] = 1
+let sent[42] = 1
+let sent[43] = 1
+let sent[49] = 1
+let sent[50] = 1
+let sent[52] = 1
+let sent[53] = 1
+let sent[56] = 1
+let sent[59] = 1
+let sent[62] = 1
+let sent[63] = 1
+let errors = 0
+let k = 0
+while k < 64
+  let ts = 11.25e-9 + dr_ph0 + 0.5e-9*k
+  meas tran yk find v(y) at=$&ts
+  let got = yk gt half
+  let errors = errors + abs(got - sent[k])
+  let k = k + 1
+end
+echo "serial_errors_trim1_63 = $&errors"
+destroy all
+
+* lane 0 setup with ph2 at its earliest
+alter vtrim1_0 dc = 0
+alter vtrim1_1 dc = 0
+alter vtrim1_2 dc = 0
+alter vtrim1_3 dc = 0
+alter vtrim1_4 dc = 0
+alter vtrim1_5 dc = $vhigh
+alter vtrim2_0 dc = 0
+alter vtrim2_1 dc = 0
+alter vtrim2_2 dc = 0
+alter vtrim2_3 dc = 0
+alter vtrim2_4 dc = 0
+alter vtrim2_5 dc = 0
+tran 10p 43.65n
+let half = v(vdd)[0]/2
+
+meas tran dr_ph0 trig v(ph0) val=$&half rise=2 targ v(p0) val=$&half rise=2
+
+* q changes after each buffered clk250 edge, against lane 3 and lane 0 closing
+let qmin = 1
+let qmax = 0
+let setup = 1
+let hold = 1
+let edge = 3
+while edge < 22
+  meas tran tedge when v(ck250)=$&half cross=$&edge
+  let tend = tedge + 1e-9
+  let first = 1
+  let last = 0
+  meas tran qhi max v(q0) from=$&tedge to=$&tend
+  meas tran qlo min v(q0) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q0)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q0)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q1) from=$&tedge to=$&tend
+  meas tran qlo min v(q1) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q1)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q1)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q2) from=$&tedge to=$&tend
+  meas tran qlo min v(q2) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q2)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q2)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  meas tran qhi max v(q3) from=$&tedge to=$&tend
+  meas tran qlo min v(q3) from=$&tedge to=$&tend
+  if qhi > half & qlo < half
+    meas tran tq when v(q3)=$&half cross=1 from=$&tedge to=$&tend
+    let first = min(first, tq)
+    meas tran tq when v(q3)=$&half cross=last from=$&tedge to=$&tend
+    let last = max(last, tq)
+  end
+  if last > 0
+    let qmin = min(qmin, first - tedge)
+    let qmax = max(qmax, last - tedge)
+    let tfrom = tedge - 1e-9
+    meas tran tclose3 when v(p1)=$&half fall=1 from=$&tfrom
+    let tfrom = tedge - 0.5e-9
+    meas tran tclose0 when v(p2)=$&half fall=1 from=$&tfrom
+    let setup = min(setup, tclose0 - last)
+    let hold = min(hold, first - tclose3)
+  end
+  let edge = edge + 1
+end
+let setup = setup*1e12
+let hold = hold*1e12
+echo "setup_slack_trim2_0_ps = $&setup"
+echo "hold_slack_trim2_0_ps = $&hold"
+
+* y sampled at the ui centres behind the buffered ph0
+let sent = 0*vector(64)
+let sent = 0*vector(64)
+let sent[0] = 1
+let sent[15] = 1
+let sent[16] = 1
+let sent[18] = 1
+let sent[21] = 1
+let sent[23] = 1
+let sent[25] = 1
+let sent[27] = 1
+let sent[28] = 1
+let sent[30] = 1
+let sent[36] = 1
+let sent[37] = 1
+let sent[38] = 1
+let sent[39] = 1
+let sent[40] = 1
+let sent[41] = 1
+let sent[42] = 1
+let sent[43] = 1
+let sent[49] = 1
+let sent[50] = 1
+let sent[52] = 1
+let sent[53] = 1
+let sent[56] = 1
+let sent[59] = 1
+let sent[62] = 1
+let sent[63] = 1
+let errors = 0
+let k = 0
+while k < 64
+  let ts = 11.25e-9 + dr_ph0 + 0.5e-9*k
+  meas tran yk find v(y) at=$&ts
+  let got = yk gt half
+  let errors = errors + abs(got - sent[k])
+  let k = k + 1
+end
+echo "serial_errors_trim2_0 = $&errors"
+destroy all
+
 .endc
 
 .end

@@ -29,23 +29,24 @@ xmp_b b a vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.1
 
 * split into true and complement
 * the always-on pass gate stands in for one inverter delay so c and d switch together
-xmn_c c b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_c c b vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xmn_d d vdd b vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xmp_d d vss b vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmn_c c b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmp_c c b vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=13.92 ps=13.92
+xmn_d d vdd b vss sky130_fd_pr__nfet_01v8 w=3.27 l=0.15 ad=0.948 as=0.948 pd=7.12 ps=7.12
+xmp_d d vss b vdd sky130_fd_pr__pfet_01v8 w=6.54 l=0.15 ad=1.897 as=1.897 pd=13.66 ps=13.66
 
 * cross-coupled pair pulls the crossing of c and d together
-xmn_x1 c d vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
-xmp_x1 c d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmn_x2 d c vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84
-xmp_x2 d c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmn_x1 c d vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.238 as=0.238 pd=2.22 ps=2.22
+xmp_x1 c d vdd vdd sky130_fd_pr__pfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86
+xmn_x2 d c vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.238 as=0.238 pd=2.22 ps=2.22
+xmp_x2 d c vdd vdd sky130_fd_pr__pfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86
 
 * output stages, equal so the skew stays in the split
-* about 30 ff of gates and wire on each output
-xmn_o cko c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_o cko c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_ob ckob d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_ob ckob d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sized for the clk250 load of about 90 ff (gearbox clock pins, 8:4 mux, wire) so the clk250
+* buffer stays within about 50 ps of the phase buffers with their 20 ff
+xmn_o cko c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_o cko c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_ob ckob d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_ob ckob d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 * trim node runs along the capacitor bank, 40 um

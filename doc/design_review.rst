@@ -24,7 +24,7 @@ First review
      - blocks pulse_min
      - Code 0 is the undelayed tap (at most 95 ps at tt, 140 ps at ss) and code 7 reaches at least 440 ps at
        tt and 315 ps at ff.
-     - ``pulse`` bench, run at tt, ss and ff.
+     - ``pulse`` bench at tt, ss and ff: code 0 is 88, 121 and 71 ps and code 7 is 821, 1120 and 611 ps.
    * - R2
      - A trim step follows the gate delay of its node and is half as large at ff. A 5-bit trim reaches only
        23 to 30 ps above code 16 at ff, so a 30 ps skew with comparator offset saturates the search.
@@ -49,31 +49,33 @@ First review
        limit before mirror error and poly heads.
      - degrades swing
      - Main current 2.3 + 0.5 swing mA, 3.8 mA at the default code. Termination sized by the model's total.
-     - ``driver`` bench at tt, ss and ff.
+     - ``driver`` bench at tt, ss and ff: 391, 427 and 355 mVpp.
    * - R6
      - With 4 mA of main and 4 mA of pulse current the pads see 50 ohm at the edge and about 52 ohm settled,
        for an ideal boost of only 5.2 dB.
      - blocks boost
      - Pulse current 1.5 (1 + pe_i) mA, 6 mA at pe_i 3, for an ideal 7.5 dB.
-     - ``boost`` bench at tt, ss and ff.
+     - ``boost`` bench at tt, ss and ff: 8.3, 7.1 and 9.6 dB. The pulse current code moves it little, which stays open in signoff/pending.
    * - R7
      - The 0.8 UI lead of clk250 was set at the pins, but the latches close on buffered phases about 200 ps
        later, so lane 3 closes 6 ps after the 8:4 output may change.
      - blocks prbs
      - clk250 passes through its own tx_clkbuf at code 32, so the insertion delays cancel.
-     - ``lane`` bench at tt with clk250 through its own buffer. The trim extremes wait for the ``phase``
-       bench.
+     - ``lane`` bench at tt with clk250 through its own buffer: 0 errors in 127 bits. At ss the lane 0
+       latch still misses its setup (21 errors), which stays open in signoff/pending.
    * - R8
      - With only pe_p and pe_n, both low between pulses, the PMOS pulse switches are both on and push up to
        3 mA into the output common mode.
      - blocks vcm
      - tx_pulsegen gives pe_pb and pe_nb from the same final stage, so idle opens all four pulse switches.
-     - ``driver`` and ``boost`` benches print the common-mode ripple at pulse edges.
+     - ``driver`` and ``boost`` benches print the common-mode ripple at pulse edges: 28 to 51 mV pp in the
+       driver bench, over the 20 mV target, which stays open in signoff/pending.
    * - R9
      - At swing 7 and pe_i 3 at ss the pads reach 1.19 V, leaving about 0.5 V for a top source and its switch.
      - degrades boost and eye margin
      - Sources and switches deliver 95 % of their current with 0.5 V, and the firmware prefers small codes.
-     - ``driver`` bench, second case at swing 7 and pe_i 3.
+     - ``driver`` bench, second case at swing 7 and pe_i 3: 88 and 81 % at tt, 74 and 64 % at ss, 95 and
+       94 % at ff. Open at tt and ss in signoff/pending.
 
 Second review
 -------------

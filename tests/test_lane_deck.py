@@ -92,3 +92,16 @@ def test_standins_drop_only_their_cells():
     ])
     kept = lane.without_cells(netlist, ("tx_pad",))
     assert "tx_pad" not in kept and ".subckt tx_bias" in kept and "xm vbn" in kept
+
+
+def test_clocks_are_1p8_v_with_real_edges_through_100_ohm():
+    text = lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "d")
+    for name in ("ph0", "ph1", "ph2", "ph3", "clk250"):
+        source = re.search(rf"^v{name} {name}_src 0 pulse\((.*)\)$", text, flags=re.M).group(1).split()
+        assert source[1] == "1.8"
+        assert float(source[3].rstrip("p")) == pytest.approx(62.5)
+        assert float(source[4].rstrip("p")) == pytest.approx(62.5)
+        period = 8 * UI if name == "clk250" else 4 * UI
+        assert float(source[6].rstrip("p")) * 1e-12 == pytest.approx(period)
+        resistor = re.search(rf"^r{name} {name}_src {name}_in (\S+)$", text, flags=re.M).group(1)
+        assert resistor == "100"

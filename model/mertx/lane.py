@@ -8,6 +8,7 @@ from mertx.prbs import prbs7
 UI = 500e-12
 WORD_BITS = 16
 CLOCK_EDGE = 62.5e-12
+CLOCK_VOLTS = 1.8
 DATA_EDGE = 125e-12
 CLOCK_SOURCE_OHM = 100
 DATA_SOURCE_OHM = 200
@@ -110,7 +111,7 @@ def _clock(name, node, first_rise, period):
     while delay < 0:
         delay += period
     return [
-        f"v{name} {name}_src 0 pulse(0 {{vdd}} {_ps(delay)} {_ps(CLOCK_EDGE)} {_ps(CLOCK_EDGE)} "
+        f"v{name} {name}_src 0 pulse(0 {CLOCK_VOLTS} {_ps(delay)} {_ps(CLOCK_EDGE)} {_ps(CLOCK_EDGE)} "
         f"{_ps(high)} {_ps(period)})",
         f"r{name} {name}_src {node} {CLOCK_SOURCE_OHM}",
     ]
@@ -218,7 +219,9 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     lines += [
         # gear and a 20 ps step ceiling: trapezoidal steps ring on the switch nodes and cost
         # twice the Newton iterations, with no change to a 500 ps eye
-        ".options klu method=gear",
+        # rshunt of 1 Gohm on every node lets gmin stepping find the operating point at ff, where
+        # it fails otherwise and the slow transient fallback takes over; it draws 2 nA a node
+        ".options klu method=gear rshunt=1e9",
         f".tran 1p {_ps(stop)} 0 20p",
         ".control",
         "set num_threads=1",
