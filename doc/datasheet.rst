@@ -133,8 +133,8 @@ the best phase and eye width is the span of phases at which every bit is right.
    * - bit errors
      - 0
      - 0
-     - 21
-     - LANE_FF_ERRORS
+     - 0
+     - 0
      - schematic, ``lane`` bench
    * - bits compared
      - at least 127
@@ -144,21 +144,21 @@ the best phase and eye width is the span of phases at which every bit is right.
      - schematic, ``lane`` bench
    * - eye height
      - at least 60 mV
-     - 118.8 mV
-     - closed
-     - LANE_FF_HEIGHT
+     - 138.4 mV
+     - 100.1 mV
+     - 125.4 mV
      - schematic, ``lane`` bench
    * - eye width
      - at least 0.5 UI
-     - 0.62 UI
-     - 0
-     - LANE_FF_WIDTH
+     - 0.72 UI
+     - 0.40 UI
+     - 0.72 UI
      - schematic, ``lane`` bench
    * - energy
      - at most 18 pJ/bit at tt
-     - 6.70 pJ/bit
-     - 5.83 pJ/bit
-     - LANE_FF_ENERGY
+     - 7.07 pJ/bit
+     - 6.22 pJ/bit
+     - 7.56 pJ/bit
      - schematic, ``lane`` bench
    * - common mode, 10 mismatch samples
      - 0.84 to 0.96 V
@@ -202,7 +202,9 @@ Block figures
 -------------
 
 These are first-cut targets of the blocks, measured on their benches. They are not rows of the
-specification.
+specification. The serialiser figures come from the ``clocks`` bench, which runs the four phase buffers, the
+clk250 buffer, the synthesised gearbox, tx_mux84, tx_mux4 and tx_predrv with a known byte sequence. Its slacks
+are taken at the tx_mux4 pins, and the retiming latches close about 100 ps later on their local clocks.
 
 .. list-table::
    :header-rows: 1
@@ -214,19 +216,39 @@ specification.
      - ff
    * - tx_mux84 delay after buffered clk250
      - 100 to 300 ps
-     - 187 to 213 ps
-     - 243 to 282 ps
-     - 142 to 163 ps
+     - 167 to 198 ps
+     - 221 to 256 ps
+     - 121 to 153 ps
+   * - lane 0 setup slack at tx_mux4, nominal and TRIM2 0
+     - positive
+     - 157 and 77 ps
+     - 83 and -9 ps
+     - 212 and 144 ps
+   * - lane 3 hold slack at tx_mux4, nominal and TRIM1 63
+     - positive
+     - 298 and 219 ps
+     - 358 and 268 ps
+     - 250 and 182 ps
    * - trim step
      - 1.4 to 3.5 ps
-     - 1.94 to 2.27 ps
-     - 2.21 to 2.68 ps
-     - 1.68 to 1.93 ps
+     - 2.29 to 2.60 ps
+     - 2.66 to 3.06 ps
+     - 1.79 to 2.07 ps
    * - trim reach below and above code 32
      - at least 40 ps at ff
-     - 70 and 65 ps
-     - 81 and 73 ps
-     - 57 and 55 ps
+     - 78 and 74 ps
+     - 95 and 86 ps
+     - 63 and 61 ps
+   * - phase buffer cko to ckob skew
+     - at most 5 ps
+     - 4.4 ps
+     - 2.3 ps
+     - 3.4 ps
+   * - phase buffer duty error at code 32
+     - within 2 %
+     - 1.2 %
+     - 1.3 %
+     - 1.2 %
    * - pulse start after the main edge
      - at most 20 ps
      - 26 ps
@@ -247,7 +269,7 @@ specification.
      - 37 mV
      - 28 mV
      - 51 mV
-   * - common-mode loop phase margin
+   * - common-mode loop phase margin, AC run outside the committed benches
      - at least 60 degrees
      - 71 degrees
      - 88 degrees
@@ -256,18 +278,20 @@ specification.
 Open items
 ----------
 
-The lane fails at ss, where the nibble from tx_mux84 reaches the lane 0 retiming latch about 90 ps before
-it closes. The clk250 buffer carries the whole 8:4 and gearbox clock load on cko and nothing on ckob, so it
-runs about 29 ps behind the phase buffers, and tx_mux84 takes up to 282 ps.
+The eye width at ss is 0.40 UI with the reset codes, under the 0.5 UI row. The pulse at pe_dur 3 outlasts a
+UI at ss and the firmware that would pick a shorter one is not built yet.
 
-The pulse current code has little effect. At tt the boost is 7.6, 7.9, 8.2 and 8.3 dB at pe_i 0 to 3,
-because the idle pulse sources collapse their drain nodes and dump that charge at every pulse start, so the
-pulse is mostly set by the drain capacitance of the source array.
+The pulse current code has little effect. At tt the boost is 7.6, 7.9, 8.2 and 8.3 dB at pe_i 0 to 3. The
+likely cause, inferred from the boost at pe_i 0 and not yet probed, is that the idle pulse sources collapse
+their drain nodes and dump that charge at every pulse start, so the pulse is set mostly by the drain
+capacitance of the source array.
 
 The common-mode ripple at pulse edges is 28 to 51 mV pp in the driver bench and 30 to 65 mV pp at the pads in
 the boost bench, against the 20 mV target. The current delivered at swing 7 and pe_i 3 falls short
 at tt and ss, because the top PMOS switch would need about 150 um, and so about 190 fF on dp and dn, to hold
-0.5 V. The drain capacitance is 240 fF at outp and 190 fF at outn against 150 fF.
+0.5 V. The drain capacitance, from an AC run of the driver alone outside the committed benches, is 240 fF at
+outp and 190 fF at outn against 150 fF. The clk250 buffer shows 53 to 65 ps from cko to ckob because ckob
+carries no load, which reaches no latch.
 
 ``signoff/pending`` lists these items with every row that is not met and every part that is not built
 yet: tx_phdet, the logic, the firmware, the link model, the layout of tx_driver and the four planted faults.

@@ -63,6 +63,34 @@ other and the duty within 1 %.
 The first tx_mux84 select path, a minimum-size delay chain driving 16 gates, gave 540 ps. The select and
 its complement are now made at equal depth from the clock, for 187 to 213 ps at tt.
 
+Serialiser timing
+-----------------
+
+With the synthesised gearbox on its output, the clk250 buffer ran 98 ps behind the phase buffers at ss and
+the lane made errors there. A stronger output stage in tx_clkbuf and low-threshold NMOS in tx_mux84 bring the
+8:4 delay to 221 to 256 ps at ss. The clk250 buffer still shows 53 to 65 ps from cko to ckob, because ckob
+carries no load, which does not reach any latch.
+
+The retiming latch in tx_mux4 needed more than 100 ps of setup, so tt failed with 87 ps of slack at the pins.
+A larger input stage and latch clocks three inverters behind p and pb move margin from hold, where there is
+plenty, to setup. A still larger input stage made it worse because it loads q.
+
+After a long run of zeros the transmission gates into the pre-driver reached only 0.83 V at the centre of a
+UI at ss. Larger latch output inverters and gates fixed it.
+
+In the ``clocks`` bench a trim sweep window of 3.5 ns became too short once the insertion delay passed
+500 ps, and the failed measures kept their old values, so a step of -498 ps was printed with no error. The
+window is now 4 ns. Sampling y at the nominal UI centres also read lane 1 too early at ss with TRIM1 at 63,
+so the bench samples at the centre of each UI as the buffered phases give it.
+
+Lane operating point
+--------------------
+
+At ff the operating point of the whole lane did not converge by gmin or source stepping, and ngspice fell
+back to its transient operating point, which took over 20 minutes. A 1 Gohm shunt on every node lets gmin
+stepping converge in seconds and draws about 2 nA a node. The lane also runs gear integration with a 20 ps
+step ceiling, because trapezoidal steps rang on the switch nodes and doubled the Newton iterations.
+
 Gearbox netlist
 ---------------
 

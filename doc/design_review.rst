@@ -30,7 +30,8 @@ First review
        23 to 30 ps above code 16 at ff, so a 30 ps skew with comparator offset saturates the search.
      - blocks ui_error at ff
      - 6-bit trims reset to 32, steps of 1.4 to 3.5 ps, at least 40 ps each side of code 32 at ff.
-     - ``clocks`` design bench prints step and reach at each corner. The ``phase`` bench is not built yet.
+     - ``clocks`` design bench at tt, ss and ff: steps of 1.79 to 3.06 ps, 61 and 63 ps of reach each side
+       of code 32 at ff, monotonic. The ``phase`` bench is not built yet.
    * - R3
      - Comparator offset moves the decision on a pattern and on its complement apart. A search on the pattern
        alone runs past the crossing at +5 mV offset and reports saturation on a lane with no skew.
@@ -61,8 +62,8 @@ First review
        later, so lane 3 closes 6 ps after the 8:4 output may change.
      - blocks prbs
      - clk250 passes through its own tx_clkbuf at code 32, so the insertion delays cancel.
-     - ``lane`` bench at tt with clk250 through its own buffer: 0 errors in 127 bits. At ss the lane 0
-       latch still misses its setup (21 errors), which stays open in signoff/pending.
+     - ``lane`` bench at tt, ss and ff with clk250 through its own buffer: 0 errors in 127 bits each. The
+       ``clocks`` bench runs TRIM1 at 63 and TRIM2 at 0 with no error at every corner.
    * - R8
      - With only pe_p and pe_n, both low between pulses, the PMOS pulse switches are both on and push up to
        3 mA into the output common mode.

@@ -30,9 +30,9 @@ because the training firmware is not built yet.
 |---|---|---|---|---|
 | bit errors | 0 | 0 | schematic | `signoff sim signoff/mertx.toml lane --corner tt` |
 | bits compared | 127 | at least 127 | schematic | same run |
-| far-end eye height | 118.8 mV | at least 60 mV | schematic | same run |
-| far-end eye width | 0.62 UI | at least 0.5 UI | schematic | same run |
-| energy per bit | 6.70 pJ/bit | at most 18 pJ/bit | schematic | same run |
+| far-end eye height | 138.4 mV | at least 60 mV | schematic | same run |
+| far-end eye width | 0.72 UI | at least 0.5 UI | schematic | same run |
+| energy per bit | 7.07 pJ/bit | at most 18 pJ/bit | schematic | same run |
 
 A transistor run proves no low error rate: 127 bits were simulated and compared, and ngspice's devices add
 no noise in a transient. The other rows, the corners and the open items are in `doc/datasheet.rst`, and
