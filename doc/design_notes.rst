@@ -2,6 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while the first lane was built, with its cause and the fix that went in.
+Every figure here is from a schematic netlist, run as ``signoff sim signoff/mertx.toml BENCH --corner C`` on
+the bench that the note names, at tt unless a corner is given. The channel impedances come from the ngspice
+AC run of ``tests/test_channel.py``, and the loop phase margins from an AC run outside the committed benches.
 
 Channel ladder impedance
 ------------------------

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit existed, and each fault below was shown
 with a worked case. The fix went into the plan, and the last column names the run that covers it now or
-says that its part is not built yet. Figures quoted here come from the runs named in the datasheet.
+says that its part is not built yet. Figures quoted in the last column are schematic runs of the benches named there, through
+``signoff sim signoff/mertx.toml BENCH --corner C``, and the datasheet gives each of them again.
 
 First review
 ------------

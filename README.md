@@ -50,6 +50,9 @@ Run the typical lane and write its eye to `doc/eye_lane_tt.png`:
 
     make lane-tt
 
+It simulates 108 ns, about 216 bit times, in about eight minutes on one core, so a simulated bit costs about
+2.2 CPU seconds.
+
 Run the tests and the sign-off, as CI does:
 
     make check
