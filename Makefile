@@ -1,18 +1,40 @@
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+BASE_PYTHON ?= /usr/bin/python3
+PYTHON := $(VENV)/bin/python
+
+# every target, and the command benches that signoff starts, run on the project's own venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gearbox channel test signoff check lane-tt clean
+.PHONY: all venv gearbox fw channel regs test signoff check lane-tt clean
 
-all: gearbox
+all: venv gearbox fw
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 gearbox: $(BUILD)/gearbox/tx_gearbox.spice
 
-$(BUILD)/gearbox/tx_gearbox.spice: rtl/mertx_gearbox.sv scripts/gearbox_spice.py
+$(BUILD)/gearbox/tx_gearbox.spice: rtl/mertx_gearbox.sv scripts/gearbox_spice.py | venv
 	$(PYTHON) scripts/gearbox_spice.py --out $@
 
-channel:
+fw: $(BUILD)/fw/libmertx_fw.so
+
+$(BUILD)/fw/libmertx_fw.so: fw/mertx_fw.c fw/mertx_fw.h fw/mertx_regs.h
+	mkdir -p $(dir $@)
+	g++ -O2 -fPIC -shared -Wall -Wextra -o $@ fw/mertx_fw.c
+
+channel: venv
 	$(PYTHON) model/mertx/channel.py --out benches/channel --plot doc/channel_loss.png
+
+# the register package and header are committed, so rerun this after editing the table
+regs: venv
+	$(PYTHON) scripts/regs.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

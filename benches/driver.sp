@@ -24,15 +24,15 @@ vs2 s2 0 {bs2*vdd}
 vi0 i0 0 {bi0*vdd}
 vi1 i1 0 {bi1*vdd}
 
-* data falls at 8 ns and rises at 16 ns, a 250 ps pulse on each transition
+* data falls at 1 ns and rises at 3 ns, a 250 ps pulse on each transition
 * dhi=0 starts with data low for the settled swing
 * pestat holds pe_p on from the start for the delivery check
-vdp dpsrc 0 pwl(0 {dhi*vdd} 8n {dhi*vdd} 8.05n 0 16n 0 16.05n {vdd})
-vdn dnsrc 0 pwl(0 {vdd-dhi*vdd} 8n {vdd-dhi*vdd} 8.05n {vdd} 16n {vdd} 16.05n 0)
-vpep pepsrc 0 pwl(0 {pestat*vdd} 16n {pestat*vdd} 16.05n {vdd} 16.25n {vdd} 16.3n {pestat*vdd})
-vpepb pepbsrc 0 pwl(0 {vdd-pestat*vdd} 16n {vdd-pestat*vdd} 16.05n 0 16.25n 0 16.3n {vdd-pestat*vdd})
-vpen pensrc 0 pwl(0 0 8n 0 8.05n {vdd} 8.25n {vdd} 8.3n 0)
-vpenb penbsrc 0 pwl(0 {vdd} 8n {vdd} 8.05n 0 8.25n 0 8.3n {vdd})
+vdp dpsrc 0 pwl(0 {dhi*vdd} 1n {dhi*vdd} 1.05n 0 3n 0 3.05n {vdd})
+vdn dnsrc 0 pwl(0 {vdd-dhi*vdd} 1n {vdd-dhi*vdd} 1.05n {vdd} 3n {vdd} 3.05n 0)
+vpep pepsrc 0 pwl(0 {pestat*vdd} 3n {pestat*vdd} 3.05n {vdd} 3.25n {vdd} 3.3n {pestat*vdd})
+vpepb pepbsrc 0 pwl(0 {vdd-pestat*vdd} 3n {vdd-pestat*vdd} 3.05n 0 3.25n 0 3.3n {vdd-pestat*vdd})
+vpen pensrc 0 pwl(0 0 1n 0 1.05n {vdd} 1.25n {vdd} 1.3n 0)
+vpenb penbsrc 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.25n 0 1.3n {vdd})
 rdp dpsrc dp 200
 rdn dnsrc dn 200
 rpep pepsrc pe_p 200
@@ -54,13 +54,13 @@ cfarn farn 0 200f
 
 .control
 * ripple at both edges, default codes
-* the trace delay is 15 ns, so the far-end reflection is outside both windows
-tran 5p 18.5n 0 20p
+* the far-end reflection returns after 30 ns, outside both windows
+tran 5p 5n 0 10p
 let vcm = (v(outp) + v(outn)) / 2
-meas tran cm_max_fall max vcm from=8n to=10n
-meas tran cm_min_fall min vcm from=8n to=10n
-meas tran cm_max_rise max vcm from=16n to=18n
-meas tran cm_min_rise min vcm from=16n to=18n
+meas tran cm_max_fall max vcm from=1n to=3n
+meas tran cm_min_fall min vcm from=1n to=3n
+meas tran cm_max_rise max vcm from=3n to=5n
+meas tran cm_min_rise min vcm from=3n to=5n
 let cm_ripple_mvpp = 1000 * max(cm_max_fall - cm_min_fall, cm_max_rise - cm_min_rise)
 print cm_ripple_mvpp
 
@@ -91,8 +91,12 @@ reset
 op
 let main_top = @m.xdrv.xswpp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xswpn.msky130_fd_pr__pfet_01v8[id]
 let main_bottom = @m.xdrv.xswnp.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xswnn.msky130_fd_pr__nfet_01v8[id]
-let pe_top = @m.xdrv.xpepp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepn.msky130_fd_pr__pfet_01v8[id]
-let pe_bottom = @m.xdrv.xpenp.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenn.msky130_fd_pr__nfet_01v8[id]
+let pe_top_base = @m.xdrv.xpepp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepn.msky130_fd_pr__pfet_01v8[id]
+let pe_top_slices = @m.xdrv.xpepp0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepp1.msky130_fd_pr__pfet_01v8[id]
+let pe_top = pe_top_base + pe_top_slices + @m.xdrv.xpepn0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepn1.msky130_fd_pr__pfet_01v8[id]
+let pe_bottom_base = @m.xdrv.xpenp.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenn.msky130_fd_pr__nfet_01v8[id]
+let pe_bottom_slices = @m.xdrv.xpenp0.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenp1.msky130_fd_pr__nfet_01v8[id]
+let pe_bottom = pe_bottom_base + pe_bottom_slices + @m.xdrv.xpenn0.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenn1.msky130_fd_pr__nfet_01v8[id]
 let main_top_delivery_sw7 = main_top / 5.8e-3
 let main_bottom_delivery_sw7 = main_bottom / 5.8e-3
 let pe_top_delivery_pe3 = pe_top / 6e-3

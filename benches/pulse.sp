@@ -40,6 +40,9 @@ bd1 d1 0 v = v(vdd)*v(code1)
 bd2 d2 0 v = v(vdd)*v(code2)
 
 .control
+let width_p = vector(8)
+let width_n = vector(8)
+let start_worst = 0
 let code = 0
 while code < 8
   let b2 = floor(code/4)
@@ -52,6 +55,8 @@ while code < 8
   let half = v(vdd)[0]/2
   let low = 0.2*v(vdd)[0]
   let high = 0.8*v(vdd)[0]
+
+  * widths of the four gate pulses
   meas tran wp trig v(pe_p) val=$&half rise=1 targ v(pe_p) val=$&half fall=1
   meas tran wn trig v(pe_n) val=$&half rise=1 targ v(pe_n) val=$&half fall=1
   meas tran wpb trig v(pe_pb) val=$&half fall=1 targ v(pe_pb) val=$&half rise=1
@@ -60,59 +65,42 @@ while code < 8
   let wn_ps = wn*1e12
   let wpb_ps = wpb*1e12
   let wnb_ps = wnb*1e12
+  let width_p[code] = wp_ps
+  let width_n[code] = wn_ps
   echo "width_p_code$&code = $&wp_ps"
   echo "width_n_code$&code = $&wn_ps"
   echo "width_pb_code$&code = $&wpb_ps"
   echo "width_nb_code$&code = $&wnb_ps"
-  if code = 0
-    let dmin = wp_ps
-    if wn_ps > wp_ps
-      let dmin = wn_ps
-    end
-    echo "dur_min_ps = $&dmin"
+
+  * pulse start against the main switch edge it rides on
+  meas tran tsp trig v(dp) val=$&half rise=1 targ v(pe_p) val=$&half rise=1
+  meas tran tspb trig v(dp) val=$&half rise=1 targ v(pe_pb) val=$&half fall=1
+  meas tran tsn trig v(dn) val=$&half rise=1 targ v(pe_n) val=$&half rise=1
+  meas tran tsnb trig v(dn) val=$&half rise=1 targ v(pe_nb) val=$&half fall=1
+  let offsets = 1e12*abs(vector(4))
+  let offsets[0] = abs(tsp)*1e12
+  let offsets[1] = abs(tspb)*1e12
+  let offsets[2] = abs(tsn)*1e12
+  let offsets[3] = abs(tsnb)*1e12
+  let worst = vecmax(offsets)
+  echo "start_offset_code$&code = $&worst"
+  if worst > start_worst
+    let start_worst = worst
   end
-  if code = 7
-    let dmax = wp_ps
-    if wn_ps < wp_ps
-      let dmax = wn_ps
-    end
-    echo "dur_max_ps = $&dmax"
-  end
+
+  * predriver edges and skew with the pulse generator on dp and dn
   if code = 3
-    meas tran tsp trig v(dp) val=$&half rise=1 targ v(pe_p) val=$&half rise=1
-    meas tran tspb trig v(dp) val=$&half rise=1 targ v(pe_pb) val=$&half fall=1
-    meas tran tsn trig v(dn) val=$&half rise=1 targ v(pe_n) val=$&half rise=1
-    meas tran tsnb trig v(dn) val=$&half rise=1 targ v(pe_nb) val=$&half fall=1
-    let sp = tsp*1e12
-    let spb = tspb*1e12
-    let sn = tsn*1e12
-    let snb = tsnb*1e12
-    echo "start_p_ps = $&sp"
-    echo "start_pb_ps = $&spb"
-    echo "start_n_ps = $&sn"
-    echo "start_nb_ps = $&snb"
-    let worst = vecmax(abs(sp))
-    if abs(spb) > worst
-      let worst = abs(spb)
-    end
-    if abs(sn) > worst
-      let worst = abs(sn)
-    end
-    if abs(snb) > worst
-      let worst = abs(snb)
-    end
-    echo "start_offset_ps = $&worst"
     meas tran trp trig v(dp) val=$&low rise=1 targ v(dp) val=$&high rise=1
     meas tran tfp trig v(dp) val=$&high fall=1 targ v(dp) val=$&low fall=1
     meas tran trn trig v(dn) val=$&low rise=1 targ v(dn) val=$&high rise=1
     meas tran tfn trig v(dn) val=$&high fall=1 targ v(dn) val=$&low fall=1
-    let edge = 1e12*vecmax(trp)
+    let edge = 1e12*trp
     echo "dp_rise_ps = $&edge"
-    let edge = 1e12*vecmax(tfp)
+    let edge = 1e12*tfp
     echo "dp_fall_ps = $&edge"
-    let edge = 1e12*vecmax(trn)
+    let edge = 1e12*trn
     echo "dn_rise_ps = $&edge"
-    let edge = 1e12*vecmax(tfn)
+    let edge = 1e12*tfn
     echo "dn_fall_ps = $&edge"
     meas tran xr trig v(dp) val=$&half rise=1 targ v(dn) val=$&half fall=1
     meas tran xf trig v(dp) val=$&half fall=1 targ v(dn) val=$&half rise=1
@@ -120,10 +108,42 @@ while code < 8
     echo "skew_rise_ps = $&skew"
     let skew = xf*1e12
     echo "skew_fall_ps = $&skew"
+    let skew = 1e12*max(abs(xr), abs(xf))
+    echo "skew_ps = $&skew"
   end
   destroy all
   let code = code + 1
 end
+
+* figures over the codes, the worse of the two pulse directions
+let dmin = width_p[0]
+if width_n[0] > dmin
+  let dmin = width_n[0]
+end
+let dmax = width_p[7]
+if width_n[7] < dmax
+  let dmax = width_n[7]
+end
+echo "dur_min_ps = $&dmin"
+echo "dur_max_ps = $&dmax"
+let steps_p = width_p[1,7] - width_p[0,6]
+let steps_n = width_n[1,7] - width_n[0,6]
+let ratio_p = vecmax(steps_p)/mean(steps_p)
+let ratio_n = vecmax(steps_n)/mean(steps_n)
+let ratio = ratio_p
+if ratio_n > ratio
+  let ratio = ratio_n
+end
+echo "step_ratio = $&ratio"
+let monotonic = 1
+if vecmin(steps_p) <= 0
+  let monotonic = 0
+end
+if vecmin(steps_n) <= 0
+  let monotonic = 0
+end
+echo "monotonic = $&monotonic"
+echo "start_offset_ps = $&start_worst"
 .endc
 
 .end

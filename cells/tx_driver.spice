@@ -23,13 +23,21 @@ xbotm0 bm gbm0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xbotm1 bm gbm1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xbotm2 bm gbm2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20
 
-* pe top and bottom sources
+* pe slices of 15, 15 and 30 units, each with its own tail and bridge
+* the tails collapse to the rails between pulses, so only a selected slice stores charge to dump
 xtopp tpe vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=15 m=15
-xtopp0 tpe gtp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=15 m=15
-xtopp1 tpe gtp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=30 m=30
+xtopp0 tpe0 gtp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=15 m=15
+xtopp1 tpe1 gtp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=30 m=30
 xbotp bpe vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
-xbotp0 bpe gbp0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
-xbotp1 bpe gbp1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=30 m=30
+xbotp0 bpe0 gbp0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
+xbotp1 bpe1 gbp1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=30 m=30
+
+* unselected tails held at the centre tap
+* an off lvt source leaks its tail toward vdd, which the next pulse would dump into the pads
+xparkt0 tpe0 i0b vctr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkb0 bpe0 i0b vctr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkt1 tpe1 i1b vctr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkb1 bpe1 i1b vctr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slice gates follow the codes, off slices are parked at the rails
 xseltn_s0 gtm0 s0 vcmfb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,11 +72,19 @@ xswpn outn dp tm tm sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=6
 xswnp outp dn bm vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xswnn outn dp bm vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* pe bridge, all four off when idle
-xpepp outp pe_pb tpe tpe sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xpepn outn pe_nb tpe tpe sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xpenn outn pe_p bpe vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpenp outp pe_n bpe vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* pe bridges, 1 um of pmos and 0.27 um of nmos a unit, all off when idle
+xpepp outp pe_pb tpe tpe sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xpepn outn pe_nb tpe tpe sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xpenn outn pe_p bpe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpenp outp pe_n bpe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpepp0 outp pe_pb tpe0 tpe0 sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xpepn0 outn pe_nb tpe0 tpe0 sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xpenn0 outn pe_p bpe0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpenp0 outp pe_n bpe0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpepp1 outp pe_pb tpe1 tpe1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xpepn1 outn pe_nb tpe1 tpe1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xpenn1 outn pe_p bpe1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpenp1 outp pe_n bpe1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * termination, 50 ohm each by the model's total
 xtermp outp vctr sky130_fd_pr__res_generic_po w=20 l=20.7
@@ -84,7 +100,11 @@ xdectop vcmfb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cw_tm tm vss 8f
 cw_bm bm vss 8f
 cw_tpe tpe vss 8f
+cw_tpe0 tpe0 vss 8f
+cw_tpe1 tpe1 vss 8f
 cw_bpe bpe vss 8f
+cw_bpe0 bpe0 vss 8f
+cw_bpe1 bpe1 vss 8f
 cw_gtm0 gtm0 vss 10f
 cw_gtm1 gtm1 vss 10f
 cw_gtm2 gtm2 vss 10f

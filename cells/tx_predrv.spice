@@ -22,9 +22,11 @@ xmxcn true2 comp2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725
 xmxcp true2 comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * final stage, 90 fF of switch gates, one pe gate and the delay line
-xmftn dp true2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* nmos above the usual ratio because a falling output also discharges a pe complement gate,
+* which otherwise delays the falling output by about 12 ps at ss and tips the main bridge
+xmftn dp true2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmftp dp true2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmfcn dn comp2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmfcn dn comp2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmfcp dn comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * input net, about 15 um each

@@ -102,6 +102,48 @@ def test_cross_section_numbers():
     assert cs.conductance(1e9) == pytest.approx(2 * math.pi * 1e9 * cs.capacitance * 0.02)
 
 
+def test_debye_dielectric_known_answers():
+    cs = channel.FR4
+    assert (cs.debye_low, cs.debye_high) == (1e3, 1e12)
+    assert cs.permittivity(1e9)[0] == pytest.approx(4.0 - 0.08j, abs=1e-12)
+
+    # Djordjevic-Sarkar terms from their own closed form
+    spread = math.log(1e12 / 1e3)
+    delta = 0.08 * spread / (math.atan(1e9 / 1e3) - math.atan(1e9 / 1e12))
+    infinite = 4.0 - delta * math.log(abs(1e12 + 1e9j) / abs(1e3 + 1e9j)) / spread
+    assert cs.debye == pytest.approx((infinite, delta), rel=1e-12)
+    assert infinite == pytest.approx(3.648, abs=1e-3) and delta == pytest.approx(1.056, abs=1e-3)
+    assert cs.permittivity(0.0)[0] == pytest.approx(infinite + delta)
+
+    # er falls and tan delta stays near 0.02 over the band
+    f = np.geomspace(1e6, 1e10, 9)
+    er = cs.permittivity(f)
+    assert np.all(np.diff(er.real) < 0)
+    np.testing.assert_allclose(-er.imag / er.real, 0.02, rtol=0.1)
+
+
+def test_skin_reactance_equals_skin_resistance():
+    cs = channel.FR4
+    f = np.array([1e6, 1e8, 1e9, 1e10])
+    z = cs.series_impedance(f)
+    skin = cs.rs * np.sqrt(f)
+    np.testing.assert_allclose(z.real, cs.rdc + skin, rtol=1e-12)
+    np.testing.assert_allclose(z.imag, 2 * np.pi * f * cs.inductance + skin, rtol=1e-12)
+    assert cs.series_impedance(0.0)[0] == pytest.approx(cs.rdc)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_exact_pulse_is_causal(name):
+    tr = channel.trace(name)
+    time, wave = channel.pulse_response(tr.s21)
+    peak = wave.max()
+
+    # nothing may arrive before the front at er(infinity), only the record's wrapped tail
+    front = tr.length * math.sqrt(channel.FR4.debye[0]) / channel.LIGHT_SPEED
+    assert np.max(np.abs(wave[time < channel.PULSE_START + front])) < 1e-3 * peak
+    assert channel.early_share(time, wave, tr.delay) < 0.05
+
+
 def test_long_trace_loses_more_than_short():
     long_trace, short_trace = channel.trace("long"), channel.trace("short")
     assert long_trace.length > 4 * short_trace.length
@@ -110,10 +152,15 @@ def test_long_trace_loses_more_than_short():
 
 def test_exact_input_impedance_limits():
     tr = channel.trace("long")
-    z = tr.input_impedance([0.0, 1e9, 5e9])
+    cs = tr.section
+    f = np.array([1e9, 5e9])
+    z = tr.input_impedance(np.append(0.0, f))
     assert z[0].real == pytest.approx(50.0 + tr.rdc_total, rel=1e-9)
-    assert abs(z[1]) == pytest.approx(50.0, rel=0.01)
-    assert abs(z[2]) == pytest.approx(50.0, rel=0.01)
+
+    # the far end is 28 dB or more away, so the near end sees the line's own impedance
+    zc = np.sqrt(cs.series_impedance(f) / cs.shunt_admittance(f))
+    np.testing.assert_allclose(z[1:], zc, rtol=0.005)
+    np.testing.assert_allclose(np.abs(z[1:]), 50.0, rtol=0.015)
 
 
 def test_near_end_step_known_answers():
@@ -133,6 +180,63 @@ def test_pulse_response_area_matches_dc_gain():
     time, wave = channel.pulse_response(tr.s21)
     area = float(np.sum(wave) * channel.PULSE_STEP)
     assert area == pytest.approx(float(tr.s21([0.0]).real[0]) / 2.0 * channel.UNIT_INTERVAL, rel=1e-3)
+
+
+def test_pulse_error_known_answers():
+    time = np.arange(20000) * 1e-12
+    reference = channel.trapezoid(time)
+
+    # a trapezoid of 450 ps flat and two 50 ps edges holds 483.3 ps of v^2 in the 5 ns window
+    rms = math.sqrt((450e-12 + 2 * 50e-12 / 3) / 5e-9)
+    assert channel.pulse_error(time, 1.1 * reference, reference, 0.0) == pytest.approx(0.1 * rms, rel=1e-3)
+    assert channel.pulse_error(time, reference, 1.1 * reference, 0.0) == pytest.approx(0.1 * rms / 1.1, rel=1e-3)
+    assert channel.pulse_error(time, np.zeros_like(time), reference, 0.0) == pytest.approx(rms, rel=1e-3)
+    shifted = channel.trapezoid(time, start=channel.PULSE_START + 2 * channel.UNIT_INTERVAL)
+    assert channel.pulse_error(time, shifted, reference, 0.0) == pytest.approx(math.sqrt(2) * rms, rel=1e-3)
+
+    # only the window counts
+    stray = reference.copy()
+    stray[time > channel.PULSE_START + 4.5e-9] += 1.0
+    assert channel.pulse_error(time, stray, reference, 0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_early_share_known_answers():
+    time = np.arange(5000) * 1e-12
+    wave = channel.trapezoid(time)
+    assert channel.early_share(time, wave, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert channel.early_share(time, wave, 275e-12) == pytest.approx(0.5, abs=2e-3)
+    assert channel.early_share(time, wave, 25e-12) == pytest.approx(25**2 / (2 * 50) / 500, rel=0.02)
+    assert channel.early_share(time, wave, 2e-9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("case", ["short wave", "nan", "falling time", "late window", "negative delay",
+                                  "text delay", "no peak"])
+def test_pulse_error_bad_input_raises(case):
+    time = np.arange(8000) * 1e-12
+    reference = channel.trapezoid(time)
+    wave, delay = reference.copy(), 0.0
+    if case == "short wave":
+        wave = wave[:-1]
+    elif case == "nan":
+        wave[100] = float("nan")
+    elif case == "falling time":
+        time = time[::-1]
+    elif case == "late window":
+        delay = 5e-9
+    elif case == "negative delay":
+        delay = -1e-9
+    elif case == "text delay":
+        delay = "0"
+    elif case == "no peak":
+        reference = -reference
+    with pytest.raises(ValueError):
+        channel.pulse_error(time, wave, reference, delay)
+
+
+def test_early_share_without_area_raises():
+    time = np.arange(1000) * 1e-12
+    with pytest.raises(ValueError):
+        channel.early_share(time, np.zeros_like(time), 0.0)
 
 
 # ladder in ngspice
@@ -170,23 +274,17 @@ wrdata pulse.txt v(outp) v(outn)
     negative = np.interp(time, data[:, 0], data[:, 3])
     np.testing.assert_allclose(negative, -positive, atol=1e-9)
 
-    peak = exact.max()
-    window = (time > channel.PULSE_START + tr.delay - 1e-9) & (time < channel.PULSE_START + tr.delay + 4e-9)
-
-    def rms(wave, reference):
-        return float(np.sqrt(np.mean((wave - reference)[window] ** 2)) / peak)
-
     # against the ladder's own S21 the netlist must be exact
-    assert positive.max() == pytest.approx(fitted.max(), rel=0.01)
-    assert rms(positive, fitted) < 0.01
+    assert positive.max() == pytest.approx(fitted.max(), rel=0.005)
+    assert channel.pulse_error(time, positive, fitted, tr.delay) < 0.005
 
-    # against the exact line, the causal ladder can only come this close
+    # and against the exact line within the stated tolerance
     rise, fall = half_height_edges(time, positive)
     exact_rise, exact_fall = half_height_edges(time, exact)
-    assert positive.max() == pytest.approx(peak, rel=0.05)
-    assert abs((rise + fall) / 2 - (exact_rise + exact_fall) / 2) < 20e-12
-    assert abs((fall - rise) - (exact_fall - exact_rise)) < 75e-12
-    assert rms(positive, exact) < 0.08
+    assert positive.max() == pytest.approx(exact.max(), rel=0.01)
+    assert abs((rise + fall) / 2 - (exact_rise + exact_fall) / 2) < 5e-12
+    assert abs((fall - rise) - (exact_fall - exact_rise)) < 10e-12
+    assert channel.pulse_error(time, positive, exact, tr.delay) < channel.MAX_PULSE_ERROR
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -248,7 +346,7 @@ wrdata zin.txt v(a)
 
     np.testing.assert_allclose(spice, tr.ladder.input_impedance(f), rtol=1e-3)
     departure = np.abs(spice) / np.abs(tr.input_impedance(f)) - 1.0
-    assert np.max(np.abs(departure)) < 0.10
+    assert np.max(np.abs(departure)) < channel.MAX_IMPEDANCE_ERROR
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -273,13 +371,11 @@ wrdata step.txt v(a)
     time, exact = channel.near_end_step(tr.input_impedance)
     _, fitted = channel.near_end_step(tr.ladder.input_impedance)
 
-    # the exact line's R(f) and G(f) are not a causal pair, so its step starts
-    # about 0.5 mV below zero on the long trace, which the 5 % has to hold
     for delay in (300e-12, 5e-9):
         at = start + delay
         spice = float(np.interp(at, data[:, 0], data[:, 1]))
         assert spice == pytest.approx(float(np.interp(at, time, fitted)), rel=0.005)
-        assert spice == pytest.approx(float(np.interp(at, time, exact)), rel=0.05)
+        assert spice == pytest.approx(float(np.interp(at, time, exact)), rel=0.01)
 
 
 # generated files
@@ -292,7 +388,7 @@ def test_committed_files_match_generator(tmp_path):
         generated = (tmp_path / f"trace_{name}.spice").read_text()
         committed = (ROOT / "benches" / "channel" / f"trace_{name}.spice").read_text()
         assert generated == committed, f"benches/channel/trace_{name}.spice is stale, run make channel"
-        assert generated.startswith(f"* trace_{name}: generated by model/mertx/channel.py")
+        assert generated.startswith(f"* trace_{name}: generated by model/mertx/channel.py (make channel)")
         assert f".subckt trace_{name} inp inn outp outn" in generated
 
     header = plot.read_bytes()[:24]

@@ -112,6 +112,179 @@ def lane_command(arguments):
     return 0
 
 
+def print_training(corner, result):
+    first = next(iter(result.margins.values()))
+    print(f"model: statistical eye at BER {first.ber:g}, {first.noise_mv:g} mV rms receiver noise, "
+          f"{first.jitter_ps:g} ps rms random jitter; energy from the model's supply currents")
+    for name, outcome in result.outcomes.items():
+        case, trained, codes = outcome.case, outcome.training, outcome.training.codes
+        margin = result.margins[name]
+        print(f"{name}: {case.trace} trace, target {case.height_mv:g} mV and {case.width_ui:g} UI, "
+              f"{trained.status_name}, {trained.codes_tried} codes tried; swing {codes.swing}, "
+              f"pe_en {codes.pe_en}, pe_i {codes.pe_i}, pe_dur {codes.pe_dur}, "
+              f"trims {' '.join(str(t) for t in codes.trims)}")
+        print(f"{name}_height_mv = {margin.height_mv:.2f}")
+        print(f"{name}_width_ui = {margin.width_ui:.3f}")
+        print(f"{name}_energy_pj_per_bit = {result.energy_pj_per_bit[name]:.3f}")
+        print(f"{name}_logic_cycles = {outcome.cycles}")
+        print(f"{name}_logic_cpu_s = {outcome.cpu_s:.1f}")
+
+    trained = {name: result.outcomes[name].training for name in ("long", "short")}
+    if all(entry.ok for entry in trained.values()):
+        print(f"short_saving_pct = {result.short_saving_pct:.2f}")
+    else:
+        failed = ", ".join(name for name, entry in trained.items() if not entry.ok)
+        print(f"note: no short_saving_pct, because no code clears the target on the {failed} trace")
+    print(f"no_code_reported = {result.no_code_reported}")
+    print(f"cpu seconds at {corner}: driver runs {result.driver_cpu_s:.1f}, phase runs {result.phase_cpu_s:.1f}, "
+          f"logic and firmware {result.logic_cpu_s:.1f}")
+
+
+def training_command(arguments):
+    from mertx import firmware, link, logicsim, phasebench, training
+
+    environment = signoff_environment()
+    try:
+        result = training.train_corner(
+            environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], Path(environment["SIGNOFF_DIR"]),
+            float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_CORNER"],
+        )
+    except (training.TrainingError, link.LinkError, logicsim.LogicSimError, firmware.FirmwareError,
+            phasebench.BenchError) as error:
+        raise BenchError(str(error)) from error
+    print_training(environment["SIGNOFF_CORNER"], result)
+    return 0
+
+
+def phase_command(arguments):
+    import resource
+
+    from mertx import logicsim, phasebench
+
+    environment = signoff_environment()
+    work = Path(environment["SIGNOFF_DIR"])
+    bench = phasebench.PhaseBench(work, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                  float(environment["SIGNOFF_VDD"]))
+    try:
+        found, extremes, timing, results = phasebench.run_cases(bench, logicsim.calibrate)
+    except (phasebench.BenchError, logicsim.LogicSimError) as error:
+        raise BenchError(str(error)) from error
+    finally:
+        bench.close()
+
+    for case in results:
+        state = "done" if case.done and not case.fail else "failed"
+        print(f"{case.name}: skew {' '.join(f'{s:+g}' for s in case.skew)} ps, calibration {state} "
+              f"in {case.cycles} cycles, trims {' '.join(str(t) for t in case.trims)}; "
+              f"UIs before {' '.join(f'{ui:.1f}' for ui in case.before)} ps (model), "
+              f"after {' '.join(f'{ui:.1f}' for ui in case.lane_ui_ps)} ps (mean of each lane), "
+              f"{case.serial.intervals.size} UIs measured")
+    for name, value in phasebench.figures(found, extremes, timing, results):
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+MODEL_CODES = (
+    lane.Codes(),
+    lane.Codes(pe_en=0),
+    lane.Codes(swing=0, pe_en=0),
+    lane.Codes(swing=7, pe_en=0),
+    lane.Codes(swing=3, pe_i=3, pe_dur=7),
+    lane.Codes(swing=7, pe_i=3, pe_dur=7),
+)
+
+
+def code_name(codes):
+    return f"s{codes.swing}e{codes.pe_en}i{codes.pe_i}d{codes.pe_dur}"
+
+
+def model_command(arguments):
+    import time
+
+    from mertx import link
+
+    environment = signoff_environment()
+    work = Path(environment["SIGNOFF_DIR"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    corner = environment["SIGNOFF_CORNER"]
+    try:
+        driver = link.characterise_driver(
+            environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], work / "driver", vdd, corner)
+        driver.save(work / "driver.json")
+        driver = link.DriverModel.load(work / "driver.json")
+    except link.LinkError as error:
+        raise BenchError(str(error)) from error
+
+    print(f"driver at {corner}: Norton source from transistor runs of tx_predrv, tx_pulsegen, tx_driver, "
+          f"tx_cmfb, tx_bias and tx_pad, reference codes {driver.reference}")
+    print(f"characterisation_cpu_s = {driver.cpu_seconds:.1f}")
+    for swing in range(link.SWING_CODES):
+        print(f"norton_ma_swing{swing} = {driver.norton_ma(swing):.3f}")
+    for current in range(link.CURRENT_CODES):
+        print(f"pulse_strength_pe_i{current} = {driver.pulse_strength(current):.3f}")
+    print(f"output_ohm_1ghz = {abs(driver.output_impedance([1e9])[0]):.2f}")
+
+    reset = lane.Codes()
+    models = {trace: link.LinkModel(driver, trace) for trace in ("long", "short")}
+    first = models["long"].margin(reset)
+    print(f"statistical eye at BER {first.ber:g} with {first.noise_mv:g} mV rms receiver noise and "
+          f"{first.jitter_ps:g} ps rms random jitter; PRBS7 eye by superposition, threshold 0 V")
+    for trace, model in models.items():
+        margin = model.margin(reset)
+        height, width = model.prbs7_eye(reset)
+        print(f"{trace}_stat_height_mv = {margin.height_mv:.2f}")
+        print(f"{trace}_stat_width_ui = {margin.width_ui:.3f}")
+        print(f"{trace}_prbs7_height_mv = {height:.2f}")
+        print(f"{trace}_prbs7_width_ui = {width:.3f}")
+        print(f"{trace} sideband at the reset codes: {model.sideband(reset)}")
+
+    print("supplies at the reset codes: " + ", ".join(f"{key} {name}" for key, name in link.SUPPLY_BLOCKS.items()))
+    for supply, current in driver.supply_split_ma(reset).items():
+        print(f"supply_ma_{supply} = {current:.3f}")
+    for codes in MODEL_CODES:
+        name = code_name(codes)
+        print(f"supply_ma_{name} = {driver.supply_current_ma(codes):.3f}")
+        print(f"energy_pj_{name} = {models['long'].energy_pj_per_bit(codes):.3f}")
+        for trace, model in models.items():
+            margin = model.margin(codes)
+            print(f"{trace}_stat_height_mv_{name} = {margin.height_mv:.2f}")
+            print(f"{trace}_stat_width_ui_{name} = {margin.width_ui:.3f}")
+    print("energy covers driver, pads, bias, reference, common-mode amplifier, pre-driver and pulse generator, "
+          "at a transition density of 0.5; clock buffers, serialiser and gearbox are not included")
+
+    # fresh codes, so the cache does not hide the cost of a query
+    start = time.process_time()
+    queries = [lane.Codes(swing=s, pe_en=1, pe_i=i, pe_dur=5) for s in range(8) for i in (0, 2)]
+    for codes in queries:
+        models["long"].margin(codes)
+    print(f"margin_query_ms = {(time.process_time() - start) / len(queries) * 1e3:.1f}")
+
+    if arguments.check:
+        for trace in arguments.check:
+            deck = link.check_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, reset,
+                                   ROOT / "benches" / "channel" / f"trace_{trace}.spice", trace,
+                                   f"check_{trace}.dat", driver.polarity)
+            (work / f"check_{trace}.sp").write_text(deck)
+            try:
+                link.run_ngspice(work, f"check_{trace}.sp", f"check_{trace}.log")
+            except link.LinkError as error:
+                raise BenchError(str(error)) from error
+            data = spiceio.read_wrdata(work / f"check_{trace}.dat")
+            transistor, model = link.check_eyes(data, models[trace], reset, trace)
+            print(f"{trace} check: PRBS7 from a static start, {link.CHECK_LEAD_BITS} bits before the "
+                  f"{link.PRBS7_PERIOD} compared, transistors against the model on the same bits")
+            print(f"{trace}_check_height_mv = {transistor[0]:.2f}")
+            print(f"{trace}_check_width_ui = {transistor[1]:.3f}")
+            print(f"{trace}_check_bit_errors = {transistor[2]}")
+            print(f"{trace}_check_model_height_mv = {model[0]:.2f}")
+            print(f"{trace}_check_model_width_ui = {model[1]:.3f}")
+            print(f"{trace}_check_error_pct = {100 * (model[0] - transistor[0]) / transistor[0]:.2f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -124,11 +297,18 @@ def main(argv=None):
     lane_parser.add_argument("--pe-i", type=int, default=defaults.pe_i)
     lane_parser.add_argument("--pe-dur", type=int, default=defaults.pe_dur)
     lane_parser.add_argument("--trim", type=int, nargs=4, default=list(defaults.trims))
+    lane_parser.set_defaults(run=lane_command)
+    commands.add_parser("training").set_defaults(run=training_command)
+    commands.add_parser("phase").set_defaults(run=phase_command)
+    model_parser = commands.add_parser("model")
+    model_parser.add_argument("--check", nargs="*", default=[], choices=("long", "short"),
+                              help="traces on which a transistor PRBS7 run checks the model's eye")
+    model_parser.set_defaults(run=model_command)
     arguments = parser.parse_args(argv)
     try:
-        return lane_command(arguments)
+        return arguments.run(arguments)
     except (BenchError, measure.MeasureError, ValueError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
+        print(f"{arguments.command} failed: {error}", file=sys.stderr)
         return 1
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 from scipy.optimize import brentq, least_squares, minimize_scalar, nnls
 
 LIGHT_SPEED = 299792458.0
@@ -20,26 +21,34 @@ TARGET_LOSS_DB = {"long": 14.0, "short": 3.0}
 
 # ladder shape and fit band
 SECTION_LOSS_DB = 6.0
-SKIN_BRANCHES = 3
+SKIN_BRANCHES = 4
 DIELECTRIC_BRANCHES = SKIN_BRANCHES + 1
-FIT_BAND = (1e7, 1e10)
-FIT_POINTS = 80
-IMPEDANCE_WEIGHT = 0.3
+FIT_BAND = (1e6, 1e10)
+FIT_POINTS = 100
+IMPEDANCE_WEIGHT = 1.0
 MAX_FIT_ERROR_NYQUIST_DB = 0.05
 MAX_FIT_ERROR_DB = 0.3
 MAX_IMPEDANCE_ERROR = 0.08
 CHECK_BAND = 5e9
 
-# pulse used to place the T line
+# one-UI pulse, and the window of its rms error taken from l/v after the pulse starts
 PULSE_EDGE = 50e-12
 PULSE_START = 1e-9
 PULSE_STEP = 1e-12
 PULSE_POINTS = 2**16
+PULSE_WINDOW = (-1e-9, 4e-9)
+MAX_PULSE_ERROR = 0.02
 
 
 @dataclass(frozen=True)
 class CrossSection:
-    """Symmetric stripline, one side of an uncoupled 100 ohm pair."""
+    """Symmetric stripline, one side of an uncoupled 100 ohm pair.
+
+    er and tan_delta hold at the reference frequency. The dielectric is a
+    wideband Debye (Djordjevic-Sarkar) medium relaxing between debye_low and
+    debye_high, and the conductor carries its skin resistance with the equal
+    internal reactance, so the line is causal.
+    """
 
     z0: float = 50.0
     er: float = 4.0
@@ -47,6 +56,9 @@ class CrossSection:
     width: float = 0.15e-3
     thickness: float = 35e-6
     resistivity: float = 1.724e-8
+    reference: float = NYQUIST
+    debye_low: float = 1e3
+    debye_high: float = 1e12
 
     @property
     def velocity(self):
@@ -54,10 +66,12 @@ class CrossSection:
 
     @property
     def inductance(self):
+        """External inductance, H/m."""
         return self.z0 / self.velocity
 
     @property
     def capacitance(self):
+        """Capacitance at the reference frequency, F/m."""
         return 1.0 / (self.z0 * self.velocity)
 
     @property
@@ -78,11 +92,35 @@ class CrossSection:
         height = (self.plane_spacing - self.thickness) / 2.0
         return surface * (1.0 / (2.0 * (self.width + self.thickness)) + 1.0 / (4.0 * math.pi * height))
 
+    def _relaxation(self, f):
+        spread = math.log(self.debye_high / self.debye_low)
+        return np.log((self.debye_high + 1j * f) / (self.debye_low + 1j * f)) / spread
+
+    @property
+    def debye(self):
+        """High-frequency permittivity and the relaxing part, (eps_inf, delta_eps)."""
+        shape = complex(self._relaxation(self.reference))
+        delta = -self.er * self.tan_delta / shape.imag
+        return self.er - delta * shape.real, delta
+
+    def permittivity(self, frequency):
+        """Complex relative permittivity eps' - j eps''."""
+        infinite, delta = self.debye
+        return infinite + delta * self._relaxation(_frequencies(frequency))
+
+    def series_impedance(self, frequency):
+        f = _frequencies(frequency)
+        return self.rdc + (1.0 + 1j) * self.rs * np.sqrt(f) + 2j * np.pi * f * self.inductance
+
+    def shunt_admittance(self, frequency):
+        f = _frequencies(frequency)
+        return 2j * np.pi * f * self.capacitance / self.er * self.permittivity(f)
+
     def resistance(self, frequency):
-        return self.rdc + self.rs * np.sqrt(frequency)
+        return self.series_impedance(frequency).real
 
     def conductance(self, frequency):
-        return 2.0 * np.pi * frequency * self.capacitance * self.tan_delta
+        return self.shunt_admittance(frequency).real
 
 
 FR4 = CrossSection()
@@ -128,22 +166,27 @@ class Trace:
         return self.section.rdc * self.length
 
     def rlgc(self, frequency):
+        """Per-metre R, L, G and C, with the skin's internal inductance in L."""
         f = _frequencies(frequency)
         cs = self.section
-        ones = np.ones_like(f)
-        return cs.resistance(f), cs.inductance * ones, cs.conductance(f), cs.capacitance * ones
+        z, y = cs.series_impedance(f), cs.shunt_admittance(f)
+        w = 2.0 * np.pi * f
+
+        # at DC, L is the external value and C the static one, because the internal reactance vanishes there
+        with np.errstate(divide="ignore", invalid="ignore"):
+            l = np.where(f > 0, z.imag / w, cs.inductance)
+            c = np.where(f > 0, y.imag / w, cs.capacitance / cs.er * cs.permittivity(0.0).real)
+        return z.real, l, y.real, c
 
     def s_matrix(self, frequency):
         f = _frequencies(frequency)
-        r, l, g, c = self.rlgc(f)
         z0 = self.section.z0
         s = np.zeros((f.size, 2, 2), dtype=complex)
 
         # written with exp(-gamma l) so long lines at high frequency do not overflow
         ac = f > 0
-        w = 2.0 * np.pi * f[ac]
-        series = r[ac] + 1j * w * l[ac]
-        shunt = g[ac] + 1j * w * c[ac]
+        series = self.section.series_impedance(f)[ac]
+        shunt = self.section.shunt_admittance(f)[ac]
         gl = np.sqrt(series * shunt) * self.length
         zc = np.sqrt(series / shunt)
         decay = np.exp(-gl)
@@ -156,7 +199,7 @@ class Trace:
         s[ac, 0, 1] = s[ac, 1, 0] = s21
 
         dc = ~ac
-        rl = r[dc] * self.length / z0
+        rl = self.section.rdc * self.length / z0
         s[dc, 0, 0] = s[dc, 1, 1] = rl / (2.0 + rl)
         s[dc, 0, 1] = s[dc, 1, 0] = 2.0 / (2.0 + rl)
         return s
@@ -166,9 +209,8 @@ class Trace:
 
     def attenuation(self, frequency):
         """Real part of the propagation constant, Np/m."""
-        r, l, g, c = self.rlgc(frequency)
-        w = 2.0 * np.pi * _frequencies(frequency)
-        return np.sqrt((r + 1j * w * l) * (g + 1j * w * c)).real
+        cs = self.section
+        return np.sqrt(cs.series_impedance(frequency) * cs.shunt_admittance(frequency)).real
 
     def input_impedance(self, frequency):
         """Near-end impedance with Z0 at the far end."""
@@ -213,7 +255,11 @@ def trace(name):
 
 
 def trace_delay(name):
-    """One-way delay l/v of a named trace, which the ladder's pulse centre follows."""
+    """One-way delay l/v of a named trace, with v at 1 GHz.
+
+    The one-UI pulse centre lags it by the dispersion below 1 GHz, which is
+    about 175 ps on the long trace and 3 ps on the short one.
+    """
     return trace(name).delay
 
 
@@ -362,13 +408,20 @@ class Ladder:
 
     def spice(self, trace):
         cs = trace.section
+        infinite, delta = cs.debye
+        figures = pulse_figures(trace)
         lines = [
-            f"* {self.name}: generated by model/mertx/channel.py, do not edit by hand. "
-            f"Length {trace.length * 1e3:.1f} mm, Rdc {cs.rdc:.4g} ohm/m, Rs {cs.rs:.4g} ohm/(m sqrt(Hz))",
-            f"* FR4 stripline, w {cs.width * 1e3:g} mm, t {cs.thickness * 1e6:g} um, er {cs.er:g}, "
-            f"tan(delta) {cs.tan_delta:g}, each side an uncoupled {cs.z0:g} ohm line with {trace.rdc_total:.3f} ohm at DC",
+            f"* {self.name}: generated by model/mertx/channel.py (make channel), do not edit by hand",
+            f"* FR4 stripline, w {cs.width * 1e3:g} mm, t {cs.thickness * 1e6:g} um, each side an uncoupled "
+            f"{cs.z0:g} ohm line {trace.length * 1e3:.1f} mm long",
+            f"* series Rdc + (1 + j) Rs sqrt(f) + j w L, Rdc {cs.rdc:.4g} ohm/m ({trace.rdc_total:.3f} ohm), "
+            f"Rs {cs.rs:.4g} ohm/(m sqrt(Hz)), L {cs.inductance * 1e9:.1f} nH/m",
+            f"* Debye dielectric, er {cs.er:g} and tan(delta) {cs.tan_delta:g} at {cs.reference / 1e9:g} GHz, "
+            f"relaxing from {cs.debye_low / 1e3:g} kHz to {cs.debye_high / 1e12:g} THz "
+            f"(er {infinite + delta:.3f} at DC, {infinite:.3f} at infinity)",
             f"* loss at 1 GHz {float(trace.loss_db()[0]):.3f} dB exact, {float(self.loss_db()[0]):.3f} dB ladder, "
-            f"l/v {trace.delay * 1e9:.4f} ns, T line {self.delay * 1e9:.4f} ns",
+            f"l/v {trace.delay * 1e9:.4f} ns, T line {self.delay * 1e9:.4f} ns, "
+            f"pulse error {figures['error']:.2%} rms of peak",
             "",
             f".subckt {self.name} inp inn outp outn",
             f"xp inp outp {self.name}_side",
@@ -394,19 +447,54 @@ def pulse_response(transfer, step=PULSE_STEP, points=PULSE_POINTS, **pulse):
     return time, np.fft.irfft(source * transfer(frequency) / 2.0, points)
 
 
+def _waveforms(time, *waves):
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must be a rising 1-D array of at least two points")
+    for wave in waves:
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise ValueError("every waveform must be finite and as long as its time axis")
+    return time, waves
+
+
+def pulse_error(time, wave, reference, delay, start=PULSE_START, window=PULSE_WINDOW):
+    """Rms of wave - reference over the window after start + delay, as a fraction of the reference's peak."""
+    time, (wave, reference) = _waveforms(time, wave, reference)
+    if not isinstance(delay, (int, float, np.floating)) or not math.isfinite(delay) or delay < 0:
+        raise ValueError(f"delay must be a non-negative number of seconds, not {delay!r}")
+    inside = (time >= start + delay + window[0]) & (time <= start + delay + window[1])
+    if inside.sum() < 2 or time[0] > start + delay + window[0] or time[-1] < start + delay + window[1]:
+        raise ValueError("the waveforms do not cover the error window")
+    peak = reference[inside].max()
+    if peak <= 0:
+        raise ValueError("the reference pulse has no positive peak in the error window")
+    return float(np.sqrt(np.mean((wave[inside] - reference[inside]) ** 2)) / peak)
+
+
+def early_share(time, wave, delay, start=PULSE_START):
+    """Share of the pulse's area that arrives before start + delay."""
+    time, (wave,) = _waveforms(time, wave)
+    area = cumulative_trapezoid(wave, time, initial=0.0)
+    if area[-1] <= 0:
+        raise ValueError("the pulse has no positive area")
+    return float(np.interp(start + delay, time, area) / area[-1])
+
+
 def near_end_step(impedance, current=1e-3, termination=50.0, start=PULSE_START, edge=20e-12,
                   step=PULSE_STEP, points=2**18):
     """Near-end voltage for a current step into `termination` in parallel with impedance(f), by FFT.
 
-    The step is a pulse held for half the record, and the record must be long
-    enough for the line to settle before the pulse ends and again before it wraps.
+    The step is the running sum of the response to its edge alone. The skin
+    and Debye terms settle over microseconds, and a step held in the record
+    would wrap its unsettled level into the start, while this wraps only its slope.
     """
     time = np.arange(points) * step
     frequency = np.fft.rfftfreq(points, step)
-    source = np.fft.rfft(trapezoid(time, start, points * step / 2.0, edge))
+    edge_rate = np.diff(trapezoid(time, start, points * step, edge), prepend=0.0)
     z = np.asarray(impedance(frequency), dtype=complex)
     parallel = termination * z / (termination + z)
-    return time, current * np.fft.irfft(source * parallel, points)
+    return time, current * np.cumsum(np.fft.irfft(np.fft.rfft(edge_rate) * parallel, points))
 
 
 def _branch_fit(target, scale, frequency, count, corners):
@@ -421,7 +509,11 @@ def _branch_fit(target, scale, frequency, count, corners):
         x = (frequency[:, None] / np.exp(q[count:])[None, :]) ** 2
         return ((x / (1.0 + x)) @ np.exp(q[:count]) - target) * weight
 
-    result = least_squares(error, np.concatenate([np.log(amplitude), np.log(corners)]))
+    # corners are held inside the band so that no branch runs off to zero or infinity
+    low = np.concatenate([np.full(count, -np.inf), np.full(count, math.log(frequency[0]))])
+    high = np.concatenate([np.full(count, np.inf), np.full(count, math.log(frequency[-1]))])
+    start = np.clip(np.concatenate([np.log(amplitude), np.log(corners)]), low + 1e-9, high - 1e-9)
+    result = least_squares(error, start, bounds=(low, high))
     return np.exp(result.x[:count]), np.exp(result.x[count:])
 
 
@@ -459,7 +551,9 @@ def fit_ladder(tr):
     fg = np.append(fr, 15e6)
     branches = np.log(np.concatenate([r, fr, g, fg]))
 
-    # then |S21| weighted towards Nyquist, and |Zin| with 50 ohm at the far end
+    # then |S21| weighted towards Nyquist, and |Zin| with 50 ohm at the far end. Magnitudes
+    # are enough because the line is causal, so its phase follows from |S21| apart from
+    # the delay that the T line takes.
     band = np.append(np.geomspace(*FIT_BAND, FIT_POINTS), NYQUIST)
     weight = 1.0 + 3.0 * np.exp(-0.5 * np.log(band / NYQUIST) ** 2)
     weight[-1] = 10.0
@@ -499,6 +593,8 @@ def fit_ladder(tr):
     worst = float(np.max(np.abs(error[checked])))
     if abs(nyquist) > MAX_FIT_ERROR_NYQUIST_DB or worst > MAX_FIT_ERROR_DB:
         raise RuntimeError(f"{name}: ladder fit off by {nyquist:+.3f} dB at 1 GHz, {worst:.3f} dB worst")
+    # the long line's own Zc climbs above z0 below about 30 MHz, and its standing wave there
+    # gives a ripple in |Zin| that a single T line at z0 cannot carry (5 % near 20 MHz)
     ratio = np.abs(ladder.input_impedance(band[checked]) / tr.input_impedance(band[checked]))
     departure = float(np.max(np.abs(ratio - 1.0)))
     if departure > MAX_IMPEDANCE_ERROR:
@@ -521,7 +617,25 @@ def fit_ladder(tr):
     delay = minimize_scalar(mismatch, bounds=(time[lag] - PULSE_STEP, time[lag] + PULSE_STEP),
                             method="bounded", options={"xatol": 1e-15}).x
     delay = round(delay * 1e13) / 1e13
-    return Ladder(name, sections, series_r, lx, skin, dielectric, delay, cs.z0)
+    ladder = Ladder(name, sections, series_r, lx, skin, dielectric, delay, cs.z0)
+
+    _, fitted = pulse_response(ladder.s21)
+    error = pulse_error(time, fitted, exact, tr.delay)
+    if error > MAX_PULSE_ERROR:
+        raise RuntimeError(f"{name}: ladder pulse off by {error:.2%} rms of its peak")
+    return ladder
+
+
+def pulse_figures(tr):
+    """Ladder pulse error against the exact line, and how early the exact pulse arrives."""
+    time, exact = pulse_response(tr.s21)
+    _, fitted = pulse_response(tr.ladder.s21)
+    at = PULSE_START + tr.delay
+    return {
+        "error": pulse_error(time, fitted, exact, tr.delay),
+        "early_share": early_share(time, exact, tr.delay),
+        "height_at_delay": float(np.interp(at, time, exact) / exact.max()),
+    }
 
 
 def plot(path, traces):
@@ -577,12 +691,20 @@ def main(argv=None):
         plot(args.plot, traces)
 
     cs = FR4
-    print(f"Rdc {cs.rdc:.4g} ohm/m, Rs {cs.rs:.4g} ohm/(m sqrt(Hz)), L {cs.inductance:.4g} H/m, C {cs.capacitance:.4g} F/m")
+    infinite, delta = cs.debye
+    print(f"Rdc {cs.rdc:.4g} ohm/m, Rs {cs.rs:.4g} ohm/(m sqrt(Hz)), L {cs.inductance:.4g} H/m, "
+          f"C {cs.capacitance:.4g} F/m at {cs.reference / 1e9:g} GHz")
+    print(f"Debye from {cs.debye_low / 1e3:g} kHz to {cs.debye_high / 1e12:g} THz, er {infinite + delta:.4f} at DC, "
+          f"{infinite:.4f} at infinity")
     for tr in traces:
         ladder = tr.ladder
-        print(f"{tr.name}: {tr.length * 1e3:.1f} mm, {float(tr.loss_db()[0]):.3f} dB exact, "
-              f"{float(ladder.loss_db()[0]):.3f} dB ladder, l/v {tr.delay * 1e9:.4f} ns, "
-              f"T line {ladder.delay * 1e9:.4f} ns, {ladder.sections} sections, {ladder.node_count} nodes a side")
+        figures = pulse_figures(tr)
+        print(f"{tr.name}: {tr.length * 1e3:.1f} mm, Rdc {tr.rdc_total:.3f} ohm, "
+              f"{float(tr.loss_db()[0]):.3f} dB exact, {float(ladder.loss_db()[0]):.3f} dB ladder, "
+              f"l/v {tr.delay * 1e9:.4f} ns, T line {ladder.delay * 1e9:.4f} ns, {ladder.sections} sections, "
+              f"{ladder.node_count} nodes a side")
+        print(f"{tr.name}: pulse error {figures['error']:.3%} rms of peak, before l/v {figures['early_share']:.2%} "
+              f"of the area, {figures['height_at_delay']:.1%} of peak at l/v")
     return 0
 
 

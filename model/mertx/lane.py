@@ -26,7 +26,7 @@ class Codes:
     swing: int = 3
     pe_en: int = 1
     pe_i: int = 1
-    pe_dur: int = 3
+    pe_dur: int = 2
     trims: tuple = (32, 32, 32, 32)
 
     def check(self):

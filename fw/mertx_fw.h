@@ -1,0 +1,60 @@
+#ifndef MERTX_FW_H
+#define MERTX_FW_H
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+enum mertx_status {
+    MERTX_OK = 0,
+    MERTX_NO_CODE = 1,
+    MERTX_ERROR_HAL = 2,
+    MERTX_ERROR_ID = 3,
+    MERTX_ERROR_READBACK = 4,
+    MERTX_ERROR_SIDEBAND = 5,
+    MERTX_ERROR_TIMEOUT = 6,
+    MERTX_ERROR_CALIBRATION = 7,
+};
+
+struct mertx_code {
+    int swing;
+    int pe_en;
+    int pe_i;
+    int pe_dur;
+};
+
+/* every callback returns 0 on success */
+struct mertx_hal {
+    void *context;
+    int (*write)(void *context, int address, int value);
+    int (*read)(void *context, int address, int *value);
+    int (*margin)(void *context, char *line, int size);
+    int (*wait)(void *context, int cycles);
+    int (*supply_current)(void *context, const struct mertx_code *code, double *milliamps);
+
+    int target_height_mv;
+    int target_width;           /* 0.01 UI */
+    int calibration_polls;
+    int poll_cycles;            /* clk250 cycles */
+    int settle_cycles;          /* clk250 cycles */
+};
+
+struct mertx_result {
+    int status;
+    struct mertx_code code;
+    int trims[4];
+    int height;                 /* 0.1 mV */
+    int width;                  /* 0.01 UI */
+    int codes_tried;
+    int calibration;            /* CAL at the end of calibration */
+    int register_address;       /* register of a failed read-back, else -1 */
+};
+
+int mertx_train(const struct mertx_hal *hal, struct mertx_result *result);
+const char *mertx_status_name(int status);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

@@ -1,0 +1,86 @@
+module mertx_spi (
+  input  logic       clk250,
+  input  logic       rst_n,
+  input  logic       sck,
+  input  logic       csn,
+  input  logic       mosi,
+  output logic       miso,
+  output logic [6:0] address,
+  input  logic [7:0] read_data,
+  output logic       write,
+  output logic [7:0] write_data
+);
+
+  logic       sck_sync, csn_sync, mosi_sync;
+  logic       sck_last, csn_last;
+  logic       sck_rise, frame_start, frame_end, load_read, latch_read;
+  logic [7:0] read_latch;
+  logic [4:0] bit_count;
+  logic [7:0] command;
+  logic [7:0] shift_in;
+  logic [7:0] shift_out;
+
+  mertx_sync sync_sck  (.clk250, .rst_n, .d(sck),  .q(sck_sync));
+  mertx_sync #(.RESET_VALUE(1'b1)) sync_csn (.clk250, .rst_n, .d(csn), .q(csn_sync));
+  mertx_sync sync_mosi (.clk250, .rst_n, .d(mosi), .q(mosi_sync));
+
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      sck_last <= 1'b0;
+      csn_last <= 1'b1;
+    end else begin
+      sck_last <= sck_sync;
+      csn_last <= csn_sync;
+    end
+
+  assign sck_rise    = !csn_sync && sck_sync && !sck_last;
+  assign frame_start = !csn_sync && csn_last;
+  assign frame_end   = csn_sync && !csn_last;
+
+  // shift in on sck rise, count saturates so that long frames stay invalid
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      bit_count <= 5'd0;
+      command   <= 8'h00;
+      shift_in  <= 8'h00;
+    end else if (frame_start) begin
+      bit_count <= 5'd0;
+    end else if (sck_rise) begin
+      shift_in <= {shift_in[6:0], mosi_sync};
+      if (bit_count != 5'd31) bit_count <= bit_count + 5'd1;
+      if (bit_count == 5'd7) command <= {shift_in[6:0], mosi_sync};
+    end
+
+  assign address    = command[6:0];
+  assign write_data = shift_in;
+
+  // only a whole 16-bit write frame commits
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) write <= 1'b0;
+    else        write <= frame_end && bit_count == 5'd16 && !command[7];
+
+  // read data is fetched over two cycles once the command is in, leaves MSB first, and moves
+  // on one clk250 cycle after the master's sampling edge
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      latch_read <= 1'b0;
+      load_read  <= 1'b0;
+      read_latch <= 8'h00;
+      shift_out  <= 8'h00;
+    end else begin
+      latch_read <= sck_rise && bit_count == 5'd7;
+      load_read  <= latch_read;
+      read_latch <= read_data;
+      if (frame_start)
+        shift_out <= 8'h00;
+      else if (load_read)
+        shift_out <= command[7] ? read_latch : 8'h00;
+      else if (sck_rise && bit_count >= 5'd8)
+        shift_out <= {shift_out[6:0], 1'b0};
+    end
+
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) miso <= 1'b0;
+    else        miso <= !csn_sync && shift_out[7];
+
+endmodule

@@ -1,0 +1,21 @@
+module mertx_sync #(
+  parameter logic RESET_VALUE = 1'b0
+) (
+  input  logic clk250,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  logic meta;
+
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      meta <= RESET_VALUE;
+      q    <= RESET_VALUE;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+
+endmodule
