@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gearbox fw channel regs test signoff check lane-tt clean
+.PHONY: all venv gearbox fw channel regs test signoff check lane-tt lane-ss lane-ff plots clean
 
 all: venv gearbox fw
 
@@ -46,9 +46,16 @@ signoff: all
 
 check: test signoff
 
-lane-tt: all
-	signoff sim signoff/mertx.toml lane --corner tt
-	cp $(BUILD)/signoff/mertx.sim.lane/spec/lane/tt/eye.png doc/eye_lane_tt.png
+# trains at the corner on the model, then runs the transistor lane with the long-trace codes
+lane-tt lane-ss lane-ff: lane-%: all
+	signoff sim signoff/mertx.toml lane --corner $* --out $(BUILD)/signoff/lane.$*
+	cp $(BUILD)/signoff/lane.$*/spec/lane/$*/eye.png doc/eye_lane_$*.png
+
+# search trace and bathtub of the long-trace training at tt
+plots: all
+	signoff sim signoff/mertx.toml training --corner tt --out $(BUILD)/signoff/training.tt
+	cp $(BUILD)/signoff/training.tt/spec/training/tt/training.png doc/training_tt.png
+	cp $(BUILD)/signoff/training.tt/spec/training/tt/bathtub.png doc/bathtub_tt.png
 
 clean:
 	rm -rf $(BUILD)

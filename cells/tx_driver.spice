@@ -96,6 +96,13 @@ xcmcap vctr vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * holds the top source gates against the pe source turn-on kick
 xdectop vcmfb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
+* hold the switched bottom slice gates
+* a bottom tail rising from 0 V couples its triode channel charge into the gate, which rose 64 mV at ff
+* behind the 1 um select switch and ran the slice 20 % above its top source for the whole pulse
+* the top gates are left bare because their kick works toward the balance
+xdecbp0 gbp0 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xdecbp1 gbp1 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
 * wires, bridge straps about 80 um, slice gates about 100 um
 cw_tm tm vss 8f
 cw_bm bm vss 8f

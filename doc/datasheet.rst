@@ -5,11 +5,14 @@ mertx is a 2 Gb/s NRZ current-mode transmitter lane in SKY130 at 1.8 V. A 16-bit
 cut into bytes at 250 MHz, serialised by an 8:4 latch-mux and a 4:1 transmission-gate mux on four
 quarter-rate phases, and sent by a bridged-switch current-source driver with a 100 ohm termination whose
 common mode is held by a feedback amplifier. A second bridge adds a current pulse on every transition, with
-a 3-bit duration from an inverter-chain delay and a 2-bit current.
+a 3-bit duration from an inverter-chain delay and a 2-bit current. The logic holds the registers, the PRBS
+generators, a loop that trims the spacing of the four phases through an RC and a clocked comparator on the
+pre-driver output, and a bring-up sequencer. A firmware library trains the lane through the registers against
+the receiver's reported margin.
 
-Every figure below names its run and its source. All of them come from schematic netlists with junction
-areas and estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and the link
-model is not built yet, so none comes from the model.
+Every figure below names its run and says whether it comes from the schematic netlists (with junction areas
+and estimated wire loads) or from the link model. No block is drawn yet, so no figure comes from an extracted
+layout.
 
 Ports
 -----
@@ -35,6 +38,12 @@ Ports
    * - rst_n
      - in
      - reset, asserted low at once and released on clk250
+   * - sck, csn, mosi, miso
+     - in, in, in, out
+     - serial bus, SPI mode 0, at most 25 MHz
+   * - bias_ok
+     - in
+     - bias ready, read by the sequencer
    * - iref
      - in
      - 100 uA reference current
@@ -44,12 +53,93 @@ Ports
    * - outp, outn
      - out
      - pad pair, 200 fF of pad and ESD each
-   * - swing[2:0], pe_en, pe_i[1:0], pe_dur[2:0], trim0..3[5:0]
-     - in
-     - codes, from registers in the product and tied in the lane bench
 
-wsync is not in the first plan. It was added so that the byte order does not depend on the clk250 cycle in
-which reset is released, and so that lanes on one chip start together (case S1 of the review table).
+Inside the lane, mertx_logic drives b0..b7 into tx_mux84, the codes into the driver, pulse generator and
+clock buffers, and cmp_clk into tx_phdet, whose cmp_out it reads through two flops.
+
+Serial bus and registers
+------------------------
+
+A frame is 16 bits while csn is low: an address byte (bit 7 set for a read, address in bits 6..0) and a data
+byte, MSB first. A write takes effect when csn rises, and only after exactly 16 bits. An unknown address
+changes nothing and reads 0x00. miso is driven low while csn is high. rtl/mertx_regs.toml is the one register
+table, and scripts/regs.py writes rtl/mertx_regs_pkg.sv and fw/mertx_regs.h from it, with each register's
+write mask (the bits that read back as written).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset)
+     - Write mask
+   * - 0x00
+     - ID
+     - id[7:0] (0x4D), read-only
+     - 0x00
+   * - 0x01
+     - CTRL
+     - drv_en[0] (0), src[2:1] word 0, PRBS 1, pattern 2 (0), prbs31[3] (0)
+     - 0x0F
+   * - 0x02
+     - SWING
+     - swing[2:0] (3)
+     - 0x07
+   * - 0x03
+     - PE
+     - pe_en[0] (1), pe_i[2:1] (1), pe_dur[5:3] (2)
+     - 0x3F
+   * - 0x04..0x07
+     - TRIM0..TRIM3
+     - trim[5:0] (32)
+     - 0x3F
+   * - 0x08
+     - PATTERN
+     - pat[3:0] (0), bit 0 leaves first
+     - 0x0F
+   * - 0x09
+     - CAL
+     - start[0] self-clearing, busy[1], done[2], fail[3], sat[5:4] saturated trim 1..3
+     - 0x00
+   * - 0x0A
+     - SEQ
+     - start[0] self-clearing, state[3:1] idle 0, bias 1, driver 2, cal 3, ready 4, halt 5, timeout[7:4]
+       bias 1, driver 2, cal 4, cal_fail 8
+     - 0x00
+   * - 0x0B
+     - CALCFG
+     - settle[3:0] (10), count[7:4] (4)
+     - 0xFF
+
+The sequencer waits up to 2^14 cycles for bias_ok, settles the driver for 2^8 cycles and gives the calibration
+2^22 cycles. A time-out sets its flag, halts with the driver and bias off, and holds there until the next
+SEQ.start.
+
+Phase correction
+----------------
+
+The loop sends 1100, then 1001, then 1010, each followed by its complement, and reads the comparator once every
+four clk250 cycles. Each pattern is held for 2^settle cycles and decided by the majority of 2^count strobes.
+The error of a contrast is half the difference of the two decisions, so the comparator's offset widens the
+deadband without moving its centre. The loop steps the trim against the error into the deadband, walks out to
+both edges and sets the midpoint. 1100 moves TRIM2, 1001 moves TRIM1 and TRIM3 apart and 1010 moves them
+together. TRIM0 stays at its register value. A search that reaches a trim's end fails with CAL.sat naming the
+trim and restores the codes it started from. While the loop runs it owns TRIM1 to TRIM3 and bus writes to them
+are ignored.
+
+Training
+--------
+
+The firmware (fw/mertx_fw.c, built by g++ into build/fw/libmertx_fw.so and called through ctypes) checks ID,
+runs the phase correction, enables the driver with PRBS data, and then tries every swing and pulse code (264 in
+all) in order of the supply current that the link model measures for each code. It keeps the first whose
+reported margin clears 75 mV and 0.55 UI, which leaves the transistor lane its 60 mV and 0.5 UI with the 20 %
+model agreement. Every write is read back and compared through the write mask. A garbled or badly summed
+sideband line, a read-back that differs, a wrong ID, a calibration failure or a time-out stops training with an
+error code and writes the reset codes back. When no code clears, it returns failure with the best margin seen.
+
+The receiver's margin arrives over the sideband as ``MARGIN h=<0.1 mV> w=<0.01 UI> ck=<hex>``, where ck is the
+sum of the preceding bytes modulo 256.
 
 Codes
 -----
@@ -68,11 +158,11 @@ Codes
    * - pe_i
      - 0..3
      - 1
-     - pulse current 1.5 (1 + pe_i) mA
+     - pulse current 1.5 (1 + pe_i) mA, in three slices
    * - pe_dur
      - 0..7
-     - 3
-     - pulse length, 88 to 821 ps at tt
+     - 2
+     - pulse length 79 to 536 ps at tt, code 2 about 235 ps
    * - pe_en
      - 0, 1
      - 1
@@ -85,11 +175,14 @@ Codes
 Channels
 --------
 
-The two traces are the project's own models of one FR4 stripline (0.15 mm wide, 35 um copper, er 4.0,
-tan delta 0.02), each side an uncoupled 50 ohm line with R(f) = Rdc + Rs sqrt(f), Rdc = 3.284 ohm/m and
-Rs = 8.10e-4 ohm/(m sqrt(Hz)). No compliance with a standard is claimed. In ngspice each side is a ladder whose
-series and shunt losses are balanced, so it keeps 50 ohm, with a lossless T line behind it carrying the delay.
-Each ends in 100 ohm with 200 fF a side.
+The two traces are the project's own models of one FR4 stripline (0.15 mm wide, 35 um copper), each side an
+uncoupled 50 ohm line. The series impedance is Rdc + (1 + j) Rs sqrt(f) + j omega L, with Rdc 3.284 ohm/m,
+Rs 8.10e-4 ohm/(m sqrt(Hz)) and L 333.6 nH/m, so the skin term carries its internal inductance. The dielectric is
+a wideband Debye (Djordjevic-Sarkar) model with er 4.0 and tan delta 0.02 at 1 GHz and corners at 1 kHz and
+1 THz, so the line is causal. No compliance with a standard is claimed. In ngspice each side is a ladder with
+skin and dielectric branches, with the delay taken out and a lossless T line behind it. The ladder's 500 ps pulse
+response lies within 0.13 % (long) and 0.03 % (short) rms of peak of the line's FFT, against a 2 % test in
+``tests/test_channel.py``. Each trace ends in 100 ohm with 200 fF a side.
 
 .. list-table::
    :header-rows: 1
@@ -97,201 +190,69 @@ Each ends in 100 ohm with 200 fF a side.
    * - Trace
      - Length
      - Loss at 1 GHz
-     - Delay
+     - Delay at 1 GHz
      - DC resistance a side
    * - long
-     - 2276 mm
+     - 2274 mm
      - 14.0 dB
-     - 15.19 ns
-     - 7.48 ohm
+     - 15.17 ns
+     - 7.47 ohm
    * - short
-     - 488 mm
+     - 487 mm
      - 3.0 dB
      - 3.25 ns
      - 1.60 ohm
 
 .. image:: channel_loss.png
 
+Link model
+----------
+
+The model (model/mertx/link.py and stateye.py) takes every parameter from transistor runs at the corner, made by
+the training and lane benches themselves. The driver is a Norton source: its current for every swing code from
+operating points, its pulse for every pe_dur code and its strength for every pe_i code from short transients,
+and its output impedance with the pads from an AC run. The far end follows from the chain of the driver, the
+trace and 100 ohm with 200 fF a side. The statistical eye assumes 1 mV rms receiver noise and 1 ps rms random
+jitter at a BER of 1e-12, and every estimate is printed with them. A deterministic eye of the lane's own bits
+is what the lane compares with the transistors. The model's energy covers the driver, bias, common-mode
+amplifier, pre-driver and pulse generator at a transition density of 0.5, and leaves out the clock buffers,
+serialiser and gearbox, so it orders the codes but sits below the lane's measured energy.
+
+.. image:: bathtub_tt.png
+
 Results
 -------
 
-The lane runs PRBS7 from the word inputs through pads and the long trace with every data-path block as
-transistors, at the register reset codes, because the training firmware is not built yet. It compares 127
-bits, one PRBS7 period, after alignment by correlation. A run this short proves no low error rate, and
-ngspice's devices add no noise in a transient. The eye threshold is 0 V. Eye height is the inner opening at
-the best phase and eye width is the span of phases at which every bit is right.
+The lane bench trains at its corner on the model (block runs, the logic in Icarus and the firmware), then runs
+PRBS7 from the word inputs through pads and the long trace with every data-path block as transistors and the
+trained long-trace codes. It compares 127 bits, one PRBS7 period, after alignment by correlation. A run this
+short proves no low error rate, and ngspice's devices add no noise in a transient. The eye threshold is 0 V. Eye
+height is the inner opening at the best phase and eye width is the span of phases at which every bit is right.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Source and run
-   * - bit errors
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic, ``lane`` bench
-   * - bits compared
-     - at least 127
-     - 127
-     - 127
-     - 127
-     - schematic, ``lane`` bench
-   * - eye height
-     - at least 60 mV
-     - 138.4 mV
-     - 100.1 mV
-     - 125.4 mV
-     - schematic, ``lane`` bench
-   * - eye width
-     - at least 0.5 UI
-     - 0.72 UI
-     - 0.40 UI
-     - 0.72 UI
-     - schematic, ``lane`` bench
-   * - energy
-     - at most 18 pJ/bit at tt
-     - 7.07 pJ/bit
-     - 6.22 pJ/bit
-     - 7.56 pJ/bit
-     - schematic, ``lane`` bench
-   * - common mode, 10 mismatch samples
-     - 0.84 to 0.96 V
-     - 0.895 to 0.901 V
-     - 0.895 to 0.901 V
-     - 0.895 to 0.901 V
-     - schematic, ``driver`` bench
-   * - swing at the default code
-     - 320 to 480 mVpp
-     - 391 mVpp
-     - 427 mVpp
-     - 355 mVpp
-     - schematic, ``driver`` bench
-   * - shortest pulse
-     - at most 150 ps
-     - 88 ps
-     - 121 ps
-     - 71 ps
-     - schematic, ``pulse`` bench
-   * - longest pulse
-     - at least 300 ps
-     - 821 ps
-     - 1120 ps
-     - 611 ps
-     - schematic, ``pulse`` bench
-   * - boost at swing 3, pe_i 3
-     - at least 5 dB
-     - 8.3 dB
-     - 7.1 dB
-     - 9.6 dB
-     - schematic, ``boost`` bench
-
-Each figure comes from ``signoff sim signoff/mertx.toml BENCH --corner CORNER`` on the committed netlists. The
-energy split at
-tt is 4.65 pJ/bit for the driver, common-mode amplifier and bias, 1.10 for the pre-driver and pulse generator,
-0.66 for the clock buffers, 0.20 for the gearbox and muxes and 0.09 for the reference.
+RESULTS_TABLE
 
 .. image:: eye_lane_tt.png
+
+.. image:: eye_lane_ss.png
+
+.. image:: eye_lane_ff.png
+
+.. image:: training_tt.png
 
 Block figures
 -------------
 
-These are first-cut targets of the blocks, measured on their benches. They are not rows of the
-specification. The serialiser figures come from the ``clocks`` bench, which runs the four phase buffers, the
-clk250 buffer, the synthesised gearbox, tx_mux84, tx_mux4 and tx_predrv with a known byte sequence. Its slacks
-are taken at the tx_mux4 pins, and the retiming latches close about 100 ps later on their local clocks.
+These are rows of the project's own or first-cut targets of the blocks, measured on their benches.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - tt
-     - ss
-     - ff
-   * - tx_mux84 delay after buffered clk250
-     - 100 to 300 ps
-     - 167 to 198 ps
-     - 221 to 256 ps
-     - 121 to 153 ps
-   * - lane 0 setup slack at tx_mux4, nominal and TRIM2 0
-     - positive
-     - 157 and 77 ps
-     - 83 and -9 ps
-     - 212 and 144 ps
-   * - lane 3 hold slack at tx_mux4, nominal and TRIM1 63
-     - positive
-     - 298 and 219 ps
-     - 358 and 268 ps
-     - 250 and 182 ps
-   * - trim step
-     - 1.4 to 3.5 ps
-     - 2.29 to 2.60 ps
-     - 2.66 to 3.06 ps
-     - 1.79 to 2.07 ps
-   * - trim reach below and above code 32
-     - at least 40 ps at ff
-     - 78 and 74 ps
-     - 95 and 86 ps
-     - 63 and 61 ps
-   * - phase buffer cko to ckob skew
-     - at most 5 ps
-     - 4.4 ps
-     - 2.3 ps
-     - 3.4 ps
-   * - phase buffer duty error at code 32
-     - within 2 %
-     - 1.2 %
-     - 1.3 %
-     - 1.2 %
-   * - pulse start after the main edge
-     - at most 20 ps
-     - 26 ps
-     - 40 ps
-     - 20 ps
-   * - dp and dn 20 to 80 % edge
-     - at most 80 ps at ss
-     - 33 ps
-     - 41 ps
-     - 26 ps
-   * - current delivered at swing 7 and pe_i 3 (main, pulse)
-     - at least 95 %
-     - 88 %, 81 %
-     - 74 %, 64 %
-     - 95 %, 94 %
-   * - common-mode ripple at pulse edges, driver bench
-     - at most 20 mV pp
-     - 37 mV
-     - 28 mV
-     - 51 mV
-   * - common-mode loop phase margin, AC run outside the committed benches
-     - at least 60 degrees
-     - 71 degrees
-     - 88 degrees
-     - not run
+BLOCK_TABLE
 
 Open items
 ----------
 
-The eye width at ss is 0.40 UI with the reset codes, under the 0.5 UI row. The pulse at pe_dur 3 outlasts a
-UI at ss and the firmware that would pick a shorter one is not built yet.
-
-The pulse current code has little effect. At tt the boost is 7.6, 7.9, 8.2 and 8.3 dB at pe_i 0 to 3. The
-likely cause, inferred from the boost at pe_i 0 and not yet probed, is that the idle pulse sources collapse
-their drain nodes and dump that charge at every pulse start, so the pulse is set mostly by the drain
-capacitance of the source array.
-
-The common-mode ripple at pulse edges is 28 to 51 mV pp in the driver bench and 30 to 65 mV pp at the pads in
-the boost bench, against the 20 mV target. The current delivered at swing 7 and pe_i 3 falls short
-at tt and ss, because the top PMOS switch would need about 150 um, and so about 190 fF on dp and dn, to hold
-0.5 V. The drain capacitance, from an AC run of the driver alone outside the committed benches, is 240 fF at
-outp and 190 fF at outn against 150 fF. The clk250 buffer shows 53 to 65 ps from cko to ckob because ckob
-carries no load, which reaches no latch.
-
-``signoff/pending`` lists these items with every row that is not met and every part that is not built
-yet: tx_phdet, the logic, the firmware, the link model, the layout of tx_driver and the four planted faults.
+``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The UI
+error of the phase bench is the largest. The loop sets the spacing of the four phases to within a few ps, but
+every UI at the dp and dn crossing also carries the data path's rise and fall asymmetry (27 ps at tt after the
+tx_mux4 repair) and a late lane 0 at ss, which the trims can't remove. The common-mode ripple at ff, the pulse
+start at ss, the clk250 buffer's duty error, the trim step with mismatch, the current delivered at the largest
+codes and the drain capacitance are the block figures still open. The layout of tx_driver, its fault and the
+stock flow of the logic are not built yet.

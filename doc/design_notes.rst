@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each note records a failure met while the first lane was built, with its cause and the fix that went in.
+Each note records a failure met while the lane was built and trained, with its cause and the fix that went
+in.
 Every figure here is from a schematic netlist, run as ``signoff sim signoff/mertx.toml BENCH --corner C`` on
 the bench that the note names, at tt unless a corner is given. The channel impedances come from the ngspice
 AC run of ``tests/test_channel.py``, and the loop phase margins from an AC run outside the committed benches.
@@ -17,9 +18,19 @@ pre-emphasis boost, which is measured at the pads. The ladder now splits the att
 series and shunt loss, R'(f) = Z0 alpha(f) and G'(f) = alpha(f)/Z0, so every section stays at 50 ohm, and
 ``tests/test_channel.py`` checks the input impedance and the near-end step against the exact line.
 
-The exact trace, with fixed L and C and frequency-dependent R and G, is not causal: 62 % of the long trace's
-peak arrives before length over velocity. The ladder is causal, so the pulse test compares peak, centre,
-width and rms error with tolerances set by that limit rather than the peak time.
+The first exact trace, with fixed L and C and frequency-dependent R and G, was not causal: 62 % of the long
+trace's peak arrived before length over velocity, so a model built on it carried interference that the ladder
+lacks. The line now has a skin term that carries its internal inductance and a wideband Debye dielectric
+(corners at 1 kHz and 1 THz). 2.8 % of the long trace's pulse area now arrives before length over velocity,
+and the ngspice ladder's 500 ps pulse lies within 0.13 % rms of peak of the line's FFT, against a 2 % test.
+
+The causal line's impedance rises above 50 ohm below about 30 MHz, and the first fit of the new ladder missed
+the line's input impedance by 8.1 %. More branches, a fit band from 1 MHz and a heavier impedance weight bring
+it to 5.1 %. The rest is a standing wave below 50 MHz that one 50 ohm T line cannot carry.
+
+The near-end step reference came from a pulse held for half a 262 ns FFT record, and the slow skin and
+dielectric terms had not settled in that time, so their level wrapped into the start of the record (0.9 %
+against ngspice). The reference is now the running sum of the edge response, 0.01 % from ngspice.
 
 Pulse generator
 ---------------
@@ -109,3 +120,97 @@ clock edge, so it acted on the falling edge. The master now closes below the sla
 
 Where ngspice cuts a step far below the print resolution it writes several rows at one printed time. The
 waveform reader keeps the last of them and still fails on time that goes back.
+
+Pulse current
+-------------
+
+Between pulses every pulse switch is open, so the shared pulse tail sat at 1.80 V on top and 0 V at the bottom
+(probed in the boost bench at tt, pe_i 0). At a pulse start the tail capacitance of all 60 units swung 0.54 V
+whatever the code and made a 100 ps spike of 434 mV against 175 mV settled, and at pe_i 3 the shared switches
+dropped 0.5 V and put the sources in triode. The boost moved only 7.6 to 8.3 dB over pe_i 0 to 3. The tail is
+now three slices of 15, 15 and 30 units, each with its own tail nodes and switches, so stored charge and
+current follow the code (3.5 to 8.1 dB at tt).
+
+An unselected slice's tail floated and leaked toward vdd through its off source, and dumped on the next pulse.
+Small NMOS now park unselected tails at the centre tap.
+
+The switched bottom slices' gates were kicked 64 mV at ff by the channel charge of a tail rising from 0 V, and
+the slice ran 20 % high for the whole pulse behind its 1 um select switch. MIM capacitors on those gates halve
+the kick. The common-mode ripple figure moves by about 3 mV with the bench's step ceiling, so variants were
+compared at a 2 ps step.
+
+Pulse generator step
+--------------------
+
+Each code used two inverters and a pass gate, about 105 ps (probed at 49, 54 and 39 ps a stage at tt), so
+five of eight codes outlasted a UI. One tristate inverter a code, with the entry alternating between dp and
+dn by code parity so the tap keeps its polarity, gives about 60 ps. NAND and AOI chains were tried first and
+gave 70 to 130 ps a step that alternated. The last step was only 15 ps because node 7 had no upstream drains,
+and stage 7 is now a tristate tied off, which also parks the unused head. Code 1 jumped 167 ps above code 0
+through a weak entry gate and a slow tap driver, both widened.
+
+Pulse edges and common mode
+---------------------------
+
+Once pe_pb and pe_nb moved to full transmission gates, a falling dp or dn also discharged 60 um of PMOS pulse
+switch gate, so the falling output was late and the crossing skew reached 12.8 ps at ss. The final NMOS of the
+pre-driver went from 20 to 25 um (30 and 40 um over-correct). At a pulse start the top switches reached full
+current early in pe_pb's swing while the bottom ones needed almost all of pe_p, and at a pulse end killb fell
+before kill rose, so the top let go first. Narrower NMOS passes and resized kill gates brought the ripple from
+35 to 14 mV at tt. At ff it stays at 24 mV (listed in signoff/pending).
+
+Serial data path
+----------------
+
+The phase bench measured every UI at the dp and dn crossing and found rising crossings 50 to 77 ps behind
+falling ones, and single crossings that moved about 30 ps with the data. Probing y, the lane nodes and yb showed
+two causes. At every UI boundary the next lane's output gate opened onto y with a node that had floated since
+two UIs before and still held a bit three UIs old, so the crossings sorted by that bit. The ph(k+1)-low gate
+now sits on the latch side, so the node that reaches y holds y's own previous bit. The rising y was also a slow
+exponential behind a 4 um transmission-gate PMOS, widened to 6 um. Rise minus fall at dp and dn fell from 65
+to 27 ps at tt, and the nominal UI error from about 100 to 51 ps. The rest (the pre-driver input adds 8 to 26 ps,
+and lane 0 settles late at ss) is open.
+
+Phase detector
+--------------
+
+The first latch behind the StrongARM comparator loaded its outputs differently for each held state, which
+showed as about 10 mV of offset that followed the latch. Inverters in front of a NOR latch and a larger input
+pair give a sigma of 1.3 to 1.8 mV.
+
+The clock buffer's binary trim banks used ``m`` without ``mult``, so each bank had the mismatch of one unit and
+one step went to -1.7 ps. Both parameters are now set. tx_driver and tx_cmfb still carry ``m`` alone on some
+devices, so their mismatch is overstated, not understated.
+
+The first edges after the operating point sit 30 to 40 ps off the steady ones because the retiming mux starts
+in another state, so the bench measures from the second cycle. Lane delays taken from a 32- to 48-bit window
+carried the rise and fall asymmetry and were 20 to 30 ps off, so they are averaged over a full PRBS7 period.
+
+Link model
+----------
+
+The first characterisation input stage had a PMOS twice its NMOS, so y rose 51 ps late and the model's long-trace
+eye was 0.51 UI wide against 0.25 UI from transistors. The input stage is now balanced to 9 ps. The boost bench
+still carries the old stage, which its boost figure tolerates.
+
+With the parked pulse tails, gear integration fell into a loop of rejected steps at ss. The characterisation
+runs trapezoidal integration with tighter absolute and charge tolerances, within 3 mV of a reference run. The
+node that causes the stall is inferred, not probed.
+
+The long trace's far-end step is still 2 % short of its final value 45 ns after it arrives, so the model's FFT
+record is 131 ns long. For the same reason a transistor eye depends on the run's lead-in: the lane's model eye
+is computed for the lane's own bits from the same static start.
+
+Logic and training
+------------------
+
+A for-loop PRBS step made Icarus four times slower, and a cocotb clock three to four times slower than a Verilog
+one. The PRBS is a generated chain of nets and the testbench harness makes its own clock. Calling the phase model
+on every clk250 cycle cost 255 us a cycle, so writes and waits use timers and the model stops once calibration
+reports done or fail.
+
+At the slow corner the first loop missed 4 ns by 13.7 ns through adders and reset fanout. The search moves in
+single steps on flags registered a cycle earlier, the midpoint is found by walking half the span, counters are
+split into bytes with registered carries, and the address is decoded a cycle ahead. Counters reloaded a cycle
+after a phase began showed an old count, so the settle time could be skipped; each counter is now cleared
+while its phase is idle.

@@ -31,21 +31,23 @@ First review
        23 to 30 ps above code 16 at ff, so a 30 ps skew with comparator offset saturates the search.
      - blocks ui_error at ff
      - 6-bit trims reset to 32, steps of 1.4 to 3.5 ps, at least 40 ps each side of code 32 at ff.
-     - ``clocks`` design bench at tt, ss and ff: steps of 1.79 to 3.06 ps, 61 and 63 ps of reach each side
-       of code 32 at ff, monotonic. The ``phase`` bench is not built yet.
+     - ``phase`` bench, 5 samples at tt, ss and ff: at least 63.6 ps of reach each side of code 32 (own rows
+       trim_reach_below and trim_reach_above). With mismatch the single step spans 0.4 to 5.0 ps at the
+       binary carries, outside 1.4 to 3.5 ps, which is listed in signoff/pending.
    * - R3
      - Comparator offset moves the decision on a pattern and on its complement apart. A search on the pattern
        alone runs past the crossing at +5 mV offset and reports saturation on a lane with no skew.
      - blocks ui_error
      - The loop forms e from both decisions, steps into the deadband, walks out to both edges and sets the
        midpoint.
-     - Not built yet (logic and its bench).
+     - ``logic`` bench: comparator offset of both signs, skew of both signs on each phase, and a skew beyond
+       the trim range that must fail and name the trim.
    * - R4
      - One 200 ns RC section leaves 9 mV pp of differential ripple, which strobes synchronous with the pattern
        turn into about 2.5 ps of trim error. A 1 us settle leaves 10 mV on the first decision.
      - degrades ui_error
      - Two RC sections of about 200 ns each, settle reset value 10 (4 us).
-     - Not built yet (tx_phdet).
+     - ``phase`` bench, own row phdet_ripple: 0.006 to 0.02 mV differential ripple at the comparator.
    * - R5
      - The termination is about 124 ohm at ss. At 4.0 mA the long-trace swing is 466 mVpp, 14 mV under the
        limit before mirror error and poly heads.
@@ -63,8 +65,8 @@ First review
        later, so lane 3 closes 6 ps after the 8:4 output may change.
      - blocks prbs
      - clk250 passes through its own tx_clkbuf at code 32, so the insertion delays cancel.
-     - ``lane`` bench at tt, ss and ff with clk250 through its own buffer: 0 errors in 127 bits each. The
-       ``clocks`` bench runs TRIM1 at 63 and TRIM2 at 0 with no error at every corner.
+     - ``lane`` bench at tt, ss and ff with clk250 through its own buffer. The ``phase`` bench runs TRIM1 at 63
+       and TRIM2 at 0 with no serial error at every corner (own row serial_errors).
    * - R8
      - With only pe_p and pe_n, both low between pulses, the PMOS pulse switches are both on and push up to
        3 mA into the output common mode.
@@ -106,3 +108,78 @@ Second review
      - The flow must constrain b0..b7 against the buffered clk250 edges at tx_mux84, setup to the fall and
        hold to the rise, clock tree and buffer delay included.
      - Not built yet (routed mertx_logic and its flow script). Listed in signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+The first lane's runs found three faults in the blocks (F1 to F3). The revised plan was then read again with
+the specification alone and worked by hand (T1 to T5). Each fix is in the plan, and the last column names the
+run or test that covers it. Figures are schematic unless the column says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The pulse step was about 105 ps a code, so code 7 lasted 821, 1120 and 611 ps at tt, ss and ff, five
+       of eight codes outlasted a UI, and the reset code 3 closed the ss eye to 0.40 UI.
+     - blocks eye_width at ss
+     - One tristate inverter a code, entries alternating between dp and dn by code parity, code 0 straight
+       from the pre-driver edge. Reset pe_dur is code 2, the one nearest 250 ps at tt.
+     - ``pulse`` bench at every corner, every code printed, rows pulse_min, pulse_max, pulse_monotonic,
+       pulse_step_ratio, pulse_shortest_tt, pulse_shortest_ss, pulse_longest_tt and pulse_longest_ff.
+   * - F2
+     - All pulse sources shared one tail, which sat at the rails between pulses and dumped the charge of all 60
+       units at every pulse start, so the boost moved only 7.6 to 8.3 dB over pe_i 0 to 3.
+     - blocks the pulse-current code
+     - The pulse tail is split into three slices, each with its own tail nodes and four switches, and idle
+       slices are parked at the centre tap, so stored charge and current both follow pe_i. No pulse current
+       flows between pulses.
+     - ``boost`` bench for every pe_i at every corner, own rows boost_step and cm_ripple (ripple open at ff,
+       listed in signoff/pending).
+   * - F3
+     - benches/clocks.sp was 1,493 lines of unrolled sources with no generator and no row.
+     - degrades maintenance
+     - The deck is gone. Its trim, skew, duty, 8:4 delay and trim-extreme checks are printed by the ``phase``
+       bench, which a script writes.
+     - ``phase`` bench, own rows serial_errors, trim_reach_below and trim_reach_above.
+   * - T1
+     - With ph0 30 ps early at ss the b0..b3 nibble can change after lane 0 has closed, and no bench skewed ph0
+       early or counted serial errors.
+     - blocks prbs at ss
+     - The phase bench drives tx_mux84 from the buffered clk250 with PRBS7 in three cases (ph0 30 ps early,
+       ph0 30 ps late, ph2 30 ps early) at every corner and counts the serial errors of each.
+     - ``phase`` bench, own row serial_errors at zero, 5 samples a corner. The clk250 buffer's duty error
+       (20 ps target) is printed and open.
+   * - T2
+     - A line with fixed L and C and real R(f) and G(f) is not causal, so the model carried ISI that the ladder
+       lacks.
+     - blocks model_agreement
+     - Series impedance Rdc + (1 + j) Rs sqrt(f) + j omega L and a wideband Debye dielectric. The model and the
+       ladder use the same line.
+     - ``tests/test_channel.py``: the ngspice ladder's 500 ps pulse within 2 % rms of peak of the line's FFT
+       (0.13 % long, 0.03 % short). The lane prints model_eye_error_pct.
+   * - T3
+     - A pulse tail that conducts between pulses draws I_pe from vdd all the time, and a cost order weighted by
+       pulse duty misranks codes.
+     - degrades energy margin and the search order
+     - The sliced tail stops between pulses (idle driver current 3.65 mA at tt at every pe_i). The firmware
+       orders codes by the supply current that the model's transistor runs measure.
+     - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench.
+   * - T4
+     - A pulse path two gate delays behind dp and dn starts late.
+     - degrades eye margin
+     - The pulse gates pass the pre-driver's own edge. The pulse bench measures the offset.
+     - ``pulse`` bench start_offset_ps: 24 ps at tt, 35 ps at ss and 19 ps at ff against 20 ps, open at ss and
+       listed in signoff/pending.
+   * - T5
+     - CAL.start and SEQ.start clear themselves, so a firmware that compares every read-back would stop at its
+       first write.
+     - blocks training
+     - The register generator emits a write mask for each register and read-backs are compared through it.
+     - ``logic`` bench case that writes CAL.start and expects no error; ``tests/test_firmware.py``.

@@ -299,3 +299,51 @@ def test_slacks_around_a_clk250_edge():
     data["v(q0)"] = np.zeros_like(t)
     with pytest.raises(MeasureError):
         phasebench.slacks(data, 0.9, [10e-9])
+
+
+class IdleBench:
+    """Stands in for the transistor runs of characterise: buffers that pass a pin skew through with a
+    small pull from ph0, and counts of the idle runs."""
+
+    def __init__(self):
+        self.skew = (0.0,) * 4
+        self.idle_runs = []
+
+    def set(self, **changes):
+        self.skew = tuple(changes.get("skew", self.skew))
+
+    def trim_sweep(self):
+        return [delays_of([2.0, 4.0, 8.0, 16.0, 32.0, 64.0]) for _ in range(4)], {}
+
+    def comparator_threshold(self):
+        return 1e-3
+
+    def filter_ripple(self, pattern):
+        return 20e-6
+
+    def lane_delays(self):
+        return np.full(4, 300e-12), np.array([150e-12, 160e-12, 150e-12, 140e-12]), None
+
+    def idle_rises(self):
+        self.idle_runs.append(self.skew)
+        skew = np.array(self.skew) * 1e-12
+        return 300e-12 + skew + 0.01 * skew[0]
+
+
+def test_skew_cases_read_against_one_unskewed_run():
+    bench = IdleBench()
+    cases = [(-30.0, 0.0, 0.0, 0.0), (0.0, 0.0, 30.0, 0.0)]
+    found = phasebench.characterise(bench, cases)
+    assert bench.idle_runs == [(0.0,) * 4] + cases
+    early = found.lanes[cases[0]] - np.arange(4) * UI * 1e12
+    assert early == pytest.approx([300 - 30.3, 300 - 0.3 + 10, 300 - 0.3, 300 - 0.3 - 10], abs=1e-6)
+    late = found.lanes[cases[1]] - np.arange(4) * UI * 1e12
+    assert late == pytest.approx([300, 310, 330, 290], abs=1e-6)
+
+
+def test_no_skew_needs_no_idle_run():
+    bench = IdleBench()
+    found = phasebench.characterise(bench, [(0, 0, 0, 0)])
+    assert bench.idle_runs == []
+    assert found.lanes[(0, 0, 0, 0)] - np.arange(4) * UI * 1e12 == pytest.approx([300, 310, 300, 290], abs=1e-6)
+    assert found.threshold_v == 1e-3

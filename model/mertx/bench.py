@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of signoff/mertx.toml: the transistor lane."""
+"""Command benches of signoff/mertx.toml: lane, training, phase and model."""
 
 import argparse
 import os
@@ -64,16 +64,42 @@ def lane_figures(data, setup, vdd, trace_delay):
     return eye, energy
 
 
+def lane_codes(arguments, environment, work):
+    """Codes for the lane: trained on the model at this corner, or given on the command line."""
+    if arguments.codes == "given":
+        codes = lane.Codes(swing=arguments.swing, pe_en=arguments.pe_en, pe_i=arguments.pe_i,
+                           pe_dur=arguments.pe_dur, trims=tuple(arguments.trim))
+        return codes, None
+
+    from mertx import firmware, link, logicsim, phasebench, training
+
+    try:
+        result = training.train_corner(
+            environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], work / "training",
+            float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_CORNER"],
+            cases=tuple(case for case in training.CASES if case.name == arguments.trace),
+        )
+    except (training.TrainingError, link.LinkError, logicsim.LogicSimError, firmware.FirmwareError,
+            phasebench.BenchError) as error:
+        raise BenchError(f"training: {error}") from error
+    outcome = result.outcomes[arguments.trace]
+    if not outcome.training.ok:
+        raise BenchError(f"training found no code on the {arguments.trace} trace: {outcome.training.status_name}")
+    margin = result.margins[arguments.trace]
+    print(f"training on the model: {outcome.training.codes_tried} codes tried, margin {margin.height_mv:.1f} mV "
+          f"and {margin.width_ui:.3f} UI at BER {margin.ber:g} with {margin.noise_mv:g} mV rms noise and "
+          f"{margin.jitter_ps:g} ps rms jitter, model energy {result.energy_pj_per_bit[arguments.trace]:.3f} pJ/bit")
+    driver = link.DriverModel.load(work / "training" / "driver_model.json")
+    return outcome.training.codes, link.LinkModel(driver, arguments.trace)
+
+
 def lane_command(arguments):
     environment = signoff_environment()
     work = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
 
     standins = tuple(name for name in arguments.standin.split(",") if name) if arguments.standin else ()
-    codes = lane.Codes(
-        swing=arguments.swing, pe_en=arguments.pe_en, pe_i=arguments.pe_i, pe_dur=arguments.pe_dur,
-        trims=tuple(arguments.trim),
-    )
+    codes, model = lane_codes(arguments, environment, work)
     setup = lane.LaneSetup(trace=arguments.trace, codes=codes, standins=standins)
     trace_delay = channel.trace_delay(arguments.trace)
     netlist = environment["SIGNOFF_NETLIST"]
@@ -92,8 +118,8 @@ def lane_command(arguments):
     eye, energy = lane_figures(data, setup, vdd, trace_delay)
     total, split = energy
 
-    print(f"codes: swing {codes.swing}, pe_en {codes.pe_en}, pe_i {codes.pe_i}, pe_dur {codes.pe_dur}, "
-          f"trims {' '.join(str(t) for t in codes.trims)}")
+    print(f"codes ({arguments.codes}): swing {codes.swing}, pe_en {codes.pe_en}, pe_i {codes.pe_i}, "
+          f"pe_dur {codes.pe_dur}, trims {' '.join(str(t) for t in codes.trims)}")
     print(f"bit_errors = {eye.bit_errors}")
     print(f"bits_compared = {eye.bits_compared}")
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
@@ -101,6 +127,12 @@ def lane_command(arguments):
     print(f"energy_pj_per_bit = {total * 1e12:.3f}")
     for supply, value in split.items():
         print(f"energy_{supply}_pj = {value * 1e12:.3f}")
+    if model is not None:
+        # the same bits from the same static start, scanned from the bit the transistor run aligned to
+        height, width = model.sequence_eye(codes, setup.bits, eye.lag)
+        print(f"model_eye_height_mv = {height:.2f}")
+        print(f"model_eye_width_ui = {width:.3f}")
+        print(f"model_eye_error_pct = {100 * abs(height - eye.eye_height * 1e3) / abs(eye.eye_height * 1e3):.2f}")
     measure.plot_eye(
         data["time"], data["v(farp)"] - data["v(farn)"], eye, lane.UI,
         setup.settle + trace_delay, setup.compare_bits, work / "eye.png",
@@ -130,6 +162,8 @@ def print_training(corner, result):
         print(f"{name}_logic_cpu_s = {outcome.cpu_s:.1f}")
 
     trained = {name: result.outcomes[name].training for name in ("long", "short")}
+    for name, entry in trained.items():
+        print(f"{name}_trained = {int(entry.ok)}")
     if all(entry.ok for entry in trained.values()):
         print(f"short_saving_pct = {result.short_saving_pct:.2f}")
     else:
@@ -153,7 +187,25 @@ def training_command(arguments):
             phasebench.BenchError) as error:
         raise BenchError(str(error)) from error
     print_training(environment["SIGNOFF_CORNER"], result)
+    plot_training(environment, result)
     return 0
+
+
+def plot_training(environment, result):
+    """The firmware's search and the bathtub of the trained long-trace code, into the run folder."""
+    from mertx import firmware, link, plots
+
+    work = Path(environment["SIGNOFF_DIR"])
+    corner = environment["SIGNOFF_CORNER"]
+    outcome = result.outcomes["long"]
+    plots.plot_search(outcome.answers, firmware.TARGET_HEIGHT_MV, firmware.TARGET_WIDTH_UI,
+                      work / "training.png", f"long-trace training on the model, {corner}")
+    if not outcome.training.ok:
+        return
+    model = link.LinkModel(link.DriverModel.load(work / "driver_model.json"), "long")
+    phase, log10_ber = plots.bathtub(model.pulse_response(outcome.training.codes), link.TIME_STEP, link.UI)
+    plots.plot_bathtub(phase, log10_ber, work / "bathtub.png",
+                       f"model bathtub, long trace, trained code, {corner}, 1 mV rms noise, no jitter")
 
 
 def phase_command(arguments):
@@ -291,6 +343,8 @@ def main(argv=None):
     lane_parser = commands.add_parser("lane")
     lane_parser.add_argument("--trace", default="long", choices=("long", "short"))
     lane_parser.add_argument("--standin", default="", help="cells replaced by behavioural stand-ins")
+    lane_parser.add_argument("--codes", default="trained", choices=("trained", "given"),
+                             help="train on the model at the corner, or take the codes below")
     defaults = lane.Codes()
     lane_parser.add_argument("--swing", type=int, default=defaults.swing)
     lane_parser.add_argument("--pe-en", type=int, default=defaults.pe_en)

@@ -41,10 +41,10 @@ STOP = 4.9e-9
 MAX_STEP = 5e-12
 AC_POINTS_PER_DECADE = 20
 
-# the parked pulse tails and the pulse gate complements float between pulses, and with the default
-# abstol and chgtol gear rejected step after step on them (pe_dur 4 at tt ran for minutes); these
-# keep the pad voltage within 3 mV of a trapezoidal run
-SOLVER_OPTIONS = ".options klu method=gear rshunt=1e9 abstol=1e-10 chgtol=1e-13"
+# trapezoidal, with abstol and chgtol relaxed: gear, as in the lane, fell into a cycle of rejected
+# 0.4 ps steps on the parked pulse tails and pulse gate complements (pe_dur 4 at tt and the first
+# transient at ss each ran for minutes), and the relaxed tolerances keep the pads within 3 mV
+SOLVER_OPTIONS = ".options klu method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-13"
 AC_BAND = (1e6, 1e11)
 
 # link
@@ -164,8 +164,7 @@ def characterisation_deck(header, netlist, vdd, reference):
         "iacp 0 padp dc 0 ac 1",
         "iacn padn 0 dc 0 ac 1",
         "",
-        # klu, gear and rshunt as in the lane; a 5 ps step ceiling keeps the edges within a few mV
-        # of a trapezoidal run, where the lane's 20 ps moves them about 5 ps early
+        # 5 ps step ceiling, because at the lane's 20 ps the pad edges came about 5 ps early
         SOLVER_OPTIONS,
         ".control",
         "set wr_singlescale",

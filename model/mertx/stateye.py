@@ -208,11 +208,13 @@ def stat_eye(pulse, dt, ui, ber=BER, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
     while right < plain.size - 1 and plain[right + 1] > 0:
         right += 1
 
+    # an eye shut at every coarse phase is taken as shut, even if it opens for a few ps between them
+    if plain[top] <= 0:
+        return StatEye(0.0, 0.0, float(coarse.times[top]), coarse.times, plain, ber, noise_rms, jitter_rms)
+
     # fine phases around the top and around both edges, with room for the jitter
     per_coarse = int(round(phase_step / FINE_STEP))
-    centres = [top * per_coarse]
-    if plain[top] > 0:
-        centres += [left * per_coarse, right * per_coarse]
+    centres = [top * per_coarse, left * per_coarse, right * per_coarse]
     span = per_coarse + reach
     wanted = np.unique(np.concatenate([np.arange(c - span, c + span + 1) for c in centres]))
     fine = _Phases(pulse, dt, ui, start + (wanted - extra * per_coarse) * FINE_STEP, noise_rms)

@@ -14,62 +14,62 @@ ph0..ph3, clk250 ─► clock buffers with SC trim
 iref, vcmref ─► bias, common-mode amplifier ─► driver sources
 ```
 
-Circuits are hand-written SPICE in `cells/`, one block a file. The gearbox is SystemVerilog in `rtl/`,
-synthesised to sky130_fd_sc_hd at build time. The channels, the lane bench and its measurements are
-Python in `model/mertx/`. The datasheet is `doc/datasheet.rst`, the review table `doc/design_review.rst`
-and the design failures met so far are in `doc/design_notes.rst`.
+Circuits are hand-written SPICE in `cells/`, one block a file. The logic is SystemVerilog in `rtl/`: the
+registers, PRBS generators, phase-correction loop and sequencer, and the gearbox, which is synthesised to
+sky130_fd_sc_hd at build time for the lane. The training firmware is C in `fw/`, built by g++ and driven from
+Python through ctypes. The channels, the link model, the benches and their measurements are Python in
+`model/mertx/`. The datasheet is `doc/datasheet.rst`, the review table `doc/design_review.rst` and the design
+failures met so far are in `doc/design_notes.rst`.
 
 ## Results
 
-Typical corner (tt, 1.8 V, 27 °C), PRBS7 through the pads and the long trace (14 dB at 1 GHz), with every
-data-path block as transistors from the schematic netlists. No block is drawn yet, so no figure comes from an
-extracted layout. The lane uses the register reset codes (swing 3, pe_en 1, pe_i 1, pe_dur 3, trims 32),
-because the training firmware is not built yet.
+PRBS7 through the pads and the long trace (14 dB at 1 GHz), with every data-path block as transistors from the
+schematic netlists, and the codes that the logic and firmware trained on the link model at the same corner. No
+block is drawn yet, so no figure comes from an extracted layout. Each column comes from
+`signoff sim signoff/mertx.toml lane --corner C` as run by `signoff run` in CI.
 
-| figure | value | limit | source | run |
-|---|---|---|---|---|
-| bit errors | 0 | 0 | schematic | `signoff sim signoff/mertx.toml lane --corner tt` |
-| bits compared | 127 | at least 127 | schematic | same run |
-| far-end eye height | 138.4 mV | at least 60 mV | schematic | same run |
-| far-end eye width | 0.72 UI | at least 0.5 UI | schematic | same run |
-| energy per bit | 7.07 pJ/bit | at most 18 pJ/bit | schematic | same run |
+README_TABLE
 
-A transistor run proves no low error rate: 127 bits were simulated and compared, and ngspice's devices add
-no noise in a transient. The other rows, the corners and the open items are in `doc/datasheet.rst`, and
-`signoff/pending` lists every row that is not met and every part not yet built.
+A transistor run proves no low error rate: 127 bits were simulated and compared at each corner, and ngspice's
+devices add no noise in a transient. The model's margins are estimates at a BER of 1e-12 with 1 mV rms receiver
+noise and 1 ps rms random jitter. The other rows and the block figures are in `doc/datasheet.rst`, and
+`signoff/pending` lists every row that is not met and every part not yet built, with its figure.
 
 ![far-end eye at tt](doc/eye_lane_tt.png)
 
 ## Set-up
 
-The project needs these tools on the PATH: `signoff` (the sign-off command that judges every row), ngspice 45,
-Yosys with read_slang, Icarus Verilog and GNU make, with the SKY130 PDK under `$PDK_ROOT`. The Python
-packages are in `requirements.txt`: numpy, scipy, scikit-rf, pytest and cocotb, plus matplotlib for the plots.
+The project needs these tools on the PATH: `signoff` (the sign-off command that judges every row; only a last
+line of `SIGNOFF PASS` is signed off), ngspice 45, Yosys with read_slang, Icarus Verilog, g++ and GNU make, with
+the SKY130 PDK under `$PDK_ROOT`, and `/usr/bin/python3` with its venv module. The Makefile builds a Python venv
+in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, pytest, cocotb and matplotlib) and runs every
+target in it.
 
-Run the typical lane and write its eye to `doc/eye_lane_tt.png`:
+Train at tt, run the transistor lane with the trained codes, and write its eye to `doc/eye_lane_tt.png`:
 
     make lane-tt
 
-It simulates 108 ns, about 216 bit times, in about eight minutes on one core, so a simulated bit costs about
-2.2 CPU seconds.
+It trains on the model in about 9 CPU minutes and simulates the lane in about 9 more (`lane-ss` and `lane-ff`
+do the same at the other corners). `make plots` writes the training trace and bathtub at tt.
 
 Run the tests and the sign-off, as CI does:
 
     make check
 
-`make check` builds the gearbox netlist, runs pytest, prints `signoff/pending`, and runs `signoff run` on
-every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+`make check` builds the venv, the gearbox netlist and the firmware, runs pytest, prints `signoff/pending`, and
+runs `signoff run` on every configuration in `signoff/`. `SIGNOFF OPEN` means that everything that failed is on
+the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block |
-| `rtl/` | gearbox RTL |
-| `benches/` | ngspice decks of the driver, pulse, boost and clocks benches, the trace ladders in `channel/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
-| `model/mertx/` | trace models, lane deck and bench, measurements, PRBS |
-| `scripts/` | gearbox synthesis and netlist writer |
+| `rtl/` | mertx_logic and the register table |
+| `fw/` | training firmware and the generated register header |
+| `benches/` | ngspice decks of the driver, pulse, boost and serial benches, the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
+| `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), logic runner, firmware wrapper, measurements, PRBS |
+| `scripts/` | gearbox synthesis and netlist writer, register generator |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `tests/` | pytest suites, with inputs in `tests/cases/` |
+| `tests/` | pytest suites, cocotb benches in `logic/` and `training/`, planted faults in `faults/`, inputs in `tests/cases/` |
 | `doc/` | datasheet, review table, design notes and plots |
