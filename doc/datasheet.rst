@@ -229,7 +229,81 @@ trained long-trace codes. It compares 127 bits, one PRBS7 period, after alignmen
 short proves no low error rate, and ngspice's devices add no noise in a transient. The eye threshold is 0 V. Eye
 height is the inner opening at the best phase and eye width is the span of phases at which every bit is right.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source and bench
+   * - trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims)
+     - 
+     - 0, 1, 3, 2, 32 33 32 33
+     - 0, 1, 3, 2, 32 52 46 50
+     - 0, 1, 2, 4, 32 31 31 31
+     - model and RTL, lane
+   * - bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, lane
+   * - bits compared
+     - at least 127
+     - 127
+     - 127
+     - 127
+     - schematic, lane
+   * - far-end eye height
+     - at least 60 mV
+     - 111.5 mV
+     - 124.8 mV
+     - 105.5 mV
+     - schematic, lane
+   * - far-end eye width
+     - at least 0.5 UI (stretch 0.6)
+     - 0.836 UI
+     - 0.776 UI
+     - 0.824 UI
+     - schematic, lane
+   * - energy per bit
+     - at most 18 pJ/bit at tt (stretch 10)
+     - 5.76 pJ/bit
+     - 5.38 pJ/bit
+     - 6.29 pJ/bit
+     - schematic, lane
+   * - model eye height, same bits
+     - 
+     - 111.1 mV
+     - 129.4 mV
+     - 106.1 mV
+     - model, lane
+   * - model against transistor eye height
+     - at most 20 %
+     - 0.41 %
+     - 3.69 %
+     - 0.63 %
+     - model and schematic, lane
+   * - short-trace saving
+     - at least 1 %
+     - 32.0 %
+     - 32.5 %
+     - 33.8 %
+     - model, training
+   * - failure reported on an unreachable target
+     - 1
+     - 1
+     - 1
+     - 1
+     - model and RTL, training
+   * - long-trace training clears 75 mV and 0.55 UI
+     - 1
+     - 1
+     - 1
+     - 1
+     - model and RTL, training
 
 .. image:: eye_lane_tt.png
 
@@ -244,7 +318,198 @@ Block figures
 
 These are rows of the project's own or first-cut targets of the blocks, measured on their benches.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss
+     - ff
+     - Source and bench
+   * - common mode, 10 mismatch samples
+     - 0.84 to 0.96 V
+     - 0.895 to 0.901 V
+     - 0.895 to 0.901 V
+     - 0.895 to 0.901 V
+     - schematic, driver
+   * - swing at the default code
+     - 320 to 480 mVpp
+     - 392 mVpp
+     - 427 mVpp
+     - 355 mVpp
+     - schematic, driver
+   * - shortest pulse (code 0)
+     - at most 150 ps (own: 95 at tt, 140 at ss)
+     - 79 ps
+     - 109 ps
+     - 59 ps
+     - schematic, pulse
+   * - longest pulse (code 7)
+     - at least 300 ps (own: 440 to 560 at tt, 315 at ff)
+     - 536 ps
+     - 703 ps
+     - 401 ps
+     - schematic, pulse
+   * - largest step over the mean step
+     - at most 1.5 (own)
+     - 1.38
+     - 1.38
+     - 1.32
+     - schematic, pulse
+   * - pre-driver crossing skew
+     - at most 10 ps (own)
+     - 0.5 ps
+     - 5.7 ps
+     - 1.7 ps
+     - schematic, pulse
+   * - pulse start after the main edge
+     - 20 ps at ss and ff (open)
+     - 24 ps
+     - 35 ps
+     - 19 ps
+     - schematic, pulse
+   * - boost at swing 3, pe_i 0 / 1 / 2 / 3
+     - at least 5 dB at pe_i 3
+     - 3.5 / 5.3 / 6.8 / 8.1 dB
+     - 2.6 / 4.3 / 5.7 / 6.8 dB
+     - 4.2 / 6.3 / 8.0 / 9.5 dB
+     - schematic, boost
+   * - boost step, pe_i 3 over pe_i 0
+     - at least 3 dB (own)
+     - 4.67 dB
+     - 4.18 dB
+     - 5.32 dB
+     - schematic, boost
+   * - common-mode ripple at the pads, worst pe_i
+     - at most 20 mV pp (own)
+     - 14.0 mV
+     - 14.7 mV
+     - 24.3 mV
+     - schematic, boost
+   * - driver idle current, every pe_i
+     - 
+     - 3.65 mA
+     - 3.58 mA
+     - 3.68 mA
+     - schematic, boost
+   * - current delivered at swing 7 and pe_i 3 (main, pulse)
+     - at least 95 % (open)
+     - 88 %, 81 %
+     - 74 %, 64 %
+     - 95 %, 94 %
+     - schematic, driver
+   * - UI error after the loop, worst UI
+     - at most 20 ps (open)
+     - 47 to 61 ps
+     - 142 to 170 ps
+     - 32 to 36 ps
+     - schematic, phase
+   * - phase spacing error after the loop
+     - 
+     - 5.6 to 10.8 ps
+     - 68.6 to 82.1 ps
+     - 2.7 to 5.7 ps
+     - schematic, phase
+   * - serial errors, three skew cases and trim extremes
+     - 0 (own)
+     - 0
+     - 0
+     - 0
+     - schematic, phase
+   * - calibrations failed of three a sample
+     - 
+     - 0
+     - 1
+     - 0
+     - schematic and RTL, phase
+   * - comparator offset
+     - within 10 mV, 3 sigma (own)
+     - -1.84 to 1.52 mV
+     - -1.84 to 1.52 mV
+     - -1.84 to 1.52 mV
+     - schematic, phase
+   * - RC ripple at the comparator
+     - at most 0.1 mV (own)
+     - 0.011 to 0.011 mV
+     - 0.006 to 0.006 mV
+     - 0.020 to 0.020 mV
+     - schematic, phase
+   * - trim step
+     - 1.4 to 3.5 ps (open)
+     - 0.41 to 1.57 (least), 4.11 to 4.61 (largest) ps
+     - -0.19 to 1.82 (least), 4.61 to 5.03 (largest) ps
+     - 0.73 to 1.50 (least), 3.43 to 4.43 (largest) ps
+     - schematic, phase
+   * - trim reach below and above code 32, least
+     - at least 40 ps (own)
+     - 76 and 71 ps
+     - 83 and 75 ps
+     - 66 and 64 ps
+     - schematic, phase
+   * - clk250 buffer duty error
+     - at most 20 ps (open)
+     - 3 to 27 ps
+     - 1 to 23 ps
+     - 22 to 40 ps
+     - schematic, phase
+   * - phase buffer cko to ckob skew
+     - at most 5 ps (open)
+     - 4.9 to 5.9 ps
+     - 4.8 to 7.5 ps
+     - 3.7 to 4.4 ps
+     - schematic, phase
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at two crossed corners, from
+``benches/crossed/crossed.toml`` with ``signoff sim benches/crossed/crossed.toml BENCH --corner C --samples 0``:
+ss at 1.71 V and -40 C with the passives low (ss_cold), and ff at 1.71 V and 105 C with the passives high
+(ff_hot). The mismatch rows were left out. All figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - common mode, nominal sample
+     - 0.84 to 0.96 V
+     - 0.899 V
+     - 0.898 V
+   * - swing
+     - 320 to 480 mVpp
+     - 348 mVpp
+     - 432 mVpp
+   * - shortest and longest pulse
+     - at most 150 ps, at least 300 ps
+     - 77 and 666 ps
+     - 80 and 530 ps
+   * - largest pulse step over the mean step
+     - at most 1.5
+     - 1.60, missed
+     - 1.40
+   * - pre-driver crossing skew
+     - at most 10 ps
+     - 11.9 ps, missed
+     - 5.0 ps
+   * - boost at pe_i 3, and its step over pe_i 0
+     - at least 5 dB, at least 3 dB
+     - 7.4 and 4.2 dB
+     - 7.4 and 4.2 dB
+   * - common-mode ripple, boost bench
+     - at most 20 mV pp
+     - 48.8 mV, missed
+     - 18.1 mV
+   * - lane 0 setup at the tx_mux4 pins, TRIM2 32 and 0 (serial bench)
+     - positive
+     - -12 and -104 ps, missed
+     - 175 ps at TRIM2 32
+
+At ss_cold the last tx_mux84 output arrives 365 ps after the buffered clk250, so lane 0 would latch the previous
+nibble. The lane itself was not run at the crossed corners. Every miss is listed in ``signoff/pending``.
 
 Open items
 ----------

@@ -191,7 +191,7 @@ Link model
 
 The first characterisation input stage had a PMOS twice its NMOS, so y rose 51 ps late and the model's long-trace
 eye was 0.51 UI wide against 0.25 UI from transistors. The input stage is now balanced to 9 ps. The boost bench
-still carries the old stage, which its boost figure tolerates.
+still carries the old stage, and its effect on the boost figure was not measured.
 
 With the parked pulse tails, gear integration fell into a loop of rejected steps at ss. The characterisation
 runs trapezoidal integration with tighter absolute and charge tolerances, within 3 mV of a reference run. The

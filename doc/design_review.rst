@@ -163,14 +163,17 @@ run or test that covers it. Figures are schematic unless the column says model.
      - Series impedance Rdc + (1 + j) Rs sqrt(f) + j omega L and a wideband Debye dielectric. The model and the
        ladder use the same line.
      - ``tests/test_channel.py``: the ngspice ladder's 500 ps pulse within 2 % rms of peak of the line's FFT
-       (0.13 % long, 0.03 % short). The lane prints model_eye_error_pct.
+       (0.13 % long, 0.03 % short). ``lane`` bench model_eye_error_pct: 0.41, 3.69 and 0.63 % at tt, ss and
+       ff.
    * - T3
      - A pulse tail that conducts between pulses draws I_pe from vdd all the time, and a cost order weighted by
        pulse duty misranks codes.
      - degrades energy margin and the search order
      - The sliced tail stops between pulses (idle driver current 3.65 mA at tt at every pe_i). The firmware
        orders codes by the supply current that the model's transistor runs measure.
-     - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench.
+     - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench, where the
+       short trace saves 32 to 34 % of the long trace's model energy at every corner; ``lane`` energy
+       5.76 pJ/bit at tt.
    * - T4
      - A pulse path two gate delays behind dp and dn starts late.
      - degrades eye margin

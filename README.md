@@ -25,15 +25,29 @@ failures met so far are in `doc/design_notes.rst`.
 
 PRBS7 through the pads and the long trace (14 dB at 1 GHz), with every data-path block as transistors from the
 schematic netlists, and the codes that the logic and firmware trained on the link model at the same corner. No
-block is drawn yet, so no figure comes from an extracted layout. Each column comes from
-`signoff sim signoff/mertx.toml lane --corner C` as run by `signoff run` in CI.
+block is drawn yet, so no figure comes from an extracted layout. Each figure comes from the bench in its last
+column, as `signoff run signoff/mertx.toml` ran it on a clean clone of this version.
 
-README_TABLE
+| figure | limit | tt | ss | ff | source and bench |
+|---|---|---|---|---|---|
+| trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 3, 2, 32 33 32 33 | 0, 1, 3, 2, 32 52 46 50 | 0, 1, 2, 4, 32 31 31 31 | model and RTL, lane |
+| bit errors | 0 | 0 | 0 | 0 | schematic, lane |
+| bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
+| far-end eye height | at least 60 mV | 111.5 mV | 124.8 mV | 105.5 mV | schematic, lane |
+| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.836 UI | 0.776 UI | 0.824 UI | schematic, lane |
+| energy per bit | at most 18 pJ/bit at tt (stretch 10) | 5.76 pJ/bit | 5.38 pJ/bit | 6.29 pJ/bit | schematic, lane |
+| model eye height, same bits |  | 111.1 mV | 129.4 mV | 106.1 mV | model, lane |
+| model against transistor eye height | at most 20 % | 0.41 % | 3.69 % | 0.63 % | model and schematic, lane |
+| short-trace saving | at least 1 % | 32.0 % | 32.5 % | 33.8 % | model, training |
+| failure reported on an unreachable target | 1 | 1 | 1 | 1 | model and RTL, training |
+| long-trace training clears 75 mV and 0.55 UI | 1 | 1 | 1 | 1 | model and RTL, training |
 
 A transistor run proves no low error rate: 127 bits were simulated and compared at each corner, and ngspice's
 devices add no noise in a transient. The model's margins are estimates at a BER of 1e-12 with 1 mV rms receiver
 noise and 1 ps rms random jitter. The other rows and the block figures are in `doc/datasheet.rst`, and
-`signoff/pending` lists every row that is not met and every part not yet built, with its figure.
+`signoff/pending` lists every row that is not met and every part not yet built, with its figure. The largest
+open row is the phase bench's UI error after the loop, 47 to 170 ps against 20 ps, which the data path's rise and
+fall asymmetry sets rather than the phase spacing.
 
 ![far-end eye at tt](doc/eye_lane_tt.png)
 
@@ -49,7 +63,7 @@ Train at tt, run the transistor lane with the trained codes, and write its eye t
 
     make lane-tt
 
-It trains on the model in about 9 CPU minutes and simulates the lane in about 9 more (`lane-ss` and `lane-ff`
+It trains on the model in about 6 to 10 CPU minutes and simulates 108 ns of lane in about 10 more (`lane-ss` and `lane-ff`
 do the same at the other corners). `make plots` writes the training trace and bathtub at tt.
 
 Run the tests and the sign-off, as CI does:
