@@ -755,7 +755,7 @@ def check_deck(header, netlist, vdd, codes, trace_file, trace_name, data_file, p
 
 def check_eyes(data, model, codes, trace_name):
     """Far-end eyes (mV, UI) of the check run and of the model on the same bits from the same static
-    start, each by the lane's own scan over the PRBS7 period after the lead-in."""
+    start, each by the lane's own scan over the PRBS7 period after its first bits."""
     bits = check_bits()
     first = CHECK_START + CHECK_LEAD_BITS * UI + channel.trace_delay(trace_name)
     eye = measure.eye_scan(data["time"], data["far"], bits, UI, first, PRBS7_PERIOD, EYE_PHASE_STEP)
