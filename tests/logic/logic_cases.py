@@ -19,8 +19,9 @@ SKEW_PS = 30
 # a converged loop leaves every UI within this of 500 ps on the linear model
 UI_BOUND_PS = 2 * STEP_PS
 
-# bias time-out of mertx_sequencer, in clk250 cycles
+# time-outs of mertx_sequencer, in clk250 cycles
 BIAS_TIMEOUT = 1 << 14
+CAL_TIMEOUT = 1 << 22
 
 WRITE_VALUES = (0xFF, 0x00, 0xA5, 0x5A)
 
@@ -398,3 +399,26 @@ async def sequencer_calibration_fails(dut):
     record.check("flag", flags == field_code("SEQ", "timeout", "cal_fail"), f"timeout flags {flags:#x}")
     record.check("driver_off", read_signal(dut.drv_en) == 0, f"drv_en {read_signal(dut.drv_en)}")
     record.check("sat", field_value("CAL", "sat", status) == field_code("CAL", "sat", "trim2"), f"CAL {status:#04x}")
+
+
+@cocotb.test()
+async def sequencer_calibration_timeout(dut):
+    """The longest settle and count codes with a silent comparator outlast the calibration step."""
+    record = Record("sequencer_calibration_timeout", dut._log)
+    await reset(dut, bias_ok=1)
+    spi = SpiMaster(dut)
+    longest = field_bits("CALCFG", "settle", 15) | field_bits("CALCFG", "count", 15)
+    await spi.write_register("CALCFG", longest)
+    await spi.write_register("SEQ", REGISTERS["SEQ"]["fields"]["start"][1])
+    await First(RisingEdge(dut.dut.seq_halted), Timer((CAL_TIMEOUT + 1024) * 4 + 4096, unit="ns"))
+    busy = read_signal(dut.dut.loop_busy)
+    await ClockCycles(dut.clk250, 4)
+    state, flags = await sequencer_state(spi)
+    status = await spi.read_register("CAL")
+    record.check("halt", state == state_code("halt"), f"state {state}")
+    record.check("flag", flags == field_code("SEQ", "timeout", "cal"), f"timeout flags {flags:#x}")
+    record.check("loop_aborted", busy == 1 and read_signal(dut.dut.loop_busy) == 0,
+                 f"loop busy {busy} at the time-out, {read_signal(dut.dut.loop_busy)} after")
+    record.check("not_done", field_value("CAL", "done", status) == 0, f"CAL {status:#04x}")
+    record.check("driver_off", read_signal(dut.drv_en) == 0 and read_signal(dut.bias_en) == 0,
+                 f"drv_en {read_signal(dut.drv_en)}, bias_en {read_signal(dut.bias_en)}")
