@@ -347,3 +347,127 @@ def test_no_skew_needs_no_idle_run():
     assert bench.idle_runs == []
     assert found.lanes[(0, 0, 0, 0)] - np.arange(4) * UI * 1e12 == pytest.approx([300, 310, 300, 290], abs=1e-6)
     assert found.threshold_v == 1e-3
+
+
+class ComparatorBench(phasebench.PhaseBench):
+    """A comparator that goes to 1 above a set input difference, or below it when swapped."""
+
+    def __init__(self, threshold, swapped=False):
+        self.vdd = 1.8
+        self.half = 0.9
+        self.threshold = threshold
+        self.swapped = swapped
+        self.difference = None
+        self.runs = 0
+
+    def set(self, **changes):
+        pass
+
+    def start_filter(self, mp, mn, fp, fn):
+        assert mp - mn == pytest.approx(fp - fn)
+        self.difference = fp - fn
+
+    def tran(self, stop, vectors, tmax=20e-12):
+        self.runs += 1
+        high = (self.difference > self.threshold) != self.swapped
+        return {"time": np.array([0.0, stop]), "v(cmp_out)": np.array([0.0, 1.8 if high else 0.0])}
+
+
+@pytest.mark.parametrize("threshold", [3.3e-3, -7.1e-3, 19.9e-3])
+def test_comparator_threshold_by_bisection(threshold):
+    bench = ComparatorBench(threshold)
+    found = bench.comparator_threshold()
+    resolution = 2 * phasebench.OFFSET_SPAN / 2 ** phasebench.OFFSET_STEPS
+    assert abs(found - threshold) <= resolution / 2
+    assert resolution < 0.1e-3
+    assert bench.runs == phasebench.OFFSET_STEPS
+
+
+@pytest.mark.parametrize("threshold, swapped", [(25e-3, False), (-25e-3, False), (3.3e-3, True)])
+def test_comparator_that_never_turns_fails(threshold, swapped):
+    with pytest.raises(phasebench.BenchError):
+        ComparatorBench(threshold, swapped).comparator_threshold()
+
+
+class RippleBench(phasebench.PhaseBench):
+    """Filter voltages with a start-up kick that dies before window_start, then a square ripple on a drift."""
+
+    def __init__(self):
+        self.vdd = 1.8
+        self.half = 0.9
+        self.timing = phasebench.Timing()
+        self.stops = []
+
+    def set(self, **changes):
+        pass
+
+    def start_filter(self, mp, mn, fp, fn):
+        pass
+
+    def tran(self, stop, vectors, tmax=20e-12):
+        self.stops.append(stop)
+        t = np.linspace(0, stop, 4001)
+        square = np.where((t % phasebench.CYCLE) < phasebench.CYCLE / 2, 20e-6, -20e-6)
+        kick = np.where(t < 3.5e-9, 5e-3 * np.exp(-t / 0.5e-9), 0.0)
+        return {"time": t, "v(xphd.fp)": 0.9 + 1e-3 * t / stop + square + kick, "v(xphd.fn)": np.full_like(t, 0.9)}
+
+
+def test_ripple_window_starts_after_the_kick():
+    bench = RippleBench()
+    assert bench.filter_ripple("1100") == pytest.approx(40e-6, rel=0.05)
+    assert bench.stops[0] - bench.timing.window_start >= 2 * phasebench.CYCLE
+
+
+class CaseBench(IdleBench):
+    """Runs of run_cases without transistors: every serial run is clean and remembers its trims."""
+
+    def __init__(self):
+        super().__init__()
+        self.vdd = 1.8
+        self.half = 0.9
+        self.timing = phasebench.Timing()
+        self.work = Path("unused")
+        self.trims = (32,) * 4
+        self.serial_trims = []
+
+    def set(self, **changes):
+        super().set(**changes)
+        self.trims = tuple(changes.get("trims", self.trims))
+
+    def serial(self, bits, count, extra_vectors=()):
+        self.serial_trims.append(self.trims)
+        t = np.linspace(0, 80e-9, 801)
+        result = phasebench.SerialResult(0, count, 0, 0.0, np.arange(4), np.zeros(4), np.ones(4),
+                                         np.full(4, UI), np.arange(4))
+        return result, {"time": t, "v(c250)": np.where(t % 8e-9 < 4e-9, 1.8, 0.0)}
+
+
+def calibration_stub(kept=None):
+    from mertx.logicsim import CalResult
+
+    requests = []
+
+    def calibrate_all(models, settle, count, workdir):
+        requests.append(models)
+        made = [CalResult((32, 30 + n, 31, 33), True, False, 0, 1000 + n) for n in range(len(models))]
+        return made if kept is None else made[:kept]
+
+    return requests, calibrate_all
+
+
+def test_cases_calibrate_in_one_logic_run(monkeypatch):
+    monkeypatch.setattr(phasebench, "slacks", lambda data, half, edges: (0.0, 0.0, 0.0, 0.0))
+    bench = CaseBench()
+    requests, calibrate_all = calibration_stub()
+    found, extremes, timing, results = phasebench.run_cases(bench, calibrate_all)
+    assert len(requests) == 1 and len(requests[0]) == len(phasebench.CASES)
+    assert [case.trims for case in results] == [(32, 30 + n, 31, 33) for n in range(len(phasebench.CASES))]
+    assert bench.serial_trims[1:] == [case.trims for case in results]
+    assert [case.cycles for case in results] == [1000, 1001, 1002]
+
+
+def test_a_missing_calibration_fails(monkeypatch):
+    monkeypatch.setattr(phasebench, "slacks", lambda data, half, edges: (0.0, 0.0, 0.0, 0.0))
+    _, calibrate_all = calibration_stub(kept=2)
+    with pytest.raises(phasebench.BenchError):
+        phasebench.run_cases(CaseBench(), calibrate_all)

@@ -218,7 +218,7 @@ def phase_command(arguments):
     bench = phasebench.PhaseBench(work, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                   float(environment["SIGNOFF_VDD"]))
     try:
-        found, extremes, timing, results = phasebench.run_cases(bench, logicsim.calibrate)
+        found, extremes, timing, results = phasebench.run_cases(bench, logicsim.calibrate_all)
     except (phasebench.BenchError, logicsim.LogicSimError) as error:
         raise BenchError(str(error)) from error
     finally:

@@ -41,10 +41,12 @@ CASES = (
 )
 
 RIPPLE_PATTERNS = ("1100", "1001")
-OFFSET_SPAN = 0.04
-# the strobe rises at 0.5 ns and cmp_out is read 1.5 ns later, well inside a 4 ns clk250 cycle
+# nine halvings of +-20 mV end on the 78 uV grid that ten halvings of +-40 mV gave
+OFFSET_SPAN = 0.02
+OFFSET_STEPS = 9
+# the strobe rises at 0.5 ns and cmp_out is read 1.5 ns later, well inside a 4 ns clk250 cycle, and a
+# 39 uV input took 1.1 ns to resolve at ss
 DECISION_TIME = 2.0e-9
-OFFSET_STEPS = 10
 
 
 class BenchError(RuntimeError):
@@ -691,18 +693,19 @@ class PhaseBench:
         def decision(difference):
             self.start_filter(common + difference / 2, common - difference / 2,
                               common + difference / 2, common - difference / 2)
-            data = self.tran(DECISION_TIME, ["v(cmp_out)", "v(xphd.oa)", "v(xphd.ob)"])
+            data = self.tran(DECISION_TIME, ["v(cmp_out)"])
             return bool(data["v(cmp_out)"][-1] > self.half)
 
+        # a comparator that never turns inside the span leaves one end of the interval where it began
         low, high = -span, span
-        if decision(low) or not decision(high):
-            raise BenchError(f"comparator does not turn between {low * 1e3:.0f} and {high * 1e3:.0f} mV")
         for _ in range(steps):
             middle = (low + high) / 2
             if decision(middle):
                 high = middle
             else:
                 low = middle
+        if low == -span or high == span:
+            raise BenchError(f"comparator does not turn between {-span * 1e3:.0f} and {span * 1e3:.0f} mV")
         self.set(strobe=None, clocks=True)
         return (low + high) / 2
 
@@ -710,18 +713,18 @@ class PhaseBench:
         """Differential ripple (peak-to-peak) at the comparator inputs while a pattern repeats."""
         common = self.half
         self.start_filter(common, common, common, common)
-        stop = self.timing.window_start + 4.5 * CYCLE
+        # read from window_start on, the ripple was within 0.5 % of a read that began 4 ns later
+        stop = self.timing.window_start + 2.5 * CYCLE
         self.set(bits=pattern_bits(pattern, int(stop / UI) + 24), clocks=True, strobe=None)
-        data = self.tran(stop, ["v(xphd.fp)", "v(xphd.fn)", "v(dp)", "v(dn)"])
-        t = data["time"]
+        data = self.tran(stop, ["v(xphd.fp)", "v(xphd.fn)"])
         differential = data["v(xphd.fp)"] - data["v(xphd.fn)"]
-        return ripple(t, differential, stop - 2.5 * CYCLE, stop, CYCLE)
+        return ripple(data["time"], differential, self.timing.window_start, stop, CYCLE)
 
     def serial(self, bits, count, extra_vectors=(), tmax=SERIAL_STEP):
         """A PRBS7 run at the present trims and skew, decoded at the dp and dn crossing."""
         self.set(bits=bits, strobe=None, clocks=True)
         stop = self.timing.stop(count)
-        vectors = ["v(dp)", "v(dn)", *[f"v(p{k})" for k in range(PHASES)], *extra_vectors]
+        vectors = ["v(dp)", "v(dn)", *extra_vectors]
         data = self.tran(stop, vectors, tmax=tmax)
         result = decode(data["time"], data["v(dp)"] - data["v(dn)"], bits, self.timing.window_start, count)
         return result, data
@@ -734,7 +737,7 @@ class PhaseBench:
         shorter than the period that the bench verifies over gives lane edges of its own."""
         bits = prbs7(self.timing.bits_for(count))
         self.set(trims=(REFERENCE_CODE,) * PHASES, skew=(0.0,) * PHASES)
-        result, data = self.serial(bits, count)
+        result, data = self.serial(bits, count, extra_vectors=[f"v(p{k})" for k in range(PHASES)])
         t = data["time"]
         rises = []
         buffered = np.zeros(PHASES)
@@ -842,22 +845,26 @@ class CaseResult:
         return [float(np.mean(self.serial.intervals[self.serial.interval_lanes == k])) * 1e12 for k in range(PHASES)]
 
 
-def run_cases(bench, calibrate, settle=10, count=4, bits=PRBS7_PERIOD):
-    """Characterise, calibrate each case on its model with the logic's own loop, and verify."""
+def run_cases(bench, calibrate_all, settle=10, count=4, bits=PRBS7_PERIOD):
+    """Characterise, calibrate every case on its model with the logic's own loop in one logic run, and
+    verify each."""
     found = characterise(bench, [skew for _, skew in CASES])
 
     sent = prbs7(bench.timing.bits_for(bits))
     bench.set(trims=EXTREME_TRIMS, skew=(0.0,) * PHASES)
-    extremes, data = bench.serial(sent, EXTREME_BITS, extra_vectors=["v(c250)", *[f"v(q{k})" for k in range(4)]])
+    extremes, data = bench.serial(sent, EXTREME_BITS,
+                                  extra_vectors=["v(c250)", "v(p1)", "v(p2)", *[f"v(q{k})" for k in range(4)]])
     t = data["time"]
     c250_times, _ = crossings(t, data["v(c250)"], bench.half)
     c250_times = c250_times[(c250_times > bench.timing.window_start) & (c250_times < t[-1] - 1.5e-9)]
     timing = slacks(data, bench.half, c250_times)
 
+    models = [found.model(skew, bench.vdd) for _, skew in CASES]
+    calibrations = calibrate_all(models, settle=settle, count=count, workdir=bench.work / "calibration")
+    if len(calibrations) != len(CASES):
+        raise BenchError(f"{len(calibrations)} calibrations for {len(CASES)} cases")
     results = []
-    for name, skew in CASES:
-        model = found.model(skew, bench.vdd)
-        calibration = calibrate(model, settle=settle, count=count, workdir=bench.work / name)
+    for (name, skew), model, calibration in zip(CASES, models, calibrations):
         trims = tuple(int(code) for code in calibration.trims)
         bench.set(skew=skew, trims=trims)
         serial, _ = bench.serial(sent, bits)
