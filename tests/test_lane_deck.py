@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -105,3 +106,42 @@ def test_clocks_are_1p8_v_with_real_edges_through_100_ohm():
         assert float(source[6].rstrip("p")) * 1e-12 == pytest.approx(period)
         resistor = re.search(rf"^r{name} {name}_src {name}_in (\S+)$", text, flags=re.M).group(1)
         assert resistor == "100"
+
+
+def control_lines(text):
+    return text.split(".control")[1].splitlines()
+
+
+def test_lane_saves_only_what_it_writes():
+    lines = control_lines(lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "lane.dat"))
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written
+    assert {"v(farp)", "v(farn)", "i(vdd_drv)", "i(vdd_clk)"} <= set(saved)
+    assert lines.index(f"save {' '.join(saved)}") < lines.index("run")
+
+
+def test_pad_diode_resistance_is_dropped_before_the_run():
+    lines = control_lines(lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "d"))
+    altered = [line for line in lines if line.startswith("altermod")]
+    assert altered == [
+        "altermod xpadp.xesdn:ndiode rs = 0", "altermod xpadp.xesdp:pdiode rs = 0",
+        "altermod xpadn.xesdn:ndiode rs = 0", "altermod xpadn.xesdp:pdiode rs = 0",
+    ]
+    assert max(lines.index(line) for line in altered) < lines.index("run")
+    standin = lane.deck(lane.LaneSetup(standins=("tx_pad",)), "h", "n", "c", 10e-9, "d", standin_dir="s")
+    assert "altermod" not in standin
+
+
+def test_pad_diode_models_are_those_of_the_pad_cell():
+    # the kit names the model inside each diode subcircuit, and ngspice prefixes the instance path
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    kit = (Path(root) / "sky130A/libs.tech/combined/continuous/models_diodes.spice").read_text()
+    pad = (ROOT / "cells" / "tx_pad.spice").read_text()
+    for entry in lane.PAD_DIODE_MODELS:
+        instance, model = entry.split(":")
+        cell = re.search(rf"^{instance} \S+ \S+ (\S+) ", pad, flags=re.M).group(1)
+        body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", kit, flags=re.M | re.S).group(0)
+        assert re.search(rf"^D{cell} \S+ \S+ {model} ", body, flags=re.M), (cell, model)

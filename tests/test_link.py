@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -289,3 +290,22 @@ def test_bit_waveform_starts_from_the_static_level():
     assert wave[-1] == pytest.approx(-level, rel=2e-3)
     _, high = model.bit_waveform(Codes(pe_en=0), [1, 1, 0], 1e-9, 8000, before=1)
     assert high[0] == pytest.approx(level, rel=1e-3)
+
+
+def test_pad_diode_resistance_is_dropped_before_every_analysis():
+    deck = link.characterisation_deck("header.spice", "cells.spice", 1.8, REFERENCE).splitlines()
+    altered = [n for n, line in enumerate(deck) if line.startswith("altermod x")]
+    analyses = [n for n, line in enumerate(deck) if line.strip().split(" ")[0] in ("op", "ac", "tran")]
+    assert len(altered) == 4 and max(altered) < min(analyses)
+    check = link.check_deck("h.spice", "n.spice", 1.8, Codes(), "trace_long.spice", "long", "c.dat").splitlines()
+    assert sum(line.startswith("altermod x") for line in check) == 4
+    assert check.index("save v(farp) v(farn)") < check.index("run")
+
+
+def test_characterisation_saves_every_vector_it_reads():
+    deck = link.characterisation_deck("header.spice", "cells.spice", 1.8, REFERENCE)
+    control = deck.split(".control")[1]
+    saved = set(next(line for line in control.splitlines() if line.startswith("save ")).split()[1:])
+    lets = "\n".join(line for line in control.splitlines() if "let " in line)
+    read = set(re.findall(r"\b[vi]\(\w+\)", lets))
+    assert read and read <= saved

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,11 @@ def signoff_environment():
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(work, deck_name, log_name):
@@ -112,7 +118,9 @@ def lane_command(arguments):
         standin_dir=ROOT / "benches" / "behavioural",
     )
     (work / "lane.sp").write_text(text)
+    before = child_cpu_seconds()
     run_ngspice(work, "lane.sp", "lane.log")
+    lane_cpu = child_cpu_seconds() - before
 
     data = spiceio.read_wrdata(work / "lane.dat")
     eye, energy = lane_figures(data, setup, vdd, trace_delay)
@@ -141,6 +149,7 @@ def lane_command(arguments):
     )
     if standins:
         print(f"note: stand-ins in this run: {', '.join(standins)}; not a transistor lane")
+    print(f"cpu seconds at {environment['SIGNOFF_CORNER']}: transistor lane {lane_cpu:.1f}")
     return 0
 
 

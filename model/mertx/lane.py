@@ -20,6 +20,9 @@ BLOCKS = (
 
 SUPPLIES = ("vdd_clk", "vdd_dig", "vdd_pre", "vdd_drv", "vdd_ref")
 
+PADS = ("xpadp", "xpadn")
+PAD_DIODE_MODELS = ("xesdn:ndiode", "xesdp:pdiode")
+
 
 @dataclass
 class Codes:
@@ -60,6 +63,15 @@ class LaneSetup:
 
     def stop_time(self, trace_delay):
         return self.settle + trace_delay + (self.compare_bits + 8) * UI
+
+
+def pad_diode_series_off(pads=PADS):
+    """Control lines that zero the series resistance of the pad ESD diodes before any analysis.
+
+    The kit gives each of them about 20 pohm, which ngspice stamps as a 5e10 S conductance. With it the
+    driver characterisation took about 15 Newton iterations a time point instead of 3 to 5, and the
+    drop across it is far below a microvolt. altermod stops the run if a model is not found."""
+    return [f"altermod {pad}.{model} rs = 0" for pad in pads for model in PAD_DIODE_MODELS]
 
 
 def without_cells(netlist_text, names):
@@ -216,6 +228,7 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
 
     stop = setup.stop_time(trace_delay)
     supplies = " ".join(f"i({s})" for s in SUPPLIES)
+    vectors = f"v(farp) v(farn) v(padp) v(padn) v(y) v(dp) {supplies}"
     lines += [
         # gear and a 20 ps step ceiling: trapezoidal steps ring on the switch nodes and cost
         # twice the Newton iterations, with no change to a 500 ps eye
@@ -228,8 +241,10 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=15",
+        *([] if "tx_pad" in setup.standins else pad_diode_series_off()),
+        f"save {vectors}",
         "run",
-        f"wrdata {data_file} v(farp) v(farn) v(padp) v(padn) v(y) v(dp) {supplies}",
+        f"wrdata {data_file} {vectors}",
         ".endc",
         ".end",
     ]

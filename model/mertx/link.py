@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from mertx import channel, measure, spiceio, stateye
-from mertx.lane import UI, Codes
+from mertx.lane import UI, Codes, pad_diode_series_off
 from mertx.prbs import prbs7
 
 FORMAT = "mertx-driver-model"
@@ -41,9 +41,10 @@ STOP = 4.9e-9
 MAX_STEP = 5e-12
 AC_POINTS_PER_DECADE = 20
 
-# trapezoidal, with abstol and chgtol relaxed: gear, as in the lane, fell into a cycle of rejected
-# 0.4 ps steps on the parked pulse tails and pulse gate complements (pe_dur 4 at tt and the first
-# transient at ss each ran for minutes), and the relaxed tolerances keep the pads within 3 mV
+# trapezoidal with abstol and chgtol relaxed, because gear, as in the lane, fell into a cycle of
+# rejected 0.4 ps steps (pe_dur 4 at tt and the first transient at ss each ran for minutes). With the
+# pad diodes' series resistance zeroed, every model eye at ss is within 0.1 mV of a 1 ps run at
+# default tolerances
 SOLVER_OPTIONS = ".options klu method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-13"
 AC_BAND = (1e6, 1e11)
 
@@ -169,6 +170,8 @@ def characterisation_deck(header, netlist, vdd, reference):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *pad_diode_series_off(),
+        "save v(padp) v(padn) " + " ".join(f"i(v{supply})" for supply in SUPPLIES),
         "",
     ]
 
@@ -511,7 +514,12 @@ def characterise_driver(header, netlist, workdir, vdd, corner=""):
     log = run_ngspice(work, "driver.sp", "driver.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return read_driver(work, log, vdd, corner, reference, cpu)
 
+
+def read_driver(work, log, vdd, corner, reference, cpu=0.0):
+    """The driver model from the log and wrdata files of a characterisation run."""
+    work = Path(work)
     points = operating_points(log, reference)
     swing_levels = [abs(points[(s, reference["pe_i"])][0]) for s in range(SWING_CODES)]
     static_ma = {supply: static_grid(points, reference, supply) for supply in SUPPLIES}
@@ -744,6 +752,8 @@ def check_deck(header, netlist, vdd, codes, trace_file, trace_name, data_file, p
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *pad_diode_series_off(),
+        "save v(farp) v(farn)",
         "run",
         "let far = v(farp) - v(farn)",
         f"wrdata {data_file} far",
