@@ -68,10 +68,11 @@ do the same at the other corners). `make plots` writes the training trace and ba
 
 Run the tests and the sign-off, as CI does:
 
-    make check
+    make -j2 --output-sync=line check
 
 `make check` builds the venv, the gearbox netlist and the firmware, runs pytest, prints `signoff/pending`, and
-runs `signoff run` on every configuration in `signoff/`. `SIGNOFF OPEN` means that everything that failed is on
+runs `signoff run` on every configuration in `signoff/`. With `-j2` pytest runs beside the sign-off, and make
+fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
 ## Layout of the repository
