@@ -195,7 +195,8 @@ still carries the old stage, and its effect on the boost figure was not measured
 
 With the parked pulse tails, gear integration fell into a loop of rejected steps at ss. The characterisation
 runs trapezoidal integration with tighter absolute and charge tolerances, within 3 mV of a reference run. The
-node that causes the stall is inferred, not probed.
+node that causes the stall is inferred, not probed. The run time of the same runs was later traced to the pad
+diodes (see below), and whether gear still stalls without them was not tried.
 
 The long trace's far-end step is still 2 % short of its final value 45 ns after it arrives, so the model's FFT
 record is 131 ns long. For the same reason a transistor eye depends on the run's lead-in: the lane's model eye
@@ -214,3 +215,42 @@ single steps on flags registered a cycle earlier, the midpoint is found by walki
 split into bytes with registered carries, and the address is decoded a cycle ahead. Counters reloaded a cycle
 after a phase began showed an old count, so the settle time could be skipped; each counter is now cleared
 while its phase is idle.
+
+Link and lane run time
+----------------------
+
+The driver characterisation cost 300 to 410 CPU seconds a corner, with 12 to 20 Newton iterations a time point
+and 8 to 18 % of the steps rejected. Runs with the pads replaced by capacitors, and then with only the diodes'
+series resistance removed, traced the cost to the pad ESD diodes. The kit gives each of them about 20 pohm
+(9.81e-10 and 6e-10 ohm over an area factor of 50), which ngspice stamps as a conductance of 5e10 S. The
+characterisation, the model check and the lane decks set that resistance to zero with ``altermod`` before any
+analysis, which changes a diode's impedance by 2e-11 ohm at 100 GHz. A characterisation transient then takes 3
+to 5 iterations a point with no rejected steps, and the characterisation takes about 50 CPU seconds at tt and
+ss. Its model eyes at ss are within 0.06 mV and 0.004 UI of a run at a 1 ps ceiling and default tolerances on
+every code and both traces, where the former run was up to 1.9 mV off. The transistor lane at tt with the
+trained codes took 417 s instead of 759 s, and its eye moved from 111.5 to 111.8 mV. ``altermod`` stops the run
+if the pad cell's diodes are renamed, and a test ties the model names to cells/tx_pad.spice. The driver and
+boost benches keep the kit's diodes as they are.
+
+A 10 ps step ceiling was tried first. It brought the characterisation at ss to 200 CPU seconds and moved a model
+eye by up to 4.4 mV. A shorter record does not work at ss, because the pad step at pe_dur 7 comes within 5 mV of
+its final value only 1.43 ns after the edge, and a 1.8 ns window moved a model eye by 15 mV.
+
+Phase bench run time
+--------------------
+
+A sample of the phase bench costs about 190,000 Newton iterations, close to 80 % of them in the four 127-bit
+serial runs and the 64-bit run at the trim extremes, at about 1.6 ms an iteration for some 390 transistors.
+A 20 ps step ceiling saved 16 % of the iterations at tt and 23 % at ss, but moved the UI error of ph0_early at
+ss from 117.8 to 125.5 ps against 116.3 ps at a 5 ps ceiling. Looser chgtol, trtol, reltol and vntol at 10 ps
+saved 2 to 6 %, and vntol alone moved a spacing figure by 1.2 ps, so the serial runs keep the 10 ps ceiling and
+the default tolerances.
+
+The calibrated trims sit close to the loop's decisions. Removing the breakpoints of idle sources changes
+nothing in the circuit, yet it moved the trim table by 0.1 ps and one case calibrated one code apart, with a
+2.7 ps different UI error. The runs that build the phase model therefore keep their numerics, the trim sweep
+keeps its check codes and settle cycles, and the idle rises keep their 5 ps ceiling. The comparator offset is
+found in nine halvings of 20 mV either side, on the same 78 uV grid as before and with no runs at the ends, the
+ripple is read from 4 to 9 ns, the three calibrations share one Icarus run, and each run saves only what it
+reads. A sample still costs about 5 CPU minutes.
+
