@@ -29,16 +29,19 @@ xcb2 ph2_in trim0 trim1 trim2 trim3 trim4 trim5 p2 pb2 vdd 0 tx_clkbuf
 xcb3 ph3_in 0 0 0 0 0 vdd p3 pb3 vdd 0 tx_clkbuf
 xcbc clk250_in 0 0 0 0 0 vdd c250 c250b vdd 0 tx_clkbuf
 
-* bytes, one every 4 ns from 3 ns, each bit repeating with its own period
+* bytes, one every 4 ns from 3.3 ns, each bit repeating with its own period
 * the periods of 2 to 7 bytes give every lane both edges after runs of one, two and three bits
-vb0 b0_src 0 pulse({vdd} 0 11n 125p 125p 7.875n 24n)
-vb1 b1_src 0 pulse({vdd} 0 3n 125p 125p 11.875n 16n)
-vb2 b2_src 0 pulse(0 {vdd} 3n 125p 125p 3.875n 8n)
-vb3 b3_src 0 pulse({vdd} 0 3n 125p 125p 3.875n 28n)
-vb4 b4_src 0 pulse(0 {vdd} 3n 125p 125p 3.875n 12n)
-vb5 b5_src 0 pulse({vdd} 0 3n 125p 125p 3.875n 16n)
-vb6 b6_src 0 pulse(0 {vdd} 3n 125p 125p 11.875n 20n)
-vb7 b7_src 0 pulse({vdd} 0 3n 125p 125p 11.875n 16n)
+* bytes leave 0.7 ns after the clk250 pin edge, about where the gearbox launches them behind the
+* buffered clock. from 3 ns they changed together with the buffered edge at ss, q followed b while
+* the mux switched, and the 8:4 delay read about 100 ps longer than in the phase bench
+vb0 b0_src 0 pulse({vdd} 0 11.3n 125p 125p 7.875n 24n)
+vb1 b1_src 0 pulse({vdd} 0 3.3n 125p 125p 11.875n 16n)
+vb2 b2_src 0 pulse(0 {vdd} 3.3n 125p 125p 3.875n 8n)
+vb3 b3_src 0 pulse({vdd} 0 3.3n 125p 125p 3.875n 28n)
+vb4 b4_src 0 pulse(0 {vdd} 3.3n 125p 125p 3.875n 12n)
+vb5 b5_src 0 pulse({vdd} 0 3.3n 125p 125p 3.875n 16n)
+vb6 b6_src 0 pulse(0 {vdd} 3.3n 125p 125p 11.875n 20n)
+vb7 b7_src 0 pulse({vdd} 0 3.3n 125p 125p 11.875n 16n)
 rb0 b0_src b0 200
 rb1 b1_src b1 200
 rb2 b2_src b2 200
@@ -114,7 +117,8 @@ while trim_code >= 0
   echo "p0_delay_ps_code$&trim_code = $&p0_delay"
   echo "p2_fall_delay_ps_code$&trim_code = $&p2_fall_delay"
 
-  * nibble change window against the latch closes, at every buffered clk250 edge
+  * nibble change window, q0 against the lane 0 gate opening and every q against the lane 3
+  * latch close, at every buffered clk250 edge
   let setup_worst = 1
   let hold_worst = 1
   let delay_first = 1
@@ -131,6 +135,7 @@ while trim_code >= 0
     end
     let first = 1
     let later = 0
+    let lane0_change = 0
     let lane = 0
     while lane < 4
       let before = tc
@@ -145,16 +150,21 @@ while trim_code >= 0
         if tq > later
           let later = tq
         end
+        if lane = 0
+          let lane0_change = tq
+        end
       end
       let lane = lane + 1
     end
     if later > 0
       let window_start = tc - 0.5n
-      meas tran lane0_close when v(p2)=$&half fall=1 td=$&window_start
+      meas tran lane0_open when v(p0)=$&half rise=1 td=$&window_start
       let window_start = tc - 1n
       meas tran lane3_close when v(p1)=$&half fall=1 td=$&window_start
-      if lane0_close - later < setup_worst
-        let setup_worst = lane0_close - later
+      if lane0_change > 0
+        if lane0_open - lane0_change < setup_worst
+          let setup_worst = lane0_open - lane0_change
+        end
       end
       if first - lane3_close < hold_worst
         let hold_worst = first - lane3_close

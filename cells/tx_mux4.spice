@@ -28,18 +28,6 @@ xmckb1bn ckb1_2 ckb1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0
 xmckb1bp ckb1_2 ckb1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmckb1cn ckb1 ckb1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmckb1cp ckb1 ckb1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmck2an ck2_1 pb2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmck2ap ck2_1 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmck2bn ck2_2 ck2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmck2bp ck2_2 ck2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmck2cn ck2 ck2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmck2cp ck2 ck2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmckb2an ckb2_1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmckb2ap ckb2_1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmckb2bn ckb2_2 ckb2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmckb2bp ckb2_2 ckb2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmckb2cn ckb2 ckb2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmckb2cp ckb2 ckb2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmck3an ck3_1 pb3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmck3ap ck3_1 pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmck3bn ck3_2 ck3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -53,36 +41,32 @@ xmckb3bp ckb3_2 ckb3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0
 xmckb3cn ckb3 ckb3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmckb3cp ckb3 ckb3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* lane 0, latch open while ph2 is high
-* input stage sized for a short setup, q arrives late in the ui at ss
-xmli0n1 x0 ck2 li0_sn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmli0n2 li0_sn q0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmli0p1 x0 ckb2 li0_sp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmli0p2 li0_sp q0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmlo0n r0 x0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlo0p r0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlf0n1 x0 ckb2 lf0_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlf0n2 lf0_sn r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmlf0p1 x0 ck2 lf0_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmlf0p2 lf0_sp r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* lane 0, driven by q0 with no latch
+* the nibble reaches q0 only about 100 ps (ss) before the ph0 gate opens, and a latch in front
+* of m0 let r0 settle up to 70 ps after it, so lane 0 crossings moved by up to 100 ps with the
+* data. q0 holds from then until the ph1 gate has closed, so this lane needs no retiming, and
+* the q0 stage of tx_mux84 is sized like the latch outputs below
 * on while ph0 is high and ph1 is low
-* the ph1 gate sits on the latch side, so m0 already holds the new bit when the ph0 gate opens.
+* the ph1 gate sits on the input side, so m0 already holds the new bit when the ph0 gate opens.
 * in the other order each edge also opened the next lane's output gate onto y with a bit three
 * ui old on its m node, which moved single crossings by about 30 ps with the data
 * pmos at three times the nmos, because a rising y passes the nmos with body effect and the
 * rise trailed the fall by about 40 ps at y with 4 um
-xmga0n r0 pb1 m0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmga0p r0 p1 m0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmga0n q0 pb1 m0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmga0p q0 p1 m0 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmgb0n m0 p0 y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgb0p m0 pb0 y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * lane 1, latch open while ph3 is high
+* input stage sized for a short setup
 xmli1n1 x1 ck3 li1_sn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli1n2 li1_sn q1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli1p1 x1 ckb3 li1_sp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xmli1p2 li1_sp q1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmlo1n r1 x1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlo1p r1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output inverter drives y through both gates. at 2 and 4 um y settled so slowly that rising
+* crossings trailed falling ones by 28 ps at tt, and single crossings moved 27 ps with the data at ss
+xmlo1n r1 x1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlo1p r1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmlf1n1 x1 ckb3 lf1_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf1n2 lf1_sn r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf1p1 x1 ck3 lf1_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -93,13 +77,13 @@ xmga1p r1 p2 m1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 xmgb1n m1 p1 y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgb1p m1 pb1 y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* lane 2, latch open while ph0 is high
+* lane 2, latch open while ph0 is high, sizes as lane 1
 xmli2n1 x2 ck0 li2_sn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli2n2 li2_sn q2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli2p1 x2 ckb0 li2_sp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xmli2p2 li2_sp q2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmlo2n r2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlo2p r2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlo2n r2 x2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlo2p r2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmlf2n1 x2 ckb0 lf2_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf2n2 lf2_sn r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf2p1 x2 ck0 lf2_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -110,13 +94,13 @@ xmga2p r2 p3 m2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 xmgb2n m2 p2 y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgb2p m2 pb2 y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* lane 3, latch open while ph1 is high
+* lane 3, latch open while ph1 is high, sizes as lane 1
 xmli3n1 x3 ck1 li3_sn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli3n2 li3_sn q3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmli3p1 x3 ckb1 li3_sp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xmli3p2 li3_sp q3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmlo3n r3 x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlo3p r3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlo3n r3 x3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlo3p r3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmlf3n1 x3 ckb1 lf3_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf3n2 lf3_sn r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlf3p1 x3 ck1 lf3_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -129,8 +113,6 @@ xmgb3p m3 pb3 y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 
 * wire loads
 * lane nets, 5 um each
-cw_x0 x0 vss 0.5f
-cw_r0 r0 vss 0.5f
 cw_m0 m0 vss 0.5f
 cw_x1 x1 vss 0.5f
 cw_r1 r1 vss 0.5f
@@ -154,12 +136,6 @@ cw_ck1 ck1 vss 1f
 cw_ckb1_1 ckb1_1 vss 0.5f
 cw_ckb1_2 ckb1_2 vss 0.5f
 cw_ckb1 ckb1 vss 1f
-cw_ck2_1 ck2_1 vss 0.5f
-cw_ck2_2 ck2_2 vss 0.5f
-cw_ck2 ck2 vss 1f
-cw_ckb2_1 ckb2_1 vss 0.5f
-cw_ckb2_2 ckb2_2 vss 0.5f
-cw_ckb2 ckb2 vss 1f
 cw_ck3_1 ck3_1 vss 0.5f
 cw_ck3_2 ck3_2 vss 0.5f
 cw_ck3 ck3 vss 1f
