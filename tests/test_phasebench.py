@@ -279,26 +279,48 @@ def step(t, at, rising, swing=1.8, edge=40e-12):
     return swing * np.clip((t - at) / edge + 0.5, 0, 1) if rising else swing * np.clip((at - t) / edge + 0.5, 0, 1)
 
 
-def test_slacks_around_a_clk250_edge():
-    t = np.linspace(8e-9, 12e-9, 40001)
+def slack_data(q_changes):
+    """A clk250 edge at 10 ns, p0 rising at 10.6 ns, p3, p0 and p1 falling at 11.1, 11.6 and 12.1 ns,
+    and the previous p1 fall at 9.5 ns."""
+    t = np.linspace(8e-9, 13e-9, 50001)
     data = {
         "time": t,
-        "v(q0)": step(t, 10.2e-9, True),
-        "v(q1)": np.zeros_like(t),
-        "v(q2)": np.zeros_like(t),
-        "v(q3)": step(t, 10.25e-9, False),
-        "v(p1)": step(t, 9.5e-9, False),
-        "v(p2)": step(t, 10.6e-9, False),
+        "v(p0)": step(t, 10.6e-9, True) - step(t, 11.6e-9, True),
+        "v(p1)": step(t, 9.5e-9, False) + step(t, 11.1e-9, True) - step(t, 12.1e-9, True),
+        "v(p2)": step(t, 10.6e-9, False) + step(t, 11.6e-9, True),
+        "v(p3)": step(t, 10.1e-9, True) - step(t, 11.1e-9, True),
     }
-    first, last, setup, hold = phasebench.slacks(data, 0.9, [10e-9])
+    for k in range(4):
+        at = q_changes.get(k)
+        data[f"v(q{k})"] = np.zeros_like(t) if at is None else step(t, at, True)
+    return data
+
+
+def test_slacks_around_a_clk250_edge():
+    first, last, setup, hold = phasebench.slacks(slack_data({0: 10.2e-9, 3: 10.25e-9}), 0.9, [10e-9])
     assert first == pytest.approx(0.2e-9, abs=1e-13)
     assert last == pytest.approx(0.25e-9, abs=1e-13)
-    assert setup == pytest.approx(0.35e-9, abs=1e-13)
+    # q0 against the p0 rise, q3 against the p1 fall
+    assert setup == pytest.approx(0.4e-9, abs=1e-13)
     assert hold == pytest.approx(0.7e-9, abs=1e-13)
-    data["v(q3)"] = np.zeros_like(t)
-    data["v(q0)"] = np.zeros_like(t)
+
+
+def test_setup_is_read_against_each_lane_close():
+    # a late q1 is judged against the p3 fall, a late q2 against the p0 fall
+    _, _, setup, _ = phasebench.slacks(slack_data({0: 10.2e-9, 1: 10.9e-9}), 0.9, [10e-9])
+    assert setup == pytest.approx(0.2e-9, abs=1e-13)
+    _, _, setup, _ = phasebench.slacks(slack_data({0: 10.2e-9, 2: 10.9e-9}), 0.9, [10e-9])
+    assert setup == pytest.approx(0.4e-9, abs=1e-13)
+    # q0 after the p0 rise gives a negative setup, whichever lane changes first
+    _, _, setup, _ = phasebench.slacks(slack_data({0: 10.7e-9, 3: 10.3e-9}), 0.9, [10e-9])
+    assert setup == pytest.approx(-0.1e-9, abs=1e-13)
+    _, _, setup, _ = phasebench.slacks(slack_data({3: 10.3e-9, 0: 10.7e-9}), 0.9, [10e-9])
+    assert setup == pytest.approx(-0.1e-9, abs=1e-13)
+
+
+def test_slacks_without_a_change_fail():
     with pytest.raises(MeasureError):
-        phasebench.slacks(data, 0.9, [10e-9])
+        phasebench.slacks(slack_data({}), 0.9, [10e-9])
 
 
 class IdleBench:

@@ -481,24 +481,28 @@ def ripple(t, v, start, stop, period):
 def slacks(data, half, clk250_edges):
     """Tx_mux84 delay and the retiming margins around each buffered clk250 edge.
 
-    A nibble change on q0..q3 must land after lane 3 has closed (ph1 fall) and before lane 0 closes
-    (ph2 fall)."""
+    Lane 0 has no latch, so q0 must settle before p0 opens its gate. Lanes 1 to 3 latch their bit
+    until the fall of p3, p0 and p1, and the next nibble must come after lane 3 has closed."""
     t = data["time"]
     first_change, last_change, setup, hold = [], [], [], []
     for edge in clk250_edges:
-        changes = []
+        changes = {}
         for k in range(PHASES):
             times, _ = crossings(t, data[f"v(q{k})"], half)
-            changes += times[(times > edge) & (times < edge + 1e-9)].tolist()
-        if not changes:
+            changes[k] = times[(times > edge) & (times < edge + 1e-9)]
+        every = np.concatenate(list(changes.values()))
+        if not every.size:
             continue
-        first, last = min(changes), max(changes)
-        first_change.append(first - edge)
-        last_change.append(last - edge)
+        first_change.append(every.min() - edge)
+        last_change.append(every.max() - edge)
+
+        lane0_open = edge_after(t, data["v(p0)"], half, edge - 0.5e-9, rising=True)
+        closes = {0: lane0_open}
+        for k, phase in ((1, 3), (2, 0), (3, 1)):
+            closes[k] = edge_after(t, data[f"v(p{phase})"], half, lane0_open, rising=False)
+        setup += [closes[k] - changes[k].max() for k in range(PHASES) if changes[k].size]
         lane3_close = edge_after(t, data["v(p1)"], half, edge - 1e-9, rising=False)
-        lane0_close = edge_after(t, data["v(p2)"], half, edge - 0.5e-9, rising=False)
-        setup.append(lane0_close - last)
-        hold.append(first - lane3_close)
+        hold.append(every.min() - lane3_close)
     if not setup:
         raise MeasureError("q0..q3 never changed after a clk250 edge")
     return min(first_change), max(last_change), min(setup), min(hold)
@@ -853,7 +857,8 @@ def run_cases(bench, calibrate_all, settle=10, count=4, bits=PRBS7_PERIOD):
     sent = prbs7(bench.timing.bits_for(bits))
     bench.set(trims=EXTREME_TRIMS, skew=(0.0,) * PHASES)
     extremes, data = bench.serial(sent, EXTREME_BITS,
-                                  extra_vectors=["v(c250)", "v(p1)", "v(p2)", *[f"v(q{k})" for k in range(4)]])
+                                  extra_vectors=["v(c250)", *[f"v(p{k})" for k in range(4)],
+                                                 *[f"v(q{k})" for k in range(4)]])
     t = data["time"]
     c250_times, _ = crossings(t, data["v(c250)"], bench.half)
     c250_times = c250_times[(c250_times > bench.timing.window_start) & (c250_times < t[-1] - 1.5e-9)]
