@@ -168,8 +168,37 @@ two causes. At every UI boundary the next lane's output gate opened onto y with 
 two UIs before and still held a bit three UIs old, so the crossings sorted by that bit. The ph(k+1)-low gate
 now sits on the latch side, so the node that reaches y holds y's own previous bit. The rising y was also a slow
 exponential behind a 4 um transmission-gate PMOS, widened to 6 um. Rise minus fall at dp and dn fell from 65
-to 27 ps at tt, and the nominal UI error from about 100 to 51 ps. The rest (the pre-driver input adds 8 to 26 ps,
-and lane 0 settles late at ss) is open.
+to 27 ps at tt, and the nominal UI error from about 100 to 51 ps. The pre-driver input added 8 to 26 ps, and
+lane 0 settled late at ss.
+
+The third repair timed every dp and dn crossing of one PRBS7 period at code 32 in the phase bench circuit,
+together with the lane nodes, y, yb and the inner pre-driver nodes, against the opening of each lane's output
+gate. At tt and ff the rising crossings trailed the falling ones by 29 and 28 ps, of which 14 and 15 ps arose
+between the gate and y, 12 and 6 ps between y and yb, and 3 and 7 ps in the rest of the pre-driver. At ss lane 0
+dominated. The nibble reached q0 only 91 to 132 ps before p0 rose, and the retiming latch put r0 up to 75 ps after
+that edge, so lane 0 crossings moved by 108 ps with the data and sat about 40 ps late, beyond the trims once ph0
+was 30 ps late. Lane 0 needs no retiming, because q0 holds from its arrival until the ph1 gate has closed. Its
+latch was removed, q0 drives the lane 0 gates, and the q0 stage of tx_mux84 is sized like the latch outputs of
+the other lanes. The untrimmed UI error at ss fell from 154 to 60 ps. The rest came from y, which the 2 and 4 um
+latch output inverters charged through two gates so slowly that single crossings at ss moved 27 ps with the
+data. With 6 and 12 um inverters that spread is 6 to 8 ps at ss, and rise minus fall is 5 ps at tt, -4 ps at ss
+and 10 ps at ff.
+
+The pre-driver was left as it was. Each 0.25 um added to its input NMOS took 11, 15 and 8.5 ps off rise minus
+fall at tt, ss and ff and so widened the spread between corners, 3 um gate NMOS raised rise minus fall by 23 to
+54 ps, and a weaker true1 PMOS skewed dp against dn by 11 ps. After the loop the nominal UI error is 9.1 ps at
+tt, 14.0 ps at ss and 13.9 ps at ff, against 51.4, 160.1 and 33.8 ps before, and over five mismatch samples it
+spans 5.3 to 11.5, 15.5 to 18.2 and 10.2 to 14.8 ps. What remains is a drift of rise minus fall with
+temperature, from -4 ps at 105 C (ss) to 10 ps at ff and 20 ps at the crossed ss corner, both at -40 C. It sits
+in the yb to true1 and comp1 to comp2 stages of the pre-driver, where it was probed. That it follows the PMOS to
+NMOS strength at each temperature is inferred, not probed. The phase bench's setup figure is now read for lane 0
+against the p0 rise and for the other lanes against their own latch close.
+
+The serial bench launched its bytes at a fixed 3 ns, which at ss coincided with the buffered clk250 edge. At the
+crossed ss corner the first q change came 112 ps after that edge, sooner than at tt, so q followed b through the
+still open 8:4 mux (inferred from that figure), and the last change at 370 ps was taken for the 8:4 delay. Bytes
+now leave 0.7 ns after the clk250 pin edge, about where the gearbox launches them, and the 8:4 delay at that
+corner reads 209 to 269 ps, as in the phase bench. q0 then settles 81 ps before p0 rises.
 
 Phase detector
 --------------
