@@ -861,7 +861,8 @@ def run_cases(bench, calibrate_all, settle=10, count=4, bits=PRBS7_PERIOD):
                                                  *[f"v(q{k})" for k in range(4)]])
     t = data["time"]
     c250_times, _ = crossings(t, data["v(c250)"], bench.half)
-    c250_times = c250_times[(c250_times > bench.timing.window_start) & (c250_times < t[-1] - 1.5e-9)]
+    # lane 3 closes up to about 2.1 ns after its clk250 edge
+    c250_times = c250_times[(c250_times > bench.timing.window_start) & (c250_times < t[-1] - 2.5e-9)]
     timing = slacks(data, bench.half, c250_times)
 
     models = [found.model(skew, bench.vdd) for _, skew in CASES]
