@@ -4,7 +4,8 @@ mertx datasheet
 mertx is a 2 Gb/s NRZ current-mode transmitter lane in SKY130 at 1.8 V. A 16-bit word at 125 MHz is
 cut into bytes at 250 MHz, serialised by an 8:4 latch-mux and a 4:1 transmission-gate mux on four
 quarter-rate phases, and sent by a bridged-switch current-source driver with a 100 ohm termination whose
-common mode is held by a feedback amplifier. A second bridge adds a current pulse on every transition, with
+common mode is held by a feedback amplifier. Lanes 1 to 3 are retimed by latches in front of the 4:1 mux,
+and lane 0 goes straight from the 8:4 mux, whose q0 holds through that lane's UI. A second bridge adds a current pulse on every transition, with
 a 3-bit duration from an inverter-chain delay and a 2-bit current. The logic holds the registers, the PRBS
 generators, a loop that trims the spacing of the four phases through an RC and a clocked comparator on the
 pre-driver output, and a bring-up sequencer. A firmware library trains the lane through the registers against

@@ -112,9 +112,10 @@ Second review
 Review of the revised plan
 --------------------------
 
-The first lane's runs found three faults in the blocks (F1 to F3). The revised plan was then read again with
-the specification alone and worked by hand (T1 to T5). Each fix is in the plan, and the last column names the
-run or test that covers it. Figures are schematic unless the column says model.
+The first lane's runs found three faults in the blocks (F1 to F3), and the phase bench a fourth (F4). The
+revised plan was then read again with the specification alone and worked by hand (T1 to T5). Every fix but F4's
+is in the plan. F4 departs from the plan's tx_mux4, which retimes every lane. The last column names the run or
+test that covers each fix. Figures are schematic unless the column says model.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +149,17 @@ run or test that covers it. Figures are schematic unless the column says model.
      - The deck is gone. Its trim, skew, duty, 8:4 delay and trim-extreme checks are printed by the ``phase``
        bench, which a script writes.
      - ``phase`` bench, own rows serial_errors, trim_reach_below and trim_reach_above.
+   * - F4
+     - The plan retimes every lane of tx_mux4 in a latch transparent while ph(k+2) is high. At ss the nibble
+       reached q0 only 91 to 132 ps before p0 rose, and lane 0's latch let r0 settle up to 75 ps after the
+       ph0 gate had opened, so lane 0 crossings moved by 108 ps with the data and one calibration a sample
+       saturated a trim. The phase bench's UI error was 142 to 170 ps at ss.
+     - blocks ui_error
+     - Lane 0 has no latch. q0 holds from its arrival until the ph1 gate has closed, so q0 drives the lane 0
+       gates, and the q0 stage of tx_mux84 is sized like the latch outputs. The latch output inverters of
+       lanes 1 to 3 are three times larger, which also removed most of the rise and fall asymmetry at y.
+     - ``phase`` bench at every corner and sample, row ui_error; its setup figure reads q0 against the p0
+       rise. ``serial`` design bench and the lane at the crossed ss corner.
    * - T1
      - With ph0 30 ps early at ss the b0..b3 nibble can change after lane 0 has closed, and no bench skewed ph0
        early or counted serial errors.
