@@ -229,6 +229,8 @@ PRBS7 from the word inputs through pads and the long trace with every data-path 
 trained long-trace codes. It compares 127 bits, one PRBS7 period, after alignment by correlation. A run this
 short proves no low error rate, and ngspice's devices add no noise in a transient. The eye threshold is 0 V. Eye
 height is the inner opening at the best phase and eye width is the span of phases at which every bit is right.
+The figures in this section and under Block figures come from one run of ``signoff run signoff/mertx.toml``
+by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +243,9 @@ height is the inner opening at the best phase and eye width is the span of phase
      - Source and bench
    * - trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims)
      - 
-     - 0, 1, 3, 2, 32 33 32 33
-     - 0, 1, 3, 2, 32 52 46 50
-     - 0, 1, 2, 4, 32 31 31 31
+     - 0, 1, 3, 2, 32 31 32 31
+     - 0, 1, 3, 2, 32 31 31 31
+     - 0, 1, 2, 4, 32 31 32 31
      - model and RTL, lane
    * - bit errors
      - 0
@@ -259,39 +261,39 @@ height is the inner opening at the best phase and eye width is the span of phase
      - schematic, lane
    * - far-end eye height
      - at least 60 mV
-     - 111.5 mV
-     - 124.8 mV
-     - 105.5 mV
+     - 112.3 mV
+     - 134.4 mV
+     - 106.9 mV
      - schematic, lane
    * - far-end eye width
      - at least 0.5 UI (stretch 0.6)
-     - 0.836 UI
-     - 0.776 UI
-     - 0.824 UI
+     - 0.868 UI
+     - 0.880 UI
+     - 0.860 UI
      - schematic, lane
    * - energy per bit
      - at most 18 pJ/bit at tt (stretch 10)
-     - 5.76 pJ/bit
-     - 5.38 pJ/bit
-     - 6.29 pJ/bit
+     - 5.77 pJ/bit
+     - 5.35 pJ/bit
+     - 6.31 pJ/bit
      - schematic, lane
    * - model eye height, same bits
      - 
-     - 111.1 mV
-     - 129.4 mV
+     - 111.3 mV
+     - 128.9 mV
      - 106.1 mV
      - model, lane
    * - model against transistor eye height
      - at most 20 %
-     - 0.41 %
-     - 3.69 %
-     - 0.63 %
+     - 0.96 %
+     - 4.12 %
+     - 0.73 %
      - model and schematic, lane
    * - short-trace saving
      - at least 1 %
-     - 32.0 %
+     - 31.9 %
      - 32.5 %
-     - 33.8 %
+     - 33.7 %
      - model, training
    * - failure reported on an unreachable target
      - 1
@@ -401,16 +403,16 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 95 %, 94 %
      - schematic, driver
    * - UI error after the loop, worst UI
-     - at most 20 ps (open)
-     - 47 to 61 ps
-     - 142 to 170 ps
-     - 32 to 36 ps
+     - at most 20 ps
+     - 5.3 to 11.5 ps
+     - 15.5 to 18.2 ps
+     - 10.2 to 14.8 ps
      - schematic, phase
    * - phase spacing error after the loop
      - 
-     - 5.6 to 10.8 ps
-     - 68.6 to 82.1 ps
-     - 2.7 to 5.7 ps
+     - 2.6 to 5.7 ps
+     - 3.2 to 7.1 ps
+     - 2.4 to 4.6 ps
      - schematic, phase
    * - serial errors, three skew cases and trim extremes
      - 0 (own)
@@ -421,26 +423,26 @@ These are rows of the project's own or first-cut targets of the blocks, measured
    * - calibrations failed of three a sample
      - 
      - 0
-     - 1
+     - 0
      - 0
      - schematic and RTL, phase
    * - comparator offset
      - within 10 mV, 3 sigma (own)
-     - -1.84 to 1.52 mV
-     - -1.84 to 1.52 mV
-     - -1.84 to 1.52 mV
+     - -3.16 to 3.63 mV
+     - -3.16 to 3.63 mV
+     - -3.16 to 3.63 mV
      - schematic, phase
    * - RC ripple at the comparator
      - at most 0.1 mV (own)
-     - 0.011 to 0.011 mV
+     - 0.010 to 0.011 mV
      - 0.006 to 0.006 mV
-     - 0.020 to 0.020 mV
+     - 0.019 to 0.020 mV
      - schematic, phase
    * - trim step
      - 1.4 to 3.5 ps (open)
-     - 0.41 to 1.57 (least), 4.11 to 4.61 (largest) ps
-     - -0.19 to 1.82 (least), 4.61 to 5.03 (largest) ps
-     - 0.73 to 1.50 (least), 3.43 to 4.43 (largest) ps
+     - 0.41 to 1.56 (least), 4.11 to 4.61 (largest) ps
+     - -0.18 to 1.84 (least), 4.62 to 5.03 (largest) ps
+     - 0.73 to 1.54 (least), 3.43 to 4.43 (largest) ps
      - schematic, phase
    * - trim reach below and above code 32, least
      - at least 40 ps (own)
@@ -450,15 +452,15 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - schematic, phase
    * - clk250 buffer duty error
      - at most 20 ps (open)
-     - 3 to 27 ps
+     - 3 to 28 ps
      - 1 to 23 ps
      - 22 to 40 ps
      - schematic, phase
    * - phase buffer cko to ckob skew
      - at most 5 ps (open)
-     - 4.9 to 5.9 ps
-     - 4.8 to 7.5 ps
-     - 3.7 to 4.4 ps
+     - 5.2 to 6.0 ps
+     - 4.7 to 7.5 ps
+     - 4.1 to 4.5 ps
      - schematic, phase
 
 Crossed corners
@@ -467,7 +469,8 @@ Crossed corners
 Each block's shortest bench was run once outside CI at two crossed corners, from
 ``benches/crossed/crossed.toml`` with ``signoff sim benches/crossed/crossed.toml BENCH --corner C --samples 0``:
 ss at 1.71 V and -40 C with the passives low (ss_cold), and ff at 1.71 V and 105 C with the passives high
-(ff_hot). The mismatch rows were left out. All figures are schematic.
+(ff_hot). The mismatch rows were left out. The pulse, boost and driver figures predate the tx_mux4 and tx_mux84
+repair (F4), which changed none of their cells. All figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -506,19 +509,37 @@ ss at 1.71 V and -40 C with the passives low (ss_cold), and ff at 1.71 V and 105
      - 18.1 mV
    * - lane 0 setup at the tx_mux4 pins, TRIM2 32 and 0 (serial bench)
      - positive
-     - -12 and -104 ps, missed
-     - 175 ps at TRIM2 32
+     - 81.3 and 81.5 ps
+     - 170.5 and 170.7 ps
+   * - lane, trained codes (swing, pe_en, pe_i, pe_dur, trims)
+     - 
+     - 0, 1, 2, 3, 32 31 32 31
+     - 0, 1, 3, 2, 32 30 31 30
+   * - lane bit errors in 127 bits, eye height and width
+     - 0, at least 60 mV, at least 0.5 UI
+     - 0, 98.5 mV, 0.828 UI
+     - 0, 113.8 mV, 0.860 UI
+   * - lane energy per bit
+     - 
+     - 5.04 pJ/bit
+     - 5.43 pJ/bit
+   * - model against transistor eye height
+     - at most 20 %
+     - 12.1 %
+     - 4.6 %
 
-At ss_cold the last tx_mux84 output arrives 365 ps after the buffered clk250, so lane 0 would latch the previous
-nibble. The lane itself was not run at the crossed corners. Every miss is listed in ``signoff/pending``.
+Before the F4 repair the serial bench launched its bytes with the buffered clk250 edge at ss_cold and read lane 0
+setup as -12 and -104 ps. With bytes launched 0.7 ns after the clk250 pin edge and lane 0 free of its latch,
+q0 settles 81 ps before p0 rises at either TRIM2. The lane at both crossed corners trains on the model of that
+corner and carries PRBS7 with no error. The pulse step, the pre-driver skew and the common-mode ripple at
+ss_cold are listed in ``signoff/pending``.
 
 Open items
 ----------
 
-``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The UI
-error of the phase bench is the largest. The loop sets the spacing of the four phases to within a few ps, but
-every UI at the dp and dn crossing also carries the data path's rise and fall asymmetry (27 ps at tt after the
-tx_mux4 repair) and a late lane 0 at ss, which the trims can't remove. The common-mode ripple at ff, the pulse
-start at ss, the clk250 buffer's duty error, the trim step with mismatch, the current delivered at the largest
-codes and the drain capacitance are the block figures still open. The layout of tx_driver, its fault and the
-stock flow of the logic are not built yet.
+``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The
+common-mode ripple at ff (24.3 mV against 20 mV) is the only row of the blocks still missed after three
+recorded attempts. The pulse start at ss, the clk250 buffer's duty error, the phase buffers' cko to ckob skew,
+the trim step with mismatch, the current delivered at the largest codes and the drain capacitance are the block
+targets still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode
+ripple. The layout of tx_driver, its fault and the stock flow of the logic are not built yet.

@@ -32,7 +32,7 @@ First review
      - blocks ui_error at ff
      - 6-bit trims reset to 32, steps of 1.4 to 3.5 ps, at least 40 ps each side of code 32 at ff.
      - ``phase`` bench, 5 samples at tt, ss and ff: at least 63.6 ps of reach each side of code 32 (own rows
-       trim_reach_below and trim_reach_above). With mismatch the single step spans 0.4 to 5.0 ps at the
+       trim_reach_below and trim_reach_above). With mismatch the single step spans -0.2 to 5.0 ps at the
        binary carries, outside 1.4 to 3.5 ps, which is listed in signoff/pending.
    * - R3
      - Comparator offset moves the decision on a pattern and on its complement apart. A search on the pattern
@@ -175,7 +175,7 @@ test that covers each fix. Figures are schematic unless the column says model.
      - Series impedance Rdc + (1 + j) Rs sqrt(f) + j omega L and a wideband Debye dielectric. The model and the
        ladder use the same line.
      - ``tests/test_channel.py``: the ngspice ladder's 500 ps pulse within 2 % rms of peak of the line's FFT
-       (0.13 % long, 0.03 % short). ``lane`` bench model_eye_error_pct: 0.41, 3.69 and 0.63 % at tt, ss and
+       (0.13 % long, 0.03 % short). ``lane`` bench model_eye_error_pct: 0.96, 4.12 and 0.73 % at tt, ss and
        ff.
    * - T3
      - A pulse tail that conducts between pulses draws I_pe from vdd all the time, and a cost order weighted by
@@ -185,7 +185,7 @@ test that covers each fix. Figures are schematic unless the column says model.
        orders codes by the supply current that the model's transistor runs measure.
      - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench, where the
        short trace saves 32 to 34 % of the long trace's model energy at every corner; ``lane`` energy
-       5.76 pJ/bit at tt.
+       5.77 pJ/bit at tt.
    * - T4
      - A pulse path two gate delays behind dp and dn starts late.
      - degrades eye margin

@@ -30,24 +30,25 @@ column, as `signoff run signoff/mertx.toml` ran it on a clean clone of this vers
 
 | figure | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
-| trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 3, 2, 32 33 32 33 | 0, 1, 3, 2, 32 52 46 50 | 0, 1, 2, 4, 32 31 31 31 | model and RTL, lane |
+| trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 3, 2, 32 31 32 31 | 0, 1, 3, 2, 32 31 31 31 | 0, 1, 2, 4, 32 31 32 31 | model and RTL, lane |
 | bit errors | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
-| far-end eye height | at least 60 mV | 111.5 mV | 124.8 mV | 105.5 mV | schematic, lane |
-| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.836 UI | 0.776 UI | 0.824 UI | schematic, lane |
-| energy per bit | at most 18 pJ/bit at tt (stretch 10) | 5.76 pJ/bit | 5.38 pJ/bit | 6.29 pJ/bit | schematic, lane |
-| model eye height, same bits |  | 111.1 mV | 129.4 mV | 106.1 mV | model, lane |
-| model against transistor eye height | at most 20 % | 0.41 % | 3.69 % | 0.63 % | model and schematic, lane |
-| short-trace saving | at least 1 % | 32.0 % | 32.5 % | 33.8 % | model, training |
+| far-end eye height | at least 60 mV | 112.3 mV | 134.4 mV | 106.9 mV | schematic, lane |
+| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.868 UI | 0.880 UI | 0.860 UI | schematic, lane |
+| energy per bit | at most 18 pJ/bit at tt (stretch 10) | 5.77 pJ/bit | 5.35 pJ/bit | 6.31 pJ/bit | schematic, lane |
+| model eye height, same bits |  | 111.3 mV | 128.9 mV | 106.1 mV | model, lane |
+| model against transistor eye height | at most 20 % | 0.96 % | 4.12 % | 0.73 % | model and schematic, lane |
+| short-trace saving | at least 1 % | 31.9 % | 32.5 % | 33.7 % | model, training |
+| UI error after the phase loop, worst of 5 samples | at most 20 ps | 11.5 ps | 18.2 ps | 14.8 ps | schematic, phase |
 | failure reported on an unreachable target | 1 | 1 | 1 | 1 | model and RTL, training |
 | long-trace training clears 75 mV and 0.55 UI | 1 | 1 | 1 | 1 | model and RTL, training |
 
 A transistor run proves no low error rate: 127 bits were simulated and compared at each corner, and ngspice's
 devices add no noise in a transient. The model's margins are estimates at a BER of 1e-12 with 1 mV rms receiver
 noise and 1 ps rms random jitter. The other rows and the block figures are in `doc/datasheet.rst`, and
-`signoff/pending` lists every row that is not met and every part not yet built, with its figure. The largest
-open row is the phase bench's UI error after the loop, 47 to 170 ps against 20 ps, which the data path's rise and
-fall asymmetry sets rather than the phase spacing.
+`signoff/pending` lists every row that is not met and every part not yet built, with its figure. The rows
+still open are the project's own common-mode ripple row at ff (24.3 mV against 20 mV) and the setup, hold and
+routing rows of the logic's stock flow, which is not built yet.
 
 ![far-end eye at tt](doc/eye_lane_tt.png)
 
@@ -63,7 +64,7 @@ Train at tt, run the transistor lane with the trained codes, and write its eye t
 
     make lane-tt
 
-It trains on the model in about 6 to 10 CPU minutes and simulates 108 ns of lane in about 10 more (`lane-ss` and `lane-ff`
+It trains on the model in about 3 CPU minutes and simulates 108 ns of lane in about 6 more (`lane-ss` and `lane-ff`
 do the same at the other corners). `make plots` writes the training trace and bathtub at tt.
 
 Run the tests and the sign-off, as CI does:
