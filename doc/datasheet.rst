@@ -115,6 +115,9 @@ write mask (the bits that read back as written).
 The sequencer waits up to 2^14 cycles for bias_ok, settles the driver for 2^8 cycles and gives the calibration
 2^22 cycles. A time-out sets its flag, halts with the driver and bias off, and holds there until the next
 SEQ.start.
+The logic bench runs both the bias time-out and the calibration time-out, the latter at the longest settle and
+count codes with a silent comparator, for the full 2^22 cycles (27 cases in all, 0 failures, 0 unknown outputs
+after reset, logic bench of the clean-clone run).
 
 Phase correction
 ----------------
