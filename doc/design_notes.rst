@@ -193,6 +193,9 @@ temperature, from -4 ps at 105 C (ss) to 10 ps at ff and 20 ps at the crossed ss
 in the yb to true1 and comp1 to comp2 stages of the pre-driver, where it was probed. That it follows the PMOS to
 NMOS strength at each temperature is inferred, not probed. The phase bench's setup figure is now read for lane 0
 against the p0 rise and for the other lanes against their own latch close.
+The first version of that figure looked for the lane 3 close up to 2.1 ns after the last clk250 edge kept, which
+lay past the end of the 64-bit run, so the bench stopped at ss with no fall found. Only clk250 edges at least
+2.5 ns before the end of the record are now used.
 
 The serial bench launched its bytes at a fixed 3 ns, which at ss coincided with the buffered clk250 edge. At the
 crossed ss corner the first q change came 112 ps after that edge, sooner than at tt, so q followed b through the
