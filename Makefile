@@ -1,15 +1,19 @@
 BUILD := build
 VENV := $(BUILD)/venv
 BASE_PYTHON ?= /usr/bin/python3
+# the machine image's kit and its python with the klayout module
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON := $(VENV)/bin/python
 
 # every target, and the command benches that signoff starts, run on the project's own venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gearbox fw channel regs test signoff check lane-tt lane-ss lane-ff plots clean
+.PHONY: all venv gearbox fw layout layout-png channel regs test signoff check lane-tt lane-ss lane-ff plots clean
 
-all: venv gearbox fw
+all: venv gearbox fw layout
 
 venv: $(VENV)/.installed
 
@@ -29,6 +33,20 @@ $(BUILD)/fw/libmertx_fw.so: fw/mertx_fw.c fw/mertx_fw.h fw/mertx_regs.h
 	mkdir -p $(dir $@)
 	g++ -O2 -fPIC -shared -Wall -Wextra -o $@ fw/mertx_fw.c
 
+# tx_driver from the kit's device generators; magic reads the script and quits at its end
+layout: $(BUILD)/layout/tx_driver.gds
+
+$(BUILD)/layout/tx_driver.gds: layout/tx_driver.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		layout/tx_driver.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep '^tx_driver:' $(BUILD)/layout/magic.log
+	test -s $@
+
+layout-png: layout venv
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/tx_driver.gds doc/layout_tx_driver.png
+
 channel: venv
 	$(PYTHON) model/mertx/channel.py --out benches/channel --plot doc/channel_loss.png
 
@@ -39,10 +57,14 @@ regs: venv
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# each configuration is a target of its own, so that make runs them side by side when a job is free
 signoff: all
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%: all
+	signoff run signoff/$*.toml
 
 check: test signoff
 

@@ -7,9 +7,12 @@ driver, bias and common-mode amplifier into the long trace
 .include channel/trace_long.spice
 
 * default codes: swing 3, pe_i 1
-.param bs0=1 bs1=1 bs2=0 bi0=1 bi1=0 pestat=0 dhi=1
+.param bs0=1 bs1=1 bs2=0 bi0=1 bi1=0
 
 vsup vdd 0 {vdd}
+* the driver's own rails, so that its tail currents read from the supplies
+vsupd vddd 0 {vdd}
+vgndd vssd 0 0
 
 * reference current and common-mode reference
 iiref 0 iref 100u
@@ -25,12 +28,16 @@ vi0 i0 0 {bi0*vdd}
 vi1 i1 0 {bi1*vdd}
 
 * data falls at 1 ns and rises at 3 ns, a 250 ps pulse on each transition
-* dhi=0 starts with data low for the settled swing
-* pestat holds pe_p on from the start for the delivery check
-vdp dpsrc 0 pwl(0 {dhi*vdd} 1n {dhi*vdd} 1.05n 0 3n 0 3.05n {vdd})
-vdn dnsrc 0 pwl(0 {vdd-dhi*vdd} 1n {vdd-dhi*vdd} 1.05n {vdd} 3n {vdd} 3.05n 0)
-vpep pepsrc 0 pwl(0 {pestat*vdd} 3n {pestat*vdd} 3.05n {vdd} 3.25n {vdd} 3.3n {pestat*vdd})
-vpepb pepbsrc 0 pwl(0 {vdd-pestat*vdd} 3n {vdd-pestat*vdd} 3.05n 0 3.25n 0 3.3n {vdd-pestat*vdd})
+* the operating points move the start levels with the series offsets, which alter changes
+* without a reset, so the drawn driver is read in once
+vdp dpsrc dpoff pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
+vdn dnsrc dnoff pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+vpep pepsrc pepoff pwl(0 0 3n 0 3.05n {vdd} 3.25n {vdd} 3.3n 0)
+vpepb pepbsrc pepboff pwl(0 {vdd} 3n {vdd} 3.05n 0 3.25n 0 3.3n {vdd})
+vdpoff dpoff 0 0
+vdnoff dnoff 0 0
+vpepoff pepoff 0 0
+vpepboff pepboff 0 0
 vpen pensrc 0 pwl(0 0 1n 0 1.05n {vdd} 1.25n {vdd} 1.3n 0)
 vpenb penbsrc 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.25n 0 1.3n {vdd})
 rdp dpsrc dp 200
@@ -42,7 +49,7 @@ rpenb penbsrc pe_nb 200
 
 xbias iref vbn vdd 0 tx_bias
 xcmfb vctr vcmref vbn vcmfb vdd 0 tx_cmfb
-xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vdd 0 tx_driver
+xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vddd vssd tx_driver
 xpadp outp vdd 0 tx_pad
 xpadn outn vdd 0 tx_pad
 
@@ -70,8 +77,9 @@ let vcm_high = (v(outp) + v(outn)) / 2
 let vd_high = v(outp) - v(outn)
 set vcm_high = $&vcm_high
 set vd_high = $&vd_high
-alterparam dhi=0
-reset
+let vsupply = v(vdd)
+alter vdpoff dc = -vsupply
+alter vdnoff dc = vsupply
 op
 let vcm_low = (v(outp) + v(outn)) / 2
 let vd_low = v(outp) - v(outn)
@@ -79,26 +87,26 @@ let vcm_v = ($vcm_high + vcm_low) / 2
 let swing_mvpp = 1000 * ($vd_high - vd_low)
 print vcm_v swing_mvpp
 
-* swing 7 and pe_i 3 with pe_p held on, same mismatch sample
-alterparam bs0=1
-alterparam bs1=1
-alterparam bs2=1
-alterparam bi0=1
-alterparam bi1=1
-alterparam pestat=1
-alterparam dhi=1
-reset
+* swing 7 and pe_i 3, same mismatch sample: the main tails alone with no pulse,
+* then with pe_p held on; the tails are the only path between the driver's rails
+let vsupply = v(vdd)
+alter vs2 dc = vsupply
+alter vi1 dc = vsupply
+alter vdpoff dc = 0
+alter vdnoff dc = 0
 op
-let main_top = @m.xdrv.xswpp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xswpn.msky130_fd_pr__pfet_01v8[id]
-let main_bottom = @m.xdrv.xswnp.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xswnn.msky130_fd_pr__nfet_01v8[id]
-let pe_top_base = @m.xdrv.xpepp.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepn.msky130_fd_pr__pfet_01v8[id]
-let pe_top_slices = @m.xdrv.xpepp0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepp1.msky130_fd_pr__pfet_01v8[id]
-let pe_top = pe_top_base + pe_top_slices + @m.xdrv.xpepn0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xpepn1.msky130_fd_pr__pfet_01v8[id]
-let pe_bottom_base = @m.xdrv.xpenp.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenn.msky130_fd_pr__nfet_01v8[id]
-let pe_bottom_slices = @m.xdrv.xpenp0.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenp1.msky130_fd_pr__nfet_01v8[id]
-let pe_bottom = pe_bottom_base + pe_bottom_slices + @m.xdrv.xpenn0.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xpenn1.msky130_fd_pr__nfet_01v8[id]
-let main_top_delivery_sw7 = main_top / 5.8e-3
-let main_bottom_delivery_sw7 = main_bottom / 5.8e-3
+let main_top = -i(vsupd)
+let main_bottom = i(vgndd)
+set main_top = $&main_top
+set main_bottom = $&main_bottom
+let vsupply = v(vdd)
+alter vpepoff dc = vsupply
+alter vpepboff dc = -vsupply
+op
+let pe_top = -i(vsupd) - $main_top
+let pe_bottom = i(vgndd) - $main_bottom
+let main_top_delivery_sw7 = $main_top / 5.8e-3
+let main_bottom_delivery_sw7 = $main_bottom / 5.8e-3
 let pe_top_delivery_pe3 = pe_top / 6e-3
 let pe_bottom_delivery_pe3 = pe_bottom / 6e-3
 let main_delivery_sw7 = min(main_top_delivery_sw7, main_bottom_delivery_sw7)

@@ -32,6 +32,12 @@ xbotp bpe vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 xbotp0 bpe0 gbp0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=15 m=15
 xbotp1 bpe1 gbp1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=30 m=30
 
+* off dummies that pair the odd unit of each 15-unit slice in the drawn arrays
+xdumtp tpe vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdumtp0 tpe0 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdumbp bpe vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdumbp0 bpe0 vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * unselected tails held at the centre tap
 * an off lvt source leaks its tail toward vdd, which the next pulse would dump into the pads
 xparkt0 tpe0 i0b vctr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,40 +97,16 @@ xtermp outp vctr sky130_fd_pr__res_generic_po w=20 l=20.7
 xtermn outn vctr sky130_fd_pr__res_generic_po w=20 l=20.7
 
 * centre-tap capacitor, halves the common-mode impedance at the switching edges
-xcmcap vctr vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmcap vctr vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=12
 
 * holds the top source gates against the pe source turn-on kick
-xdectop vcmfb vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xdectop vcmfb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 
 * hold the switched bottom slice gates
 * a bottom tail rising from 0 V couples its triode channel charge into the gate, which rose 64 mV at ff
 * behind the 1 um select switch and ran the slice 20 % above its top source for the whole pulse
 * the top gates are left bare because their kick works toward the balance
-xdecbp0 gbp0 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xdecbp1 gbp1 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xdecbp0 gbp0 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+xdecbp1 gbp1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
-* wires, bridge straps about 80 um, slice gates about 100 um
-cw_tm tm vss 8f
-cw_bm bm vss 8f
-cw_tpe tpe vss 8f
-cw_tpe0 tpe0 vss 8f
-cw_tpe1 tpe1 vss 8f
-cw_bpe bpe vss 8f
-cw_bpe0 bpe0 vss 8f
-cw_bpe1 bpe1 vss 8f
-cw_gtm0 gtm0 vss 10f
-cw_gtm1 gtm1 vss 10f
-cw_gtm2 gtm2 vss 10f
-cw_gbm0 gbm0 vss 10f
-cw_gbm1 gbm1 vss 10f
-cw_gbm2 gbm2 vss 10f
-cw_gtp0 gtp0 vss 10f
-cw_gtp1 gtp1 vss 10f
-cw_gbp0 gbp0 vss 10f
-cw_gbp1 gbp1 vss 10f
-cw_s0b s0b vss 3f
-cw_s1b s1b vss 3f
-cw_s2b s2b vss 3f
-cw_i0b i0b vss 3f
-cw_i1b i1b vss 3f
 .ends tx_driver

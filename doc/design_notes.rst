@@ -286,3 +286,55 @@ found in nine halvings of 20 mV either side, on the same 78 uV grid as before an
 ripple is read from 4 to 9 ns, the three calibrations share one Icarus run, and each run saves only what it
 reads. A sample still costs about 5 CPU minutes.
 
+
+Drawn driver
+------------
+
+tx_driver is drawn by layout/tx_driver.tcl from the kit's Magic generators, and signoff/tx_driver.toml holds
+its DRC, LVS, extraction and termination row. The notes below come from ``signoff run signoff/tx_driver.toml``
+and from ``signoff sim signoff/mertx.toml BENCH --corner C`` with the layout key in place, so that every bench
+that lists tx_driver simulated its C-only extraction.
+
+The first LVS run found 24 MIM capacitors with floating top plates. A single cap_mim_m3_1 unit from the
+generator carries its top plate only as the metal4 over the capacitor contact, with no stub of its own, and the
+script had looked for one. Each unit now takes a metal4 stub from the middle of its top plate to a via4 and a
+metal5 bar above its row, which leaves the metal4 trunks free to pass between the rows. The cap units of 30 um
+first sat 1.1 um apart, and Magic's rule on metal3 next to large metal3 (met3.3c) failed between them. They are
+now 2.1 um apart. The schematic's capacitors are written as the drawn arrays (12 units of 29 um, and 4 units of
+20 or 30 um), so that LVS compares like with like.
+
+The first tail arrays had units of two 12.5 um (PMOS) and 5 um (NMOS) fingers. The extracted driver then gave
+368.7 mVpp of swing at tt against 391.7 mVpp on the schematic. The kit's models are binned by finger width,
+so a 12.5 um finger is a different model from the 25 um unit in the schematic. Every unit is now one finger
+of the schematic's width, the main arrays pair any two units on one drain stripe, and the PE arrays pair units
+of one slice. Each 15-unit slice is left with one unit whose partner is an off dummy, and the schematic
+carries those four dummies too (xdumtp, xdumtp0, xdumbp, xdumbp0). The extracted swing is now 391.7, 427.0 and
+355.0 mVpp at tt, ss and ff, within 0.2 mV of the schematic's, because the drawn devices have the schematic's
+sizes and the extraction adds only capacitance and junction areas.
+
+With the switch gate tracks run out to the block edges as ports, pe_p and pe_pb carried 20 to 28 fF of wire.
+The pulse bench at tt then gave a code 0 pulse of 67 ps and a largest step of 1.55 times the mean, over the 1.5
+row. The tracks now stop at the devices and the ports sit on the gate trunks, where the pre-driver and pulse
+generator land from above. The fast gate nets carry 8 to 14 fF, and the pulse bench gives 1.43, 1.42 and 1.38
+times the mean step at tt, ss and ff.
+
+Metal2 strapped every stripe of the tail arrays over its whole length at first, which put 403 fF of wire on tm.
+A tail stripe carries at most 100 uA, so the arrays now use metal2 only where a stripe meets its metal3 track,
+and tm carries 271 fF. Most of what is left is the metal1 of the 25 um drain stripes beside their source
+stripes. That capacitance sits behind the on switch, and the termination bench reads 378 fF at outp and 344 fF
+at outn at tt and 1 GHz, against 309 fF and 272 fF on the schematic and the plan's 150 fF. It is listed in
+signoff/pending.
+
+The common-mode ripple at the pads in the boost bench moved from 14.0, 14.7 and 24.3 mV pp on the schematic to
+18.7, 13.2 and 19.1 mV pp on the extraction at tt, ss and ff. The ff figure now meets the row. The cause is
+inferred from the extracted capacitances and was not probed: pe_pb and pe_nb carry 11 fF of wire against 8 fF
+on pe_p and pe_n, which delays the top pulse switches toward the bottom ones, and tm and bm now carry 271 and
+113 fF, which slows the common-mode step at the tails.
+
+The driver bench read its delivered current from the switches' own drain currents, which the extraction does
+not name. It now gives the driver its own supply and ground sources and reads the tail currents from them,
+first with no pulse and then with pe_p held on, and it changes the codes and start levels with ``alter`` on
+series offset sources, so the drawn driver is read in once. On the schematic the new reading gives 94 % of the
+main current and 80 % of the pulse current at tt at the largest codes. The extraction has 339 transistors
+where the schematic has 73, because every finger is a device. The transistor lane at tt took 503 CPU seconds
+against 371 s, and the pulse bench about 5 minutes a corner against 140 s.
