@@ -33,8 +33,13 @@ $(BUILD)/fw/libmertx_fw.so: fw/mertx_fw.c fw/mertx_fw.h fw/mertx_regs.h
 	mkdir -p $(dir $@)
 	g++ -O2 -fPIC -shared -Wall -Wextra -o $@ fw/mertx_fw.c
 
-# tx_driver from the kit's device generators; magic reads the script and quits at its end
-layout: $(BUILD)/layout/tx_driver.gds
+# tx_driver from the kit's device generators; magic reads the script and quits at its end.
+# The benches simulate Magic's extraction with each array's parallel fingers merged into one device.
+layout: $(BUILD)/layout/tx_driver.spice
+
+$(BUILD)/layout/tx_driver.spice: $(BUILD)/layout/tx_driver.gds cells/tx_driver.spice scripts/merge_fingers.py | venv
+	signoff extract signoff/tx_driver.toml tx_driver
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/tx_driver.spice $@
 
 $(BUILD)/layout/tx_driver.gds: layout/tx_driver.tcl
 	mkdir -p $(dir $@)

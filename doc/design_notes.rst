@@ -335,6 +335,19 @@ The driver bench read its delivered current from the switches' own drain current
 not name. It now gives the driver its own supply and ground sources and reads the tail currents from them,
 first with no pulse and then with pe_p held on, and it changes the codes and start levels with ``alter`` on
 series offset sources, so the drawn driver is read in once. On the schematic the new reading gives 94 % of the
-main current and 80 % of the pulse current at tt at the largest codes. The extraction has 339 transistors
-where the schematic has 73, because every finger is a device. The transistor lane at tt took 503 CPU seconds
-against 371 s, and the pulse bench about 5 minutes a corner against 140 s.
+main current and 80 % of the pulse current at tt at the largest codes.
+
+Magic extracts every finger as a transistor and every MIM unit as a capacitor, so the driver came out with
+357 devices where the schematic has 79. The transistor lane at tt took 503 CPU seconds against 371 s, the pulse bench 5.5 minutes a corner
+against 140 s, and a clean-clone CI run 39.7 minutes, over its 30. ``make layout`` now runs ``signoff
+extract`` on the drawn block and scripts/merge_fingers.py, which writes each set of fingers that share their
+four nets, model and size as one device with mult and m, with the junction areas and perimeters kept in
+total, and keeps every wiring capacitor. signoff/mertx.toml simulates that netlist, which signoff matches
+against the schematic before any bench runs. It has 81 devices, and the pulse bench at tt gives the same
+widths to 0.1 fs in 148 s. signoff/tx_driver.toml keeps Magic's own extraction for its termination row.
+
+The planted slip that crosses the pulse bridge drains was written into cells/tx_driver.spice, which the lane
+no longer simulates, and the CI run above found that it no longer moved long_trained. The schematic is the
+LVS reference of the drawn block, so that slip now stands in signoff/tx_driver.toml, where LVS catches it.
+The fault that must move a row of the model is now a port-order slip in tx_pulsegen, whose outputs reach the
+pulse switches of the opposite edge, and the training bench at tt no longer trains the long trace with it.
