@@ -12,8 +12,9 @@ pre-driver output, and a bring-up sequencer. A firmware library trains the lane 
 the receiver's reported margin.
 
 Every figure below names its run and says whether it comes from the schematic netlists (with junction areas
-and estimated wire loads) or from the link model. No block is drawn yet, so no figure comes from an extracted
-layout.
+and estimated wire loads), from the extracted layout of tx_driver or from the link model. tx_driver is drawn,
+and every bench that holds it simulates its C-only extraction with every other block from its schematic. Such
+figures are labelled "extracted driver".
 
 Ports
 -----
@@ -255,48 +256,48 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - 0
      - 0
      - 0
-     - schematic, lane
+     - extracted driver, lane
    * - bits compared
      - at least 127
      - 127
      - 127
      - 127
-     - schematic, lane
+     - extracted driver, lane
    * - far-end eye height
      - at least 60 mV
-     - 112.3 mV
-     - 134.4 mV
-     - 106.9 mV
-     - schematic, lane
+     - 112.4 mV
+     - 133.2 mV
+     - 107.9 mV
+     - extracted driver, lane
    * - far-end eye width
      - at least 0.5 UI (stretch 0.6)
-     - 0.868 UI
+     - 0.864 UI
      - 0.880 UI
-     - 0.860 UI
-     - schematic, lane
+     - 0.864 UI
+     - extracted driver, lane
    * - energy per bit
      - at most 18 pJ/bit at tt (stretch 10)
-     - 5.77 pJ/bit
-     - 5.35 pJ/bit
-     - 6.31 pJ/bit
-     - schematic, lane
+     - 5.81 pJ/bit
+     - 5.38 pJ/bit
+     - 6.38 pJ/bit
+     - extracted driver, lane
    * - model eye height, same bits
      - 
-     - 111.3 mV
-     - 128.9 mV
-     - 106.1 mV
+     - 111.6 mV
+     - 128.8 mV
+     - 106.3 mV
      - model, lane
    * - model against transistor eye height
      - at most 20 %
-     - 0.96 %
-     - 4.12 %
-     - 0.73 %
-     - model and schematic, lane
+     - 0.72 %
+     - 3.32 %
+     - 1.44 %
+     - model and extracted driver, lane
    * - short-trace saving
      - at least 1 %
-     - 31.9 %
-     - 32.5 %
-     - 33.7 %
+     - 32.1 %
+     - 32.6 %
+     - 34.0 %
      - model, training
    * - failure reported on an unreachable target
      - 1
@@ -338,73 +339,91 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 0.895 to 0.901 V
      - 0.895 to 0.901 V
      - 0.895 to 0.901 V
-     - schematic, driver
+     - extracted driver, driver
    * - swing at the default code
      - 320 to 480 mVpp
      - 392 mVpp
      - 427 mVpp
      - 355 mVpp
-     - schematic, driver
+     - extracted driver, driver
+   * - termination legs, outp and outn
+     - 
+     - 50.03 and 50.03 ohm
+     - 62.08 and 62.09 ohm
+     - 41.21 and 41.21 ohm
+     - extracted driver, termination
+   * - termination imbalance
+     - at most 2 % (own)
+     - 0.0002 %
+     - 0.003 %
+     - under 0.0001 %
+     - extracted driver, termination
+   * - pad capacitance of the driver at 1 GHz, outp and outn
+     - at most 150 fF (open)
+     - 377 and 343 fF
+     - 340 and 314 fF
+     - 326 and 390 fF
+     - extracted driver, termination
    * - shortest pulse (code 0)
      - at most 150 ps (own: 95 at tt, 140 at ss)
-     - 79 ps
-     - 109 ps
-     - 59 ps
-     - schematic, pulse
+     - 75.7 ps
+     - 106.4 ps
+     - 56.5 ps
+     - extracted driver, pulse
    * - longest pulse (code 7)
      - at least 300 ps (own: 440 to 560 at tt, 315 at ff)
-     - 536 ps
-     - 703 ps
-     - 401 ps
-     - schematic, pulse
+     - 538 ps
+     - 705 ps
+     - 402 ps
+     - extracted driver, pulse
    * - largest step over the mean step
      - at most 1.5 (own)
+     - 1.43
+     - 1.42
      - 1.38
-     - 1.38
-     - 1.32
-     - schematic, pulse
+     - extracted driver, pulse
    * - pre-driver crossing skew
      - at most 10 ps (own)
-     - 0.5 ps
-     - 5.7 ps
-     - 1.7 ps
-     - schematic, pulse
+     - 0.9 ps
+     - 5.3 ps
+     - 1.9 ps
+     - extracted driver, pulse
    * - pulse start after the main edge
      - 20 ps at ss and ff (open)
-     - 24 ps
-     - 35 ps
-     - 19 ps
-     - schematic, pulse
+     - 28 ps
+     - 38 ps
+     - 20.5 ps
+     - extracted driver, pulse
    * - boost at swing 3, pe_i 0 / 1 / 2 / 3
      - at least 5 dB at pe_i 3
-     - 3.5 / 5.3 / 6.8 / 8.1 dB
-     - 2.6 / 4.3 / 5.7 / 6.8 dB
-     - 4.2 / 6.3 / 8.0 / 9.5 dB
-     - schematic, boost
+     - 3.4 / 5.2 / 6.7 / 8.0 dB
+     - 2.6 / 4.2 / 5.6 / 6.7 dB
+     - 4.1 / 6.1 / 7.9 / 9.3 dB
+     - extracted driver, boost
    * - boost step, pe_i 3 over pe_i 0
      - at least 3 dB (own)
      - 4.67 dB
-     - 4.18 dB
-     - 5.32 dB
-     - schematic, boost
+     - 4.16 dB
+     - 5.29 dB
+     - extracted driver, boost
    * - common-mode ripple at the pads, worst pe_i
      - at most 20 mV pp (own)
-     - 14.0 mV
-     - 14.7 mV
-     - 24.3 mV
-     - schematic, boost
+     - 12.2 mV
+     - 13.2 mV
+     - 19.1 mV
+     - extracted driver, boost
    * - driver idle current, every pe_i
      - 
      - 3.65 mA
      - 3.58 mA
      - 3.68 mA
-     - schematic, boost
+     - extracted driver, boost
    * - current delivered at swing 7 and pe_i 3 (main, pulse)
      - at least 95 % (open)
-     - 88 %, 81 %
-     - 74 %, 64 %
-     - 95 %, 94 %
-     - schematic, driver
+     - 94 %, 80 %
+     - 85 %, 61 %
+     - 96 %, 93 %
+     - extracted driver, driver
    * - UI error after the loop, worst UI
      - at most 20 ps
      - 5.3 to 11.5 ps
@@ -465,6 +484,101 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 4.7 to 7.5 ps
      - 4.1 to 4.5 ps
      - schematic, phase
+
+Layout
+------
+
+tx_driver is the one block drawn. layout/tx_driver.tcl places the kit's Magic generators (MOS, res_generic_po
+with its heads, cap_mim_m3_1) and joins them with straps drawn for the block, and ``make layout`` writes
+build/layout/tx_driver.gds. The GDS is built, never committed. signoff/tx_driver.toml judges the block alone
+at tt, ss and ff: zero errors in the kit's KLayout deck and Magic's full rules, an LVS match against
+cells/tx_driver.spice, the C-only extraction and the termination row. signoff/mertx.toml takes the same
+layout under its ``layout`` key, so the driver, pulse, boost, model, training and lane benches simulate the
+extraction, and the drawn block carries no estimated wire loads of its own.
+
+The plot below is drawn by ``make layout-png`` from the GDS of this version (metal5 bars and the MIM units on
+top, then metal4 down to the wells).
+
+.. image:: layout_tx_driver.png
+
+The block is 200 by 373.6 um (74,775 um2). From the top down, the code slices sit at the left, then the PE and
+main top tail arrays, the PMOS bridges, the two termination legs with the centre tap between them, the NMOS
+bridges, the main and PE bottom tail arrays, and the MIM capacitors. The output side is mirrored about the
+middle, with outp on the left and outn on the right. Each tail array is one generator device with one finger
+per unit at the schematic's width (25 um PMOS, 10 um NMOS), two units to a shared drain stripe, interleaved
+and mirrored about the middle of the array, with a dummy finger tied off at each end. Each 15-unit PE slice
+has one unit paired with an off dummy, and the schematic carries those four dummies. The capacitors are
+arrays of units of at most 30 um: 12 of 29 um on the centre tap, 4 of 20 um on vcmfb and on gbp0, and 4 of
+30 um on gbp1.
+
+The straps are sized for the tail currents at ss: 5.8 mA of main current at swing 7 and 6 mA of pulse
+current at pe_i 3. The kit rates metal3 and metal4 at 6.8 mA/um and metal1 and metal2 at 2.8 mA/um of
+average current at 90 C. Halved for 105 C, the 2 to 3 um tail and output straps carry 6.8 to 10 mA. The
+switch gates are pinned on their metal4 trunks at the bridges, where the pre-driver and pulse generator land
+from above, and every other port on metal4 or metal3 at the block edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring capacitance
+   * - outp, outn
+     - 91 fF, 86 fF
+   * - tm, bm (main tails)
+     - 271 fF, 113 fF
+   * - tpe, tpe0, tpe1 (PE top tails)
+     - 107, 121, 179 fF
+   * - bpe, bpe0, bpe1 (PE bottom tails)
+     - 56, 80, 100 fF
+   * - dp, dn
+     - 14 fF each
+   * - pe_p, pe_n and pe_pb, pe_nb
+     - 8 fF and 11 fF each
+   * - whole block
+     - 3978 fF
+
+The schematic carried 8 fF on each tail node as an estimate. Most of the tail capacitance is the metal1 of the
+25 um drain stripes beside their source stripes, and it sits behind the on switch.
+
+Against the schematic runs of the previous version, the lane's eye heights, eye widths and energies move by at
+most 1.1 % and the trained codes are the same. The swing is the same within 0.2 mV, because the drawn devices
+have the schematic's sizes and the extraction adds capacitance and junction areas only. The figures that move
+by more than 5 % are listed here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt / ss / ff
+     - Extracted driver, tt / ss / ff
+     - Cause
+   * - pad capacitance at 1 GHz, outp
+     - 307 / 270 / 248 fF
+     - 377 / 340 / 326 fF
+     - the wire of tm and bm behind the on switch and the output straps (extracted capacitances)
+   * - common-mode ripple, boost bench
+     - 14.0 / 14.7 / 24.3 mV
+     - 12.2 / 13.2 / 19.1 mV
+     - inferred, not probed: pe_pb and pe_nb carry 11 fF of wire against 8 fF on pe_p and pe_n, which holds
+       the top pulse switches back toward the bottom ones, and the tails carry more capacitance
+   * - pulse start after the main edge
+     - 24 / 35 / 19 ps
+     - 28 / 38 / 20.5 ps
+     - inferred, not probed: dp and dn carry 14 fF and the pulse gates 8 to 11 fF of wire, which the schematic
+       left out, so the switch gates cross later
+   * - pre-driver crossing skew
+     - 0.5 / 5.7 / 1.7 ps
+     - 0.9 / 5.3 / 1.9 ps
+     - the same wire on dp and dn; the skew stays under 6 ps
+   * - shortest pulse, largest step over the mean step
+     - 79 / 109 / 59 ps, 1.38 / 1.38 / 1.32
+     - 76 / 106 / 57 ps, 1.43 / 1.42 / 1.38
+     - the pulse gates' wire (the step rose to 1.55 before the gate ports moved onto their trunks)
+
+The current delivered at the largest codes is now read from the driver's own supplies, and the schematic gives
+the same 94 % and 80 % at tt on that reading. The figures in this section come from the clean-clone run of
+``signoff run signoff/mertx.toml`` and ``signoff run signoff/tx_driver.toml``, except the schematic pad
+capacitance, which comes from ``signoff sim signoff/tx_driver.toml termination --schematic``.
 
 Crossed corners
 ---------------
@@ -540,9 +654,8 @@ ss_cold are listed in ``signoff/pending``.
 Open items
 ----------
 
-``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The
-common-mode ripple at ff (24.3 mV against 20 mV) is the only row of the blocks still missed after three
-recorded attempts. The pulse start at ss, the clk250 buffer's duty error, the phase buffers' cko to ckob skew,
-the trim step with mismatch, the current delivered at the largest codes and the drain capacitance are the block
-targets still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode
-ripple. The layout of tx_driver, its fault and the stock flow of the logic are not built yet.
+``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The pulse
+start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
+mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
+still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple on
+the schematic. The stock flow of the logic is not built yet.

@@ -10,8 +10,8 @@ AC run of ``tests/test_channel.py``, and the loop phase margins from an AC run o
 Channel ladder impedance
 ------------------------
 
-The first ladders matched the |S21| of both traces but not their impedance. They carried the whole R(f) and
-G(f) of the line with only about 4 % of its L and C, because the delay was moved into the T line, so no
+The first ladders matched the magnitude of S21 of both traces but not their impedance. They carried the whole
+R(f) and G(f) of the line with only about 4 % of its L and C, because the delay was moved into the T line, so no
 section kept R/L = G/C. One side of the long trace showed 25 to 29 ohm from 300 MHz to 2 GHz where the line
 is close to 50 ohm, and the near-end voltage at a current step came out 20 % low. That falsely cut the
 pre-emphasis boost, which is measured at the pads. The ladder now splits the attenuation equally between
@@ -321,12 +321,13 @@ times the mean step at tt, ss and ff.
 Metal2 strapped every stripe of the tail arrays over its whole length at first, which put 403 fF of wire on tm.
 A tail stripe carries at most 100 uA, so the arrays now use metal2 only where a stripe meets its metal3 track,
 and tm carries 271 fF. Most of what is left is the metal1 of the 25 um drain stripes beside their source
-stripes. That capacitance sits behind the on switch, and the termination bench reads 378 fF at outp and 344 fF
-at outn at tt and 1 GHz, against 309 fF and 272 fF on the schematic and the plan's 150 fF. It is listed in
+stripes. That capacitance sits behind the on switch, and the termination bench reads 377 fF at outp and 343 fF
+at outn at tt and 1 GHz, against 307 fF and 269 fF on the schematic and the plan's 150 fF. It is listed in
 signoff/pending.
 
 The common-mode ripple at the pads in the boost bench moved from 14.0, 14.7 and 24.3 mV pp on the schematic to
-18.7, 13.2 and 19.1 mV pp on the extraction at tt, ss and ff. The ff figure now meets the row. The cause is
+12.2, 13.2 and 19.1 mV pp on the extraction at tt, ss and ff (18.7 mV at tt while the gate tracks still ran to
+the block edges). The ff figure now meets the row, so its pending entry is gone. The cause is
 inferred from the extracted capacitances and was not probed: pe_pb and pe_nb carry 11 fF of wire against 8 fF
 on pe_p and pe_n, which delays the top pulse switches toward the bottom ones, and tm and bm now carry 271 and
 113 fF, which slows the common-mode step at the tails.
@@ -344,7 +345,9 @@ extract`` on the drawn block and scripts/merge_fingers.py, which writes each set
 four nets, model and size as one device with mult and m, with the junction areas and perimeters kept in
 total, and keeps every wiring capacitor. signoff/mertx.toml simulates that netlist, which signoff matches
 against the schematic before any bench runs. It has 81 devices, and the pulse bench at tt gives the same
-widths to 0.1 fs in 148 s. signoff/tx_driver.toml keeps Magic's own extraction for its termination row.
+widths to 0.1 fs in 148 s. signoff/tx_driver.toml keeps Magic's own extraction for its termination row. The
+next clean-clone CI run took 29.3 minutes and 169 CPU minutes, with the transistor lane at 418, 375 and 506
+CPU seconds at tt, ss and ff against 371, 333 and 445 on the schematic.
 
 The planted slip that crosses the pulse bridge drains was written into cells/tx_driver.spice, which the lane
 no longer simulates, and the CI run above found that it no longer moved long_trained. The schematic is the

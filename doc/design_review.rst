@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification before any circuit existed, and each fault below was shown
 with a worked case. The fix went into the plan, and the last column names the run that covers it now or
-says that its part is not built yet. Figures quoted in the last column are schematic runs of the benches named there, through
-``signoff sim signoff/mertx.toml BENCH --corner C``, and the datasheet gives each of them again.
+says that its part is not built yet. Figures quoted in the last column come from the clean-clone run of
+``signoff run signoff/mertx.toml`` on the benches named there, with the extracted driver wherever the bench holds
+tx_driver and schematic netlists elsewhere, and the datasheet gives each of them again.
 
 First review
 ------------
@@ -25,7 +26,7 @@ First review
      - blocks pulse_min
      - Code 0 is the undelayed tap (at most 95 ps at tt, 140 ps at ss) and code 7 reaches at least 440 ps at
        tt and 315 ps at ff.
-     - ``pulse`` bench at tt, ss and ff: code 0 is 88, 121 and 71 ps and code 7 is 821, 1120 and 611 ps.
+     - ``pulse`` bench at tt, ss and ff: code 0 is 76, 106 and 57 ps and code 7 is 538, 705 and 402 ps.
    * - R2
      - A trim step follows the gate delay of its node and is half as large at ff. A 5-bit trim reaches only
        23 to 30 ps above code 16 at ff, so a 30 ps skew with comparator offset saturates the search.
@@ -53,13 +54,14 @@ First review
        limit before mirror error and poly heads.
      - degrades swing
      - Main current 2.3 + 0.5 swing mA, 3.8 mA at the default code. Termination sized by the model's total.
-     - ``driver`` bench at tt, ss and ff: 391, 427 and 355 mVpp.
+     - ``driver`` bench at tt, ss and ff: 392, 427 and 355 mVpp.
    * - R6
      - With 4 mA of main and 4 mA of pulse current the pads see 50 ohm at the edge and about 52 ohm settled,
        for an ideal boost of only 5.2 dB.
      - blocks boost
      - Pulse current 1.5 (1 + pe_i) mA, 6 mA at pe_i 3, for an ideal 7.5 dB.
-     - ``boost`` bench at tt, ss and ff: 8.3, 7.1 and 9.6 dB. The pulse current code moves it little, which stays open in signoff/pending.
+     - ``boost`` bench at tt, ss and ff: 8.0, 6.7 and 9.3 dB at pe_i 3, and 4.7, 4.2 and 5.3 dB above pe_i 0
+       (own row boost_step).
    * - R7
      - The 0.8 UI lead of clk250 was set at the pins, but the latches close on buffered phases about 200 ps
        later, so lane 3 closes 6 ps after the 8:4 output may change.
@@ -72,14 +74,14 @@ First review
        3 mA into the output common mode.
      - blocks vcm
      - tx_pulsegen gives pe_pb and pe_nb from the same final stage, so idle opens all four pulse switches.
-     - ``driver`` and ``boost`` benches print the common-mode ripple at pulse edges: 28 to 51 mV pp in the
-       driver bench, over the 20 mV target, which stays open in signoff/pending.
+     - ``boost`` bench, own row cm_ripple: 12.2, 13.2 and 19.1 mV pp at tt, ss and ff against 20 mV. The
+       crossed ss corner reads 48.8 mV on the schematic, listed in signoff/pending.
    * - R9
      - At swing 7 and pe_i 3 at ss the pads reach 1.19 V, leaving about 0.5 V for a top source and its switch.
      - degrades boost and eye margin
      - Sources and switches deliver 95 % of their current with 0.5 V, and the firmware prefers small codes.
-     - ``driver`` bench, second case at swing 7 and pe_i 3: 88 and 81 % at tt, 74 and 64 % at ss, 95 and
-       94 % at ff. Open at tt and ss in signoff/pending.
+     - ``driver`` bench, second case at swing 7 and pe_i 3, read from the driver's supplies: 94 and 80 % at
+       tt, 85 and 61 % at ss, 96 and 93 % at ff. Open in signoff/pending.
 
 Second review
 -------------
@@ -141,8 +143,8 @@ test that covers each fix. Figures are schematic unless the column says model.
      - The pulse tail is split into three slices, each with its own tail nodes and four switches, and idle
        slices are parked at the centre tap, so stored charge and current both follow pe_i. No pulse current
        flows between pulses.
-     - ``boost`` bench for every pe_i at every corner, own rows boost_step and cm_ripple (ripple open at ff,
-       listed in signoff/pending).
+     - ``boost`` bench for every pe_i at every corner, own rows boost_step and cm_ripple, both met at every
+       corner.
    * - F3
      - benches/clocks.sp was 1,493 lines of unrolled sources with no generator and no row.
      - degrades maintenance
@@ -175,7 +177,7 @@ test that covers each fix. Figures are schematic unless the column says model.
      - Series impedance Rdc + (1 + j) Rs sqrt(f) + j omega L and a wideband Debye dielectric. The model and the
        ladder use the same line.
      - ``tests/test_channel.py``: the ngspice ladder's 500 ps pulse within 2 % rms of peak of the line's FFT
-       (0.13 % long, 0.03 % short). ``lane`` bench model_eye_error_pct: 0.96, 4.12 and 0.73 % at tt, ss and
+       (0.13 % long, 0.03 % short). ``lane`` bench model_eye_error_pct: 0.72, 3.32 and 1.44 % at tt, ss and
        ff.
    * - T3
      - A pulse tail that conducts between pulses draws I_pe from vdd all the time, and a cost order weighted by
@@ -185,12 +187,12 @@ test that covers each fix. Figures are schematic unless the column says model.
        orders codes by the supply current that the model's transistor runs measure.
      - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench, where the
        short trace saves 32 to 34 % of the long trace's model energy at every corner; ``lane`` energy
-       5.77 pJ/bit at tt.
+       5.81 pJ/bit at tt.
    * - T4
      - A pulse path two gate delays behind dp and dn starts late.
      - degrades eye margin
      - The pulse gates pass the pre-driver's own edge. The pulse bench measures the offset.
-     - ``pulse`` bench start_offset_ps: 24 ps at tt, 35 ps at ss and 19 ps at ff against 20 ps, open at ss and
+     - ``pulse`` bench start_offset_ps: 28 ps at tt, 38 ps at ss and 20.5 ps at ff against 20 ps, open at ss and ff and
        listed in signoff/pending.
    * - T5
      - CAL.start and SEQ.start clear themselves, so a firmware that compares every read-back would stop at its
@@ -198,3 +200,32 @@ test that covers each fix. Figures are schematic unless the column says model.
      - blocks training
      - The register generator emits a write mask for each register and read-backs are compared through it.
      - ``logic`` bench case that writes CAL.start and expects no error; ``tests/test_firmware.py``.
+
+Layout review
+-------------
+
+The drawn tx_driver was read against its schematic and the plan once it passed DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit's models are binned by finger width. Tail units drawn as two fingers of half the unit's width
+       gave 368.7 mVpp of swing at tt against 391.7 mVpp on the schematic.
+     - degrades swing
+     - Every tail unit is one finger of the schematic's width. The 15-unit PE slices pair their odd unit with
+       an off dummy, which the schematic carries too.
+     - ``driver`` bench on the extracted driver: 392, 427 and 355 mVpp, within 0.2 mV of the schematic.
+   * - L2
+     - The plan allows 150 fF a side at the pads. The tail node behind the on switch, with the 25 um drain
+       stripes of the arrays, reads more than twice that at 1 GHz.
+     - degrades eye margin
+     - Metal2 only where a tail stripe meets its track, and narrower tail tracks, took tm from 403 to 271 fF.
+       The rest needs smaller tail units or a cascode and is open.
+     - ``termination`` bench: 377, 340 and 326 fF at outp at tt, ss and ff, listed in signoff/pending.
