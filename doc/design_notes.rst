@@ -4,7 +4,8 @@ Design notes
 Each note records a failure met while the lane was built and trained, with its cause and the fix that went
 in.
 Every figure here is from a schematic netlist, run as ``signoff sim signoff/mertx.toml BENCH --corner C`` on
-the bench that the note names, at tt unless a corner is given. The channel impedances come from the ngspice
+the bench that the note names, at tt unless a corner is given, except under Drawn driver, whose runs simulate
+the extracted layout of tx_driver and say so. The channel impedances come from the ngspice
 AC run of ``tests/test_channel.py``, and the loop phase margins from an AC run outside the committed benches.
 
 Channel ladder impedance
