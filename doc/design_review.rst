@@ -229,3 +229,141 @@ The drawn tx_driver was read against its schematic and the plan once it passed D
      - Metal2 only where a tail stripe meets its track, and narrower tail tracks, took tm from 403 to 271 fF.
        The rest needs smaller tail units or a cascode and is open.
      - ``termination`` bench: 377, 340 and 326 fF at outp at tt, ss and ff, listed in signoff/pending.
+
+Review of the trained lane
+--------------------------
+
+The trained lane and the drawn driver were read as a whole, and cases were run on copies of the project:
+loop-gain decks, operating points at ss, a bond-wire deck, a via count on the GDS and co-simulations of the
+firmware against the logic (V1 to V11). The revised plan was then read again and worked by hand (W1 to W5).
+Rows whose part is not built yet name the work that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the loop broken at the amplifier input, the common-mode loop has 17 degrees of phase margin at ff
+       with the pads alone, and 52 to 59 degrees at ff with the short trace. Its stability rested on the
+       board trace.
+     - blocks vcm in use
+     - The amplifier sets the crossover on chip, with at least 60 degrees at every corner on the long trace,
+       the short trace and the pads alone, at swing 0, 3 and 7 and pe_i 0 and 3.
+     - Not built yet (tx_driver for a real chip: the common-mode loop bench).
+   * - V2
+     - At ss the main top source has Vsd 0.285 V against Vdsat 0.301 V at the default code, because the PMOS
+       switch drops 0.42 V. The swing row passes only because the loop pulls vcmfb down.
+     - degrades swing and output impedance at ss
+     - PMOS main switches sized for Vsd - Vdsat of at least 50 mV on both sources at ss, at the default and
+       trained codes.
+     - Not built yet (tx_driver for a real chip: source margins in the driver bench).
+   * - V3
+     - Each switch stripe of the drawn driver reaches its track through one via2 cut, and each trunk drop
+       through three via3 cuts. The NMOS drain cuts carry 0.95 mA at the default code, 2 to 6 times the
+       kit's rating halved for 105 C.
+     - blocks reliability of the drawn driver
+     - Via arrays sized from the per-cut ratings at swing 7 and pe_i 3 at ss, halved for 105 C, and counted
+       on the built GDS.
+     - Not built yet (tx_driver for a real chip: a current-density check on the GDS).
+   * - V4
+     - Every block runs from an ideal supply. With 1 nH on each driver rail the boost bench shows 330 mV pp on
+       the rail and 90 mV of pad common mode at tt.
+     - blocks cm_ripple on a real package
+     - A stated package in the boost and lane benches, and on-chip decoupling in a cell of its own.
+     - Not built yet (the lane in its package).
+   * - V5
+     - Nets between blocks carry no wire, and the drawn driver's gate ports sit 80 to 96 um inside the block.
+       The shortest route moves the pulse step ratio from 1.43 to 1.48.
+     - degrades the pulse rows
+     - Wire estimates on every net between blocks from a stated floorplan, and driver ports on the block edge
+       facing their source.
+     - Not built yet (the driver's ports: tx_driver for a real chip; the wires: the lane in its package).
+   * - V6
+     - drv_en and bias_en drive nothing, so a lane that times out keeps transmitting and drawing about 7 mW.
+     - blocks power-down in silicon
+     - Enable ports on tx_driver, tx_bias and tx_cmfb, driven by the sequencer's drv_en and bias_en.
+     - The logic's half is built: drv_en and bias_en come from the sequencer alone (``logic`` bench,
+       register_read_back writes CTRL 0xFF and both stay low). The enable ports are not built yet
+       (tx_driver for a real chip: power-down).
+   * - V7
+     - A failed calibration set fail and sat but left done at 0. The firmware waited for done, reported a
+       time-out after about 2.3 M cycles and lost the name of the saturated trim. Its test fake returned done
+       and fail together, so every firmware test passed.
+     - blocks reporting of an out-of-range phase
+     - done is set on every finish, and fail says which. The firmware reads CAL.fail and sat on a
+       calibration halt, and its fake follows the RTL.
+     - ``logic`` bench cases calibration_out_of_range (done and fail, sat naming each trim) and
+       sequencer_calibration_fails. Training co-simulation with ph2 100 ps late, which ends in
+       MERTX_ERROR_CALIBRATION with sat naming TRIM2 (``tests/test_training.py``).
+       ``tests/test_firmware.py`` for each trim.
+   * - V8
+     - At CALCFG 0xFF a decision takes about 328k cycles. The firmware timed out, wrote the reset trims,
+       which the busy loop ignored, and the loop later finished with its own trims.
+     - blocks reset codes after an error
+     - CAL.abort, self-clearing, stops the loop and restores its start codes. The firmware writes the CALCFG
+       that its poll budget assumes, and on every error writes CAL.abort before the reset codes.
+     - ``logic`` bench case calibration_abort (abort in the second contrast, start codes back, no strobe
+       after it, the word source back on b0..b7, and a restart that converges). ``tests/test_firmware.py``:
+       the poll budget runs out, CAL.abort precedes the trim writes and the loop ends idle, and a CALCFG of
+       0xFF left in the register is rewritten before bring-up.
+   * - V9
+     - The firmware enabled the driver through CTRL and never read SEQ. After a bias time-out CTRL still read
+       drv_en 1 while the logic held the driver off, and the co-simulation's sideband ignored drv_en, so
+       training reported success.
+     - blocks truthful training
+     - Bring-up through SEQ.start. The firmware waits for ready or a halt and reports a halt with its flag.
+       The sideband answers a shut eye while drv_en is low or the source is not PRBS.
+     - Training co-simulation with bias_ok held low, which ends in MERTX_ERROR_BIAS with the bias flag, the
+       driver and bias off, the reset codes and the loop idle (``tests/test_training.py``).
+   * - V10
+     - Setting count from 4 to 0 inside a strobe window forced a decision, and the loop reported trims
+       (32, 35, 25, 35) with 8.0 ps of UI error against 2.2 ps undisturbed.
+     - degrades ui_error
+     - settle and count are latched when the loop starts.
+     - ``logic`` bench case calcfg_write_during_strobes: CALCFG 0x03 committed inside a strobe window of the
+       1001 search leaves the trims, cycle count and strobe count of the undisturbed run unchanged.
+   * - V11
+     - signoff runs a sampled row at the typical corner unless the row names its corners, so serial_errors,
+       trim_reach_below, trim_reach_above, phdet_ripple and phdet_offset gated nothing at ss and ff.
+     - degrades the serial and trim checks
+     - Every sampled own row names tt, ss and ff.
+     - ``phase`` bench, 5 samples at each corner, in signoff/mertx.toml.
+   * - W1
+     - 100 pF of decoupling with 2 nH of bond wire resonates near 356 MHz with a Q near 22, and PRBS pulses
+       ring it to about 122 mV pp on the driver rail.
+     - blocks cm_ripple with the package
+     - Part of the decoupling behind a series resistor, Q at most 2.
+     - Not built yet (the lane in its package).
+   * - W2
+     - The plan's 0.5 V of source headroom used the tt termination. At ss and 11.8 mA about 0.43 V is left
+       after common-mode error and droop.
+     - degrades swing and boost at ss
+     - Sources rated at the remaining headroom, judged in the boost bench with the package.
+     - Not built yet (the lane in its package).
+   * - W3
+     - The common-mode load was not stated. The long trace is an open stub of about 300 pF a side up to a
+       quarter-wave resonance near 16 MHz.
+     - degrades the loop fix
+     - The load range is stated in the tx_cmfb row, and the crossover sits below every load's pole and
+       resonance.
+     - Not built yet (tx_driver for a real chip: the common-mode loop bench).
+   * - W4
+     - With done on every finish, a saturated trim could step the sequencer to ready with the driver on, and
+       an abort could end in ready with untrimmed phases.
+     - blocks the halt after a failed calibration
+     - A calibration that ends with fail, an abort included, halts the sequencer with the driver and bias
+       off and the cal_fail flag. An abort ends with done, fail and sat 0.
+     - ``logic`` bench cases sequencer_calibration_fails, sequencer_calibration_abort and
+       sequencer_calibration_timeout (done, fail and sat 0 after the time-out's abort).
+   * - W5
+     - CTRL.src resets to the word source and the revised firmware never wrote CTRL, so a sideband that sees
+       only PRBS would fail every code.
+     - blocks training
+     - The firmware sets CTRL.src to PRBS after ready and puts the word source back at the end.
+     - ``tests/test_firmware.py`` (CTRL written to PRBS, then back to the word source), the training
+       co-simulation's sideband, and the ``training`` bench at every corner.

@@ -11,6 +11,9 @@
 #define LINE_SIZE 64
 #define NUMBER_DIGITS 7
 
+/* the caller sizes bring_up_polls for this CALCFG, so it is written before every bring-up */
+#define TRAINING_CALCFG MERTX_CALCFG_RESET
+
 struct candidate {
     struct mertx_code code;
     double current;
@@ -65,11 +68,14 @@ static int write_checked(struct session *session, int address, int value, int wr
     return MERTX_OK;
 }
 
-/* the reset values go back whatever failed, so every write is tried */
+/* the loop ignores trim writes while it runs, so it is stopped first; the reset values go back
+   whatever failed, so every write is tried */
 static void restore_reset_values(struct session *session)
 {
     const struct mertx_hal *hal = session->hal;
 
+    hal->write(hal->context, MERTX_CAL_ADDR, place(1, MERTX_CAL_ABORT_SHIFT, MERTX_CAL_ABORT_MASK));
+    hal->write(hal->context, MERTX_CALCFG_ADDR, MERTX_CALCFG_RESET);
     hal->write(hal->context, MERTX_SWING_ADDR, MERTX_SWING_RESET);
     hal->write(hal->context, MERTX_PE_ADDR, MERTX_PE_RESET);
     for (int k = 0; k < 4; k++)
@@ -160,32 +166,54 @@ static int read_margin(struct session *session, int *height, int *width)
     return MERTX_OK;
 }
 
-/* phase correction */
+/* bring-up: bias, driver and phase correction by the sequencer */
 
-static int calibrate(struct session *session)
+static int halt_status(struct session *session, int sequence)
+{
+    int flags = field(sequence, MERTX_SEQ_TIMEOUT_SHIFT, MERTX_SEQ_TIMEOUT_MASK);
+    int status = MERTX_OK;
+
+    if (flags & MERTX_SEQ_TIMEOUT_CAL_FAIL) {
+        status = read_register(session, MERTX_CAL_ADDR, &session->result->calibration);
+        return status != MERTX_OK ? status : MERTX_ERROR_CALIBRATION;
+    }
+    if (flags & MERTX_SEQ_TIMEOUT_BIAS)
+        return MERTX_ERROR_BIAS;
+    if (flags & MERTX_SEQ_TIMEOUT_DRIVER)
+        return MERTX_ERROR_DRIVER;
+    if (flags & MERTX_SEQ_TIMEOUT_CAL)
+        return MERTX_ERROR_CAL_TIMEOUT;
+    return MERTX_ERROR_HALT;
+}
+
+static int bring_up(struct session *session)
 {
     const struct mertx_hal *hal = session->hal;
-    int start = place(1, MERTX_CAL_START_SHIFT, MERTX_CAL_START_MASK);
-    int status = write_checked(session, MERTX_CAL_ADDR, start, MERTX_CAL_WMASK);
+    int start = place(1, MERTX_SEQ_START_SHIFT, MERTX_SEQ_START_MASK);
+    int status = write_checked(session, MERTX_CALCFG_ADDR, TRAINING_CALCFG, MERTX_CALCFG_WMASK);
 
     if (status != MERTX_OK)
         return status;
+    status = write_checked(session, MERTX_SEQ_ADDR, start, MERTX_SEQ_WMASK);
+    if (status != MERTX_OK)
+        return status;
 
-    for (int poll = 0; poll < hal->calibration_polls; poll++) {
-        int value = 0;
+    for (int poll = 0; poll < hal->bring_up_polls; poll++) {
+        int sequence = 0;
+        int state = 0;
 
         if (hal->wait(hal->context, hal->poll_cycles) != 0)
             return MERTX_ERROR_HAL;
-        status = read_register(session, MERTX_CAL_ADDR, &value);
+        status = read_register(session, MERTX_SEQ_ADDR, &sequence);
         if (status != MERTX_OK)
             return status;
-        if (field(value, MERTX_CAL_DONE_SHIFT, MERTX_CAL_DONE_MASK) == 0)
-            continue;
+        session->result->sequence = sequence;
+        state = field(sequence, MERTX_SEQ_STATE_SHIFT, MERTX_SEQ_STATE_MASK);
 
-        session->result->calibration = value;
-        if (field(value, MERTX_CAL_FAIL_SHIFT, MERTX_CAL_FAIL_MASK) != 0)
-            return MERTX_ERROR_CALIBRATION;
-        return MERTX_OK;
+        if (state == MERTX_SEQ_STATE_HALT)
+            return halt_status(session, sequence);
+        if (state == MERTX_SEQ_STATE_READY)
+            return read_register(session, MERTX_CAL_ADDR, &session->result->calibration);
     }
     return MERTX_ERROR_TIMEOUT;
 }
@@ -320,8 +348,8 @@ static int read_trims(struct session *session)
 
 static int run(struct session *session)
 {
-    int ctrl = place(1, MERTX_CTRL_DRV_EN_SHIFT, MERTX_CTRL_DRV_EN_MASK)
-        | place(MERTX_CTRL_SRC_PRBS, MERTX_CTRL_SRC_SHIFT, MERTX_CTRL_SRC_MASK);
+    int prbs = place(MERTX_CTRL_SRC_PRBS, MERTX_CTRL_SRC_SHIFT, MERTX_CTRL_SRC_MASK);
+    int word = place(MERTX_CTRL_SRC_WORD, MERTX_CTRL_SRC_SHIFT, MERTX_CTRL_SRC_MASK);
     int identity = 0;
     int status = read_register(session, MERTX_ID_ADDR, &identity);
 
@@ -330,17 +358,23 @@ static int run(struct session *session)
     if (identity != MERTX_ID_RESET)
         return MERTX_ERROR_ID;
 
-    status = calibrate(session);
+    status = bring_up(session);
     if (status != MERTX_OK)
         return status;
     status = read_trims(session);
     if (status != MERTX_OK)
         return status;
 
-    status = write_checked(session, MERTX_CTRL_ADDR, ctrl, MERTX_CTRL_WMASK);
+    /* the receiver measures PRBS only */
+    status = write_checked(session, MERTX_CTRL_ADDR, prbs, MERTX_CTRL_WMASK);
     if (status != MERTX_OK)
         return status;
-    return search(session);
+    status = search(session);
+    if (status != MERTX_OK && status != MERTX_NO_CODE)
+        return status;
+
+    int source = write_checked(session, MERTX_CTRL_ADDR, word, MERTX_CTRL_WMASK);
+    return source != MERTX_OK ? source : status;
 }
 
 int mertx_train(const struct mertx_hal *hal, struct mertx_result *result)
@@ -383,9 +417,17 @@ const char *mertx_status_name(int status)
     case MERTX_ERROR_SIDEBAND:
         return "garbled sideband answer";
     case MERTX_ERROR_TIMEOUT:
-        return "calibration time-out";
+        return "no ready or halt within the poll budget";
     case MERTX_ERROR_CALIBRATION:
         return "calibration failed";
+    case MERTX_ERROR_BIAS:
+        return "bias time-out";
+    case MERTX_ERROR_DRIVER:
+        return "bias lost while the driver settled";
+    case MERTX_ERROR_CAL_TIMEOUT:
+        return "calibration time-out in the sequencer";
+    case MERTX_ERROR_HALT:
+        return "sequencer halted without a flag";
     default:
         return "unknown status";
     }

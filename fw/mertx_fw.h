@@ -14,6 +14,10 @@ enum mertx_status {
     MERTX_ERROR_SIDEBAND = 5,
     MERTX_ERROR_TIMEOUT = 6,
     MERTX_ERROR_CALIBRATION = 7,
+    MERTX_ERROR_BIAS = 8,
+    MERTX_ERROR_DRIVER = 9,
+    MERTX_ERROR_CAL_TIMEOUT = 10,
+    MERTX_ERROR_HALT = 11,
 };
 
 struct mertx_code {
@@ -34,7 +38,7 @@ struct mertx_hal {
 
     int target_height_mv;
     int target_width;           /* 0.01 UI */
-    int calibration_polls;
+    int bring_up_polls;         /* of SEQ, at the CALCFG that the firmware writes */
     int poll_cycles;            /* clk250 cycles */
     int settle_cycles;          /* clk250 cycles */
 };
@@ -46,7 +50,8 @@ struct mertx_result {
     int height;                 /* 0.1 mV */
     int width;                  /* 0.01 UI */
     int codes_tried;
-    int calibration;            /* CAL at the end of calibration */
+    int calibration;            /* CAL at the end of bring-up */
+    int sequence;               /* SEQ at the end of bring-up */
     int register_address;       /* register of a failed read-back, else -1 */
 };
 

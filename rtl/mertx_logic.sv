@@ -53,12 +53,12 @@ module mertx_logic (
   // registers
   logic [7:0] ctrl, swing_reg, pe_reg, pattern_reg, calcfg;
   logic [5:0] trim_reg [4];
-  logic       cal_start_write, seq_start_write;
+  logic       cal_start_write, cal_abort_write, seq_start_write;
   logic [11:0] selected;
 
   logic [5:0] loop_trim1, loop_trim2, loop_trim3;
   logic [3:0] loop_pattern;
-  logic       loop_busy, loop_done, loop_fail, loop_finish, loop_start, loop_abort;
+  logic       loop_busy, loop_done, loop_fail, loop_finish, loop_start, loop_abort, seq_cal_abort;
   logic [1:0] loop_sat;
   logic [2:0] seq_state;
   logic [3:0] seq_timeout;
@@ -76,10 +76,12 @@ module mertx_logic (
       trim_reg[2]     <= 6'(MERTX_TRIM2_RESET);
       trim_reg[3]     <= 6'(MERTX_TRIM3_RESET);
       cal_start_write <= 1'b0;
+      cal_abort_write <= 1'b0;
       seq_start_write <= 1'b0;
       selected        <= 12'h000;
     end else begin
       cal_start_write <= write && selected[MERTX_CAL_ADDR] && |(write_data & MERTX_CAL_START_MASK);
+      cal_abort_write <= write && selected[MERTX_CAL_ADDR] && |(write_data & MERTX_CAL_ABORT_MASK);
       seq_start_write <= write && selected[MERTX_SEQ_ADDR] && |(write_data & MERTX_SEQ_START_MASK);
 
       // the address is decoded while the data byte still shifts in
@@ -126,6 +128,7 @@ module mertx_logic (
 
   // phase-correction loop and sequencer
   assign loop_start = cal_start_write || seq_cal_start;
+  assign loop_abort = cal_abort_write || seq_cal_abort;
 
   mertx_phase_loop loop (
     .clk250, .rst_n(rst_sync_n), .start(loop_start), .abort(loop_abort),
@@ -138,7 +141,7 @@ module mertx_logic (
   mertx_sequencer sequencer (
     .clk250, .rst_n(rst_sync_n), .start(seq_start_write), .bias_ok(bias_ok_sync),
     .cal_finish(loop_finish), .cal_fail(loop_fail), .state(seq_state), .timeout(seq_timeout),
-    .cal_start(seq_cal_start), .cal_abort(loop_abort), .bias(seq_bias), .drive(seq_drive),
+    .cal_start(seq_cal_start), .cal_abort(seq_cal_abort), .bias(seq_bias), .drive(seq_drive),
     .halted(seq_halted)
   );
 
@@ -178,14 +181,14 @@ module mertx_logic (
           b <= word_byte;
       endcase
 
-  // analog controls
+  // analog enables, from the sequencer alone
   always_ff @(posedge clk250 or negedge rst_sync_n)
     if (!rst_sync_n) begin
       drv_en  <= 1'b0;
       bias_en <= 1'b0;
     end else begin
-      drv_en  <= !seq_halted && (seq_drive || ctrl[MERTX_CTRL_DRV_EN_SHIFT]);
-      bias_en <= !seq_halted && (seq_bias || ctrl[MERTX_CTRL_DRV_EN_SHIFT]);
+      drv_en  <= seq_drive;
+      bias_en <= seq_bias;
     end
 
   assign trim0  = trim_reg[0];

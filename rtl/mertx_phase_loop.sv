@@ -59,7 +59,20 @@ module mertx_phase_loop (
   // more than half of the strobes saw 1
   logic [15:0] votes_start;
 
-  assign votes_start = 16'h7FFF & ~(16'h8000 >> (5'd16 - count));
+  // settle and count as they were when the loop started, so a bus write changes nothing until
+  // the next start
+  logic [3:0]  settle_run, count_run;
+
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      settle_run <= 4'd0;
+      count_run  <= 4'd0;
+    end else if (start && !busy) begin
+      settle_run <= settle;
+      count_run  <= count;
+    end
+
+  assign votes_start = 16'h7FFF & ~(16'h8000 >> (5'd16 - count_run));
 
   // one strobe every four cycles leaves the strobe count and its carry time to settle
   assign issue = measure == MEASURE_STROBE && strobe_phase == 2'd0 && !strobes_full;
@@ -89,8 +102,8 @@ module mertx_phase_loop (
     end else begin
       strobe_pipe  <= {strobe_pipe[2:0], issue};
       strobe_phase <= measure == MEASURE_STROBE ? strobe_phase + 2'd1 : 2'd0;
-      settled      <= elapsed[settle];
-      strobes_full <= strobes[count];
+      settled      <= elapsed[settle_run];
+      strobes_full <= strobes[count_run];
       drained      <= strobe_pipe == 4'b0000;
     end
 
@@ -262,12 +275,17 @@ module mertx_phase_loop (
       measure_start <= 1'b0;
       finish        <= 1'b0;
 
+      // an abort ends like a failure that names no trim
       if (abort && busy) begin
         search    <= SEARCH_IDLE;
         preparing <= 1'b0;
         applying  <= 1'b0;
-        busy     <= 1'b0;
-        finish   <= 1'b1;
+        then_down <= 1'b0;
+        busy      <= 1'b0;
+        done      <= 1'b1;
+        fail      <= 1'b1;
+        sat       <= 2'd0;
+        finish    <= 1'b1;
         {trim1, trim2, trim3} <= {start1, start2, start3};
 
       end else if (search == SEARCH_IDLE) begin
@@ -317,6 +335,7 @@ module mertx_phase_loop (
         search   <= SEARCH_IDLE;
         applying <= 1'b0;
         busy     <= 1'b0;
+        done     <= 1'b1;
         fail     <= 1'b1;
         sat      <= stuck_sat;
         finish   <= 1'b1;

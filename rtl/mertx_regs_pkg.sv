@@ -12,9 +12,7 @@ package mertx_regs_pkg;
 
   localparam logic [6:0] MERTX_CTRL_ADDR = 7'h01;
   localparam logic [7:0] MERTX_CTRL_RESET = 8'h00;
-  localparam logic [7:0] MERTX_CTRL_WMASK = 8'h0F;
-  localparam int MERTX_CTRL_DRV_EN_SHIFT = 0;
-  localparam logic [7:0] MERTX_CTRL_DRV_EN_MASK = 8'h01;
+  localparam logic [7:0] MERTX_CTRL_WMASK = 8'h0E;
   localparam int MERTX_CTRL_SRC_SHIFT = 1;
   localparam logic [7:0] MERTX_CTRL_SRC_MASK = 8'h06;
   localparam logic [7:0] MERTX_CTRL_SRC_WORD = 8'h00;
@@ -86,6 +84,8 @@ package mertx_regs_pkg;
   localparam logic [7:0] MERTX_CAL_SAT_TRIM1 = 8'h01;
   localparam logic [7:0] MERTX_CAL_SAT_TRIM2 = 8'h02;
   localparam logic [7:0] MERTX_CAL_SAT_TRIM3 = 8'h03;
+  localparam int MERTX_CAL_ABORT_SHIFT = 6;
+  localparam logic [7:0] MERTX_CAL_ABORT_MASK = 8'h40;
 
   localparam logic [6:0] MERTX_SEQ_ADDR = 7'h0A;
   localparam logic [7:0] MERTX_SEQ_RESET = 8'h00;

@@ -14,7 +14,7 @@ import regs  # noqa: E402
 # the register map as firmware and RTL must agree on it, typed in from the register table
 EXPECTED = {
     "ID": (0x00, 0x4D, 0x00),
-    "CTRL": (0x01, 0x00, 0x0F),
+    "CTRL": (0x01, 0x00, 0x0E),
     "SWING": (0x02, 0x03, 0x07),
     "PE": (0x03, 0x13, 0x3F),
     "TRIM0": (0x04, 0x20, 0x3F),
@@ -27,10 +27,10 @@ EXPECTED = {
     "CALCFG": (0x0B, 0x4A, 0xFF),
 }
 FIELDS = {
-    "CTRL_DRV_EN": (0, 0x01), "CTRL_SRC": (1, 0x06), "CTRL_PRBS31": (3, 0x08),
+    "CTRL_SRC": (1, 0x06), "CTRL_PRBS31": (3, 0x08),
     "PE_PE_EN": (0, 0x01), "PE_PE_I": (1, 0x06), "PE_PE_DUR": (3, 0x38),
     "CAL_START": (0, 0x01), "CAL_BUSY": (1, 0x02), "CAL_DONE": (2, 0x04), "CAL_FAIL": (3, 0x08),
-    "CAL_SAT": (4, 0x30), "SEQ_START": (0, 0x01), "SEQ_STATE": (1, 0x0E), "SEQ_TIMEOUT": (4, 0xF0),
+    "CAL_SAT": (4, 0x30), "CAL_ABORT": (6, 0x40), "SEQ_START": (0, 0x01), "SEQ_STATE": (1, 0x0E), "SEQ_TIMEOUT": (4, 0xF0),
     "CALCFG_SETTLE": (0, 0x0F), "CALCFG_COUNT": (4, 0xF0), "TRIM2_TRIM": (0, 0x3F), "PATTERN_PAT": (0, 0x0F),
 }
 
@@ -66,6 +66,7 @@ def test_generated_files_carry_the_map(path):
         assert (values[f"MERTX_{name}_SHIFT"], values[f"MERTX_{name}_MASK"]) == (shift, mask), name
     assert values["MERTX_SPI_READ"] == 0x80
     assert values["MERTX_CTRL_SRC_PATTERN"] == 2
+    assert "MERTX_CTRL_DRV_EN_MASK" not in values
 
 
 def test_committed_files_equal_a_fresh_generation():
@@ -108,6 +109,7 @@ def test_header_compiles(tmp_path):
         '#include "mertx_regs.h"\n'
         "static_assert((MERTX_PE_RESET & MERTX_PE_PE_DUR_MASK) >> MERTX_PE_PE_DUR_SHIFT == 2u, \"pe_dur\");\n"
         "static_assert((MERTX_CAL_WMASK & MERTX_CAL_START_MASK) == 0u, \"start\");\n"
+        "static_assert((MERTX_CAL_WMASK & MERTX_CAL_ABORT_MASK) == 0u, \"abort\");\n"
         "int main() { return 0; }\n"
     )
     result = subprocess.run(["g++", "-std=c++17", "-Wall", "-Werror", "-I", str(regs.HEADER.parent),

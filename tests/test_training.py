@@ -28,6 +28,8 @@ def outcomes(tmp_path_factory):
     cases = (
         training.Case("clears", "table"),
         training.Case("garbled", "garbled"),
+        training.Case("beyond_trim_range", "table", phase_skew_ps=(0.0, 0.0, 100.0, 0.0)),
+        training.Case("bias_timeout", "table", bias_ok=0),
     )
     links = {
         "table": functools.partial(fake_link.TableLink),
@@ -79,3 +81,46 @@ def test_garbled_sideband_leaves_reset_codes(outcomes):
 def test_missing_link_fails(tmp_path):
     with pytest.raises(training.TrainingError, match="no link model"):
         training.run_cases((training.Case("long", "long"),), PhaseModel.linear(), {}, tmp_path)
+
+
+def assert_idle_at_reset(outcome):
+    assert outcome.ports == lane.Codes()
+    left = outcome.left
+    assert (left["drv_en"], left["bias_en"], left["loop_busy"]) == (0, 0, 0), left
+    assert left["ctrl"] == firmware.REGISTERS["MERTX_CTRL_RESET"]
+    assert left["calcfg"] == firmware.REGISTERS["MERTX_CALCFG_RESET"]
+    assert left["b"] == 0, "the word source, held at 0, is back on b0..b7"
+
+
+def sequence_flags(outcome):
+    return outcome.training.sequence >> firmware.REGISTERS["MERTX_SEQ_TIMEOUT_SHIFT"]
+
+
+def test_phase_beyond_the_trim_range_is_a_calibration_failure(outcomes):
+    _, results = outcomes
+    outcome = results["beyond_trim_range"]
+    registers = firmware.REGISTERS
+    assert outcome.training.status == firmware.STATUS["MERTX_ERROR_CALIBRATION"], outcome.training.status_name
+    calibration = outcome.training.calibration
+    assert calibration & registers["MERTX_CAL_DONE_MASK"] and calibration & registers["MERTX_CAL_FAIL_MASK"]
+    sat = (calibration & registers["MERTX_CAL_SAT_MASK"]) >> registers["MERTX_CAL_SAT_SHIFT"]
+    assert sat == registers["MERTX_CAL_SAT_TRIM2"]
+    assert sequence_flags(outcome) == registers["MERTX_SEQ_TIMEOUT_CAL_FAIL"]
+    assert outcome.training.codes_tried == 0
+    assert_idle_at_reset(outcome)
+
+
+def test_bias_timeout_is_reported(outcomes):
+    _, results = outcomes
+    outcome = results["bias_timeout"]
+    assert outcome.training.status == firmware.STATUS["MERTX_ERROR_BIAS"], outcome.training.status_name
+    assert sequence_flags(outcome) == firmware.REGISTERS["MERTX_SEQ_TIMEOUT_BIAS"]
+    assert outcome.strobes == 0 and outcome.training.codes_tried == 0
+    assert_idle_at_reset(outcome)
+
+
+def test_sideband_error_leaves_the_loop_idle(outcomes):
+    _, results = outcomes
+    outcome = results["garbled"]
+    assert outcome.ports == lane.Codes()
+    assert outcome.left["loop_busy"] == 0 and outcome.left["ctrl"] == firmware.REGISTERS["MERTX_CTRL_RESET"]

@@ -69,7 +69,7 @@ class Hal(ctypes.Structure):
         ("supply_current", SUPPLY),
         ("target_height_mv", ctypes.c_int),
         ("target_width", ctypes.c_int),
-        ("calibration_polls", ctypes.c_int),
+        ("bring_up_polls", ctypes.c_int),
         ("poll_cycles", ctypes.c_int),
         ("settle_cycles", ctypes.c_int),
     ]
@@ -84,15 +84,18 @@ class Result(ctypes.Structure):
         ("width", ctypes.c_int),
         ("codes_tried", ctypes.c_int),
         ("calibration", ctypes.c_int),
+        ("sequence", ctypes.c_int),
         ("register_address", ctypes.c_int),
     ]
 
 
-# the longest search at the reset CALCFG is about 390 measurements of 2124 cycles (830k cycles),
-# so 2000 polls of 1000 cycles leave room for it and still end a hung loop
+# at the CALCFG that the firmware writes (the reset one) the longest calibration, every search
+# crossing the whole trim range, is about 1.3e6 cycles after the 2^14 of the bias step and the
+# 2^8 of the driver step, so 2000 polls of 1000 cycles cover it and end before the sequencer's
+# own 2^22-cycle time-out
 @dataclass
 class Limits:
-    calibration_polls: int = 2000
+    bring_up_polls: int = 2000
     poll_cycles: int = 1000
     settle_cycles: int = 16
 
@@ -106,6 +109,7 @@ class Training:
     width_ui: float
     codes_tried: int
     calibration: int
+    sequence: int
     register_address: int
 
     @property
@@ -172,7 +176,7 @@ class Firmware:
             None, WRITE(guarded(write)), READ(guarded(read)), MARGIN(guarded(margin)),
             WAIT(guarded(wait)), SUPPLY(guarded(supply_current)),
             int(target_height_mv), round(target_width_ui * 100),
-            limits.calibration_polls, limits.poll_cycles, limits.settle_cycles,
+            limits.bring_up_polls, limits.poll_cycles, limits.settle_cycles,
         )
         result = Result()
         status = self.library.mertx_train(ctypes.byref(callbacks), ctypes.byref(result))
@@ -190,5 +194,6 @@ class Firmware:
             width_ui=result.width / 100,
             codes_tried=result.codes_tried,
             calibration=result.calibration,
+            sequence=result.sequence,
             register_address=result.register_address,
         )

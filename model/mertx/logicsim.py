@@ -145,7 +145,8 @@ class SpiMaster:
         self.dut = dut
         self.half_ns = half_ns
 
-    async def frame(self, bits):
+    async def frame(self, bits, before_release=None):
+        """Shift the bits, await before_release() if given, then raise csn, which commits a write."""
         dut = self.dut
         received = []
         dut.csn.value = 0
@@ -158,6 +159,8 @@ class SpiMaster:
             await Timer(self.half_ns, unit="ns")
             dut.sck.value = 0
         await Timer(self.half_ns, unit="ns")
+        if before_release is not None:
+            await before_release()
         dut.csn.value = 1
         dut.mosi.value = 0
 
@@ -169,8 +172,8 @@ class SpiMaster:
     def word(command, data):
         return [(command >> (7 - j)) & 1 for j in range(8)] + [(data >> (7 - j)) & 1 for j in range(8)]
 
-    async def write(self, address, data):
-        await self.frame(self.word(address & 0x7F, data))
+    async def write(self, address, data, before_release=None):
+        await self.frame(self.word(address & 0x7F, data), before_release)
 
     async def read(self, address):
         received = await self.frame(self.word(0x80 | (address & 0x7F), 0))
@@ -179,8 +182,8 @@ class SpiMaster:
             raise LogicSimError(f"miso unknown while reading {address:#04x}")
         return sum(bit << (7 - j) for j, bit in enumerate(data))
 
-    async def write_register(self, name, value):
-        await self.write(REGISTERS[name]["address"], value)
+    async def write_register(self, name, value, before_release=None):
+        await self.write(REGISTERS[name]["address"], value, before_release)
 
     async def read_register(self, name):
         return await self.read(REGISTERS[name]["address"])

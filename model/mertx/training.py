@@ -30,6 +30,8 @@ class Case:
     trace: str
     height_mv: float = firmware.TARGET_HEIGHT_MV
     width_ui: float = firmware.TARGET_WIDTH_UI
+    bias_ok: int = 1
+    phase_skew_ps: tuple = (0.0, 0.0, 0.0, 0.0)
 
 
 CASES = (
@@ -48,6 +50,7 @@ class Outcome:
     strobes: int
     cycles: int
     cpu_s: float
+    left: dict
 
 
 @dataclass
@@ -120,7 +123,7 @@ def run_cases(cases, phase_model, links, workdir, limits=None, library=firmware.
     return {
         case.name: Outcome(
             case=case, training=record["training"], ports=record["ports"], answers=record["answers"],
-            strobes=record["strobes"], cycles=record["cycles"], cpu_s=record["cpu_s"],
+            strobes=record["strobes"], cycles=record["cycles"], cpu_s=record["cpu_s"], left=record["left"],
         )
         for case, record in zip(cases, records)
     }

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, First, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
@@ -104,7 +105,7 @@ async def calibration_out_of_range(dut, phase, skew, saturated):
     skews[phase] = skew
     result = await calibrate_case(dut, record, PhaseModel.linear(STEP_PS, tuple(skews)))
     expected = field_code("CAL", "sat", saturated)
-    record.check("fail", result.fail and not result.done, f"done {result.done}, fail {result.fail}")
+    record.check("done_and_fail", result.fail and result.done, f"done {result.done}, fail {result.fail}")
     record.check("sat", result.sat == expected, f"sat {result.sat}, expected {expected} ({saturated})")
     record.check("trims_kept", result.trims == (32, 32, 32, 32), f"trims {result.trims} after the failure")
 
@@ -182,12 +183,13 @@ async def register_read_back(dut):
     await spi.write_register("PE", pe)
     for k, code in enumerate((7, 21, 42, 63)):
         await spi.write_register(f"TRIM{k}", code)
-    await spi.write_register("CTRL", field_bits("CTRL", "drv_en", 1))
+    # CTRL has no enable, so nothing written there turns the driver or bias on
+    await spi.write_register("CTRL", 0xFF)
     await ClockCycles(dut.clk250, 2)
     observed = {name: read_signal(getattr(dut, name)) for name in
                 ("swing", "pe_en", "pe_i", "pe_dur", "trim0", "trim1", "trim2", "trim3", "drv_en", "bias_en")}
     expected = {"swing": 5, "pe_en": 0, "pe_i": 2, "pe_dur": 5, "trim0": 7, "trim1": 21, "trim2": 42, "trim3": 63,
-                "drv_en": 1, "bias_en": 1}
+                "drv_en": 0, "bias_en": 0}
     for name, value in expected.items():
         record.check(f"port_{name}", observed[name] == value, f"{name} {observed[name]}, expected {value}")
 
@@ -419,6 +421,145 @@ async def sequencer_calibration_timeout(dut):
     record.check("flag", flags == field_code("SEQ", "timeout", "cal"), f"timeout flags {flags:#x}")
     record.check("loop_aborted", busy == 1 and read_signal(dut.dut.loop_busy) == 0,
                  f"loop busy {busy} at the time-out, {read_signal(dut.dut.loop_busy)} after")
-    record.check("not_done", field_value("CAL", "done", status) == 0, f"CAL {status:#04x}")
+    record.check("aborted", (field_value("CAL", "done", status), field_value("CAL", "fail", status),
+                             field_value("CAL", "sat", status)) == (1, 1, 0), f"CAL {status:#04x}")
     record.check("driver_off", read_signal(dut.drv_en) == 0 and read_signal(dut.bias_en) == 0,
                  f"drv_en {read_signal(dut.drv_en)}, bias_en {read_signal(dut.bias_en)}")
+
+
+# abort and CALCFG during a search
+
+MEASURE_STROBE = 2
+MEASURE_SETTLE = 1
+ABORT = REGISTERS["CAL"]["fields"]["abort"][1]
+START_TRIMS = (32, 29, 37, 30)
+
+
+async def loop_measuring(dut, phase, strobes=0, contrast=None):
+    """Wait for a clk250 rise at which the loop is in the given measure phase."""
+    while True:
+        await RisingEdge(dut.clk250)
+        await ReadOnly()
+        if (read_signal(dut.dut.loop.measure) == phase and (read_signal(dut.dut.loop.strobes) or 0) >= strobes
+                and (contrast is None or read_signal(dut.dut.loop.contrast) == contrast)):
+            break
+    await Timer(1, unit="ns")
+
+
+async def start_calibration(dut, spi, model):
+    await reset(dut)
+    monitor = ComparatorMonitor(dut, model)
+    monitor.start()
+    for k, code in enumerate(START_TRIMS):
+        await spi.write_register(f"TRIM{k}", code)
+    await spi.write_register("PATTERN", 0xF)
+    await spi.write_register("CTRL", field_bits("CTRL", "src", field_code("CTRL", "src", "pattern")))
+    await spi.write_register("CAL", REGISTERS["CAL"]["fields"]["start"][1])
+    return monitor
+
+
+@cocotb.test()
+async def calibration_abort(dut):
+    record = Record("calibration_abort", dut._log)
+    spi = SpiMaster(dut)
+    model = PhaseModel.linear(STEP_PS, (0, 12, -9, 20))
+    monitor = await start_calibration(dut, spi, model)
+
+    # abort in the second contrast, once the first has moved trim2
+    await loop_measuring(dut, MEASURE_STROBE, strobes=4, contrast=1)
+    moved = read_signal(dut.dut.loop.trim2)
+    await spi.write_register("CAL", ABORT)
+    strobes = monitor.strobes
+    await ClockCycles(dut.clk250, 200)
+    status = await spi.read_register("CAL")
+    trims = tuple([await spi.read_register(f"TRIM{k}") for k in range(4)])
+    bytes_after = await settled_bytes(dut, 4)
+    record.check("searching", moved not in (None, START_TRIMS[2]), f"trim2 {moved} when the abort was written")
+    record.check("ended", (field_value("CAL", "busy", status), field_value("CAL", "done", status),
+                           field_value("CAL", "fail", status), field_value("CAL", "sat", status)) == (0, 1, 1, 0),
+                 f"CAL {status:#04x}")
+    record.check("start_codes", trims == START_TRIMS, f"trims {trims}, started from {START_TRIMS}")
+    record.check("strobes_stop", monitor.strobes == strobes, f"{monitor.strobes - strobes} strobes after the abort")
+    record.check("source_back", all(byte == 0xFF for byte in bytes_after), f"b {bytes_after}")
+    record.check("abort_clears", field_value("CAL", "abort", status) == 0, f"CAL {status:#04x}")
+
+    # an abort of an idle loop changes nothing, and the next start runs to the end
+    await spi.write_register("CAL", ABORT)
+    again = await spi.read_register("CAL")
+    record.check("idle_abort", again == status, f"CAL {again:#04x} after a second abort, {status:#04x} before")
+    await spi.write_register("CAL", REGISTERS["CAL"]["fields"]["start"][1])
+    await First(RisingEdge(dut.dut.loop_finish), Timer((1 << 22) * 4, unit="ns"))
+    await ClockCycles(dut.clk250, 2)
+    status = await spi.read_register("CAL")
+    trims = tuple([await spi.read_register(f"TRIM{k}") for k in range(4)])
+    await monitor.stop()
+    record.check("restart_converges", field_value("CAL", "done", status) == 1 and field_value("CAL", "fail", status) == 0,
+                 f"CAL {status:#04x}")
+    worst = max(abs(ui - 500) for ui in model.ui_ps(trims))
+    record.check("restart_ui", worst <= UI_BOUND_PS, f"trims {trims}, worst UI error {worst:.1f} ps")
+
+
+@cocotb.test()
+async def sequencer_calibration_abort(dut):
+    record = Record("sequencer_calibration_abort", dut._log)
+    await reset(dut, bias_ok=1)
+    monitor = ComparatorMonitor(dut, PhaseModel.linear(STEP_PS, (0, 12, -9, 20)))
+    monitor.start()
+    spi = SpiMaster(dut)
+    await spi.write_register("SEQ", REGISTERS["SEQ"]["fields"]["start"][1])
+    await loop_measuring(dut, MEASURE_STROBE, strobes=4)
+    await spi.write_register("CAL", ABORT)
+    await ClockCycles(dut.clk250, 4)
+    state, flags = await sequencer_state(spi)
+    status = await spi.read_register("CAL")
+    await monitor.stop()
+    record.check("halt", state == state_code("halt"), f"state {state}")
+    record.check("flag", flags == field_code("SEQ", "timeout", "cal_fail"), f"timeout flags {flags:#x}")
+    record.check("aborted", (field_value("CAL", "done", status), field_value("CAL", "fail", status),
+                             field_value("CAL", "sat", status)) == (1, 1, 0), f"CAL {status:#04x}")
+    record.check("driver_off", read_signal(dut.drv_en) == 0 and read_signal(dut.bias_en) == 0,
+                 f"drv_en {read_signal(dut.drv_en)}, bias_en {read_signal(dut.bias_en)}")
+
+
+async def calibration_with_write(dut, model, disturb):
+    """One calibration from reset; disturb, if given, writes CALCFG inside a strobe window."""
+    await reset(dut)
+    monitor = ComparatorMonitor(dut, model)
+    monitor.start()
+    spi = SpiMaster(dut)
+    await spi.write_register("CAL", REGISTERS["CAL"]["fields"]["start"][1])
+    started = get_sim_time(unit="ns")
+    landed = []
+    if disturb:
+        async def watch():
+            await dut.dut.calcfg.value_change
+            await ReadOnly()
+            landed.append(read_signal(dut.dut.loop.measure))
+
+        # shift the frame during a settle, then raise csn once the strobes are under way
+        await loop_measuring(dut, MEASURE_SETTLE, contrast=1)
+        watcher = cocotb.start_soon(watch())
+        await spi.write_register("CALCFG", disturb, lambda: loop_measuring(dut, MEASURE_STROBE, strobes=2))
+        await watcher
+    await First(RisingEdge(dut.dut.loop_finish), Timer((1 << 23) * 4, unit="ns"))
+    cycles = round((get_sim_time(unit="ns") - started) / 4)
+    await ClockCycles(dut.clk250, 2)
+    trims = tuple([await spi.read_register(f"TRIM{k}") for k in range(4)])
+    calcfg = await spi.read_register("CALCFG")
+    await monitor.stop()
+    return trims, cycles, calcfg, landed, monitor.strobes
+
+
+@cocotb.test()
+async def calcfg_write_during_strobes(dut):
+    record = Record("calcfg_write_during_strobes", dut._log)
+    model = PhaseModel.linear(STEP_PS, (0, 12, -9, 20))
+    written = field_bits("CALCFG", "settle", 3) | field_bits("CALCFG", "count", 0)
+    plain = await calibration_with_write(dut, model, None)
+    disturbed = await calibration_with_write(dut, model, written)
+    record.check("inside_window", disturbed[3] == [MEASURE_STROBE],
+                 f"loop measure phase {disturbed[3]} when the write committed")
+    record.check("register_written", disturbed[2] == written, f"CALCFG {disturbed[2]:#04x}, wrote {written:#04x}")
+    record.check("same_trims", disturbed[0] == plain[0], f"trims {disturbed[0]}, undisturbed {plain[0]}")
+    record.check("same_length", (disturbed[1], disturbed[4]) == (plain[1], plain[4]),
+                 f"{disturbed[1]} cycles and {disturbed[4]} strobes, undisturbed {plain[1]} and {plain[4]}")

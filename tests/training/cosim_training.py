@@ -9,13 +9,13 @@ from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
-from mertx import firmware, lane, logicsim
+from mertx import firmware, lane, link, logicsim
 from mertx.phase import PhaseModel
 
 RESET_CYCLES = 8
 REGISTERS = firmware.REGISTERS
-CAL_FINISHED = REGISTERS["MERTX_CAL_DONE_MASK"] | REGISTERS["MERTX_CAL_FAIL_MASK"]
 CODE_PORTS = ("swing", "pe_en", "pe_i", "pe_dur", "trim0", "trim1", "trim2", "trim3")
+SHUT_EYE = (0.0, 0.0)
 
 
 def port_value(signal):
@@ -64,7 +64,7 @@ class LogicHal:
     @resume
     async def read(self, address):
         value = await self.spi.read(address)
-        if address == REGISTERS["MERTX_CAL_ADDR"] and value & CAL_FINISHED:
+        if address == REGISTERS["MERTX_CAL_ADDR"] and value & REGISTERS["MERTX_CAL_DONE_MASK"]:
             await self.leave_comparator()
         return value
 
@@ -72,9 +72,17 @@ class LogicHal:
     async def wait(self, cycles):
         await Timer(cycles * logicsim.CLOCK_NS, unit="ns")
 
+    def sending_prbs(self):
+        source = (port_value(self.dut.dut.ctrl) & REGISTERS["MERTX_CTRL_SRC_MASK"]) >> REGISTERS["MERTX_CTRL_SRC_SHIFT"]
+        return port_value(self.dut.drv_en) == 1 and source == REGISTERS["MERTX_CTRL_SRC_PRBS"]
+
+    # the receiver sees nothing while the driver is off or the lane sends anything but PRBS
     @resume
     async def margin(self):
         codes = port_codes(self.dut)
+        if not self.sending_prbs():
+            self.answers.append((codes, *SHUT_EYE))
+            return link.sideband_line(*SHUT_EYE)
         height_mv, width_ui = self.link.margin(codes)[:2]
         self.answers.append((codes, float(height_mv), float(width_ui)))
         return self.link.sideband(codes)
@@ -83,9 +91,9 @@ class LogicHal:
         return self.link.supply_current_ma(codes)
 
 
-async def reset(dut):
+async def reset(dut, bias_ok):
     for name, value in (("w", 0), ("wsync", 0), ("sck", 0), ("csn", 1), ("mosi", 0), ("cmp_out", 0),
-                        ("bias_ok", 1), ("rst_n", 0)):
+                        ("bias_ok", bias_ok), ("rst_n", 0)):
         getattr(dut, name).value = value
     await ClockCycles(dut.clk250, RESET_CYCLES)
     await Timer(1, unit="ns")
@@ -95,6 +103,24 @@ async def reset(dut):
 
 def cycle_now():
     return round(get_sim_time(unit="ns") / logicsim.CLOCK_NS)
+
+
+def skewed(model, skew_ps):
+    values = model.to_dict()
+    values["edges_ps"] = [edge + skew for edge, skew in zip(values["edges_ps"], skew_ps)]
+    return PhaseModel.from_dict(values)
+
+
+def loop_state(dut):
+    """What is left running once the firmware returns."""
+    return {
+        "drv_en": port_value(dut.drv_en),
+        "bias_en": port_value(dut.bias_en),
+        "loop_busy": port_value(dut.dut.loop_busy),
+        "b": port_value(dut.b),
+        "ctrl": port_value(dut.dut.ctrl),
+        "calcfg": port_value(dut.dut.calcfg),
+    }
 
 
 @cocotb.test()
@@ -110,8 +136,8 @@ async def train_cases(dut):
     for case in setup["cases"]:
         if case["trace"] not in links:
             links[case["trace"]] = setup["links"][case["trace"]]()
-        await reset(dut)
-        monitor = logicsim.ComparatorMonitor(dut, model)
+        await reset(dut, case["bias_ok"])
+        monitor = logicsim.ComparatorMonitor(dut, skewed(model, case["phase_skew_ps"]))
         monitor.start()
         hal = LogicHal(dut, links[case["trace"]], monitor)
 
@@ -119,6 +145,8 @@ async def train_cases(dut):
         started = time.process_time()
         training = await bridge(fw.train)(hal, case["height_mv"], case["width_ui"], limits)
         await hal.leave_comparator()
+        await ClockCycles(dut.clk250, 4)
+        left = loop_state(dut)
         hal.guard.cancel()
         assert hal.late_strobes == 0, f"{hal.late_strobes} comparator strobes after the loop finished"
 
@@ -126,6 +154,7 @@ async def train_cases(dut):
             "name": case["name"],
             "training": training,
             "ports": port_codes(dut),
+            "left": left,
             "answers": hal.answers,
             "strobes": monitor.strobes,
             "cycles": cycle_now() - first_cycle,
