@@ -1,5 +1,6 @@
 module mertx_logic (
   input  logic        clk250,
+  input  logic        clk250_buffered,
   input  logic        rst_n,
   input  logic [15:0] w,
   input  logic        wsync,
@@ -127,8 +128,16 @@ module mertx_logic (
     endcase
 
   // phase-correction loop and sequencer
-  assign loop_start = cal_start_write || seq_cal_start;
-  assign loop_abort = cal_abort_write || seq_cal_abort;
+  // the bus and the sequencer reach the loop through one flop each, which keeps their OR out
+  // of the loop's decode
+  always_ff @(posedge clk250 or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      loop_start <= 1'b0;
+      loop_abort <= 1'b0;
+    end else begin
+      loop_start <= cal_start_write || seq_cal_start;
+      loop_abort <= cal_abort_write || seq_cal_abort;
+    end
 
   mertx_phase_loop loop (
     .clk250, .rst_n(rst_sync_n), .start(loop_start), .abort(loop_abort),
@@ -165,8 +174,9 @@ module mertx_logic (
     .clk250, .rst_n(rst_sync_n), .enable(prbs_on && ctrl[MERTX_CTRL_PRBS31_SHIFT]), .bits(prbs31_byte)
   );
 
-  // a pattern sends its nibble in both halves of the byte
-  always_ff @(posedge clk250 or negedge rst_sync_n)
+  // a pattern sends its nibble in both halves of the byte; b0..b7 leave on the buffered clk250
+  // that clocks tx_mux84, so their window there does not move with the logic's own clock tree
+  always_ff @(posedge clk250_buffered or negedge rst_sync_n)
     if (!rst_sync_n)
       b <= 8'h00;
     else if (loop_busy)

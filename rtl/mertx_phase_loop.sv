@@ -168,7 +168,7 @@ module mertx_phase_loop (
   logic [1:0]  stuck_sat;
   logic        up_blocked, down_blocked, blocked;
   logic [1:0]  up_sat, down_sat;
-  logic        seek, at_edge;
+  logic        decided, seek, at_edge;
 
   // neighbours, range ends and the end of the centring walk, registered a cycle after they
   // change so that a step needs no adder or compare in front of its registers
@@ -222,9 +222,18 @@ module mertx_phase_loop (
   assign centring = search == SEARCH_CENTRE && !preparing && !applying && !centred;
 
   // step against e into the deadband, walk up to the first e = +1 and down to the first
-  // e = -1, then move up half the span between them
-  assign seek    = search == SEARCH_FIRST && error != 0 || search == SEARCH_SEEK && error == first_error;
-  assign at_edge = search == SEARCH_UP && error == 1 || search == SEARCH_DOWN && error == -1;
+  // e = -1, then move up half the span between them; the search waits idle through every
+  // measurement, so its reading of e is registered and acted on a cycle after the decision
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      decided <= 1'b0;
+      seek    <= 1'b0;
+      at_edge <= 1'b0;
+    end else begin
+      decided <= measure_done;
+      seek    <= search == SEARCH_FIRST && error != 0 || search == SEARCH_SEEK && error == first_error;
+      at_edge <= search == SEARCH_UP && error == 1 || search == SEARCH_DOWN && error == -1;
+    end
 
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
@@ -233,7 +242,7 @@ module mertx_phase_loop (
       span        <= 7'd0;
       centre      <= 6'd0;
       {stop1, stop2, stop3} <= {3{6'd32}};
-    end else if (measure_done) begin
+    end else if (decided) begin
       if (search == SEARCH_FIRST) first_error <= error;
       if (search == SEARCH_FIRST || search == SEARCH_SEEK) begin
         if (!seek) begin
@@ -247,6 +256,20 @@ module mertx_phase_loop (
       if (at_edge) centre <= span[6:1];
     end else if (centring) begin
       centre <= centre - 6'd1;
+    end
+
+  // the trims see only registered selects, which keeps the search's decode out of their path
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) begin
+      {trim1, trim2, trim3} <= {3{6'd32}};
+    end else if (start && !busy) begin
+      {trim1, trim2, trim3} <= {trim1_in, trim2_in, trim3_in};
+    end else if (applying && stuck) begin
+      {trim1, trim2, trim3} <= {start1, start2, start3};
+    end else if (applying) begin
+      trim1 <= moved(move1, trim1, plus1, minus1, stop1);
+      trim2 <= moved(move2, trim2, plus2, minus2, stop2);
+      trim3 <= moved(move3, trim3, plus3, minus3, stop3);
     end
 
   always_ff @(posedge clk250 or negedge rst_n)
@@ -270,25 +293,19 @@ module mertx_phase_loop (
       sat           <= 2'd0;
       finish        <= 1'b0;
       {start1, start2, start3} <= {3{6'd32}};
-      {trim1, trim2, trim3}    <= {3{6'd32}};
     end else begin
       measure_start <= 1'b0;
       finish        <= 1'b0;
 
-      // an abort ends like a failure that names no trim
+      // an abort ends a cycle later through the failed-step branch, naming no trim
       if (abort && busy) begin
-        search    <= SEARCH_IDLE;
         preparing <= 1'b0;
-        applying  <= 1'b0;
+        applying  <= 1'b1;
+        stuck     <= 1'b1;
+        stuck_sat <= 2'd0;
         then_down <= 1'b0;
-        busy      <= 1'b0;
-        done      <= 1'b1;
-        fail      <= 1'b1;
-        sat       <= 2'd0;
-        finish    <= 1'b1;
-        {trim1, trim2, trim3} <= {start1, start2, start3};
 
-      end else if (search == SEARCH_IDLE) begin
+      end else if (!busy) begin
         if (start) begin
           search        <= SEARCH_FIRST;
           contrast      <= CONTRAST_1100;
@@ -301,7 +318,6 @@ module mertx_phase_loop (
           sat           <= 2'd0;
           measure_start <= 1'b1;
           {start1, start2, start3} <= {trim1_in, trim2_in, trim3_in};
-          {trim1, trim2, trim3}    <= {trim1_in, trim2_in, trim3_in};
         end
 
       // turn the planned action into a move for each trim, and check the range ends
@@ -339,17 +355,13 @@ module mertx_phase_loop (
         fail     <= 1'b1;
         sat      <= stuck_sat;
         finish   <= 1'b1;
-        {trim1, trim2, trim3} <= {start1, start2, start3};
 
       end else if (applying) begin
         applying      <= 1'b0;
         measure_start <= then_measure;
-        trim1 <= moved(move1, trim1, plus1, minus1, stop1);
-        trim2 <= moved(move2, trim2, plus2, minus2, stop2);
-        trim3 <= moved(move3, trim3, plus3, minus3, stop3);
 
       // plan the next step from a decision
-      end else if (measure_done) begin
+      end else if (decided) begin
         preparing    <= 1'b1;
         then_measure <= !at_edge;
         if (seek) begin

@@ -41,6 +41,7 @@ CLOCK_NS = round(CLOCK_PERIOD_S * 1e9)
 SPI_HALF_NS = 20
 SPI_GAP_CYCLES = 10
 COMPARATOR_DELAY_NS = 1
+BUFFERED_CLOCK_DELAY_NS = 0.4
 
 # the longest calibration at the reset CALCFG, with every search crossing the whole trim range,
 # is about 1.3e6 cycles
@@ -234,7 +235,8 @@ class ComparatorMonitor:
             await First(*changes)
             await ReadOnly()
 
-            # b and the trims change on clk250 rises, so the elapsed time is whole cycles
+            # b and the trims change within half a cycle after clk250 rises, so the elapsed time
+            # rounds to whole cycles
             now = get_sim_time(unit="ns")
             cycles = round((now - self.time_ns) / CLOCK_NS)
             self.comparator.hold(self.byte, self.trims, cycles)
@@ -293,6 +295,7 @@ async def calibrations(dut):
 HARNESS_TEXT = f"""// written by model/mertx/logicsim.py for each run
 module {HARNESS};
   logic        clk250 = 1'b0;
+  wire         clk250_buffered;
   logic        rst_n, wsync, sck, csn, mosi, cmp_out, bias_ok;
   logic [15:0] w;
   wire         miso, cmp_clk, pe_en, drv_en, bias_en;
@@ -304,6 +307,9 @@ module {HARNESS};
   initial
     if ($test$plusargs("harness_clock"))
       forever #{CLOCK_NS / 2:g} clk250 = !clk250;
+
+  // tx_clkbuf at code 32
+  assign #{BUFFERED_CLOCK_DELAY_NS:g} clk250_buffered = clk250;
 
   {TOP} dut (.*);
 endmodule

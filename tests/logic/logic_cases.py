@@ -32,10 +32,10 @@ def state_code(name):
 
 
 async def settled_bytes(dut, count):
-    """b at each of the next count rises, read after the rise."""
+    """b at each of the next count rises of the buffered clock that launches it, read after the rise."""
     captured = []
     for _ in range(count):
-        await RisingEdge(dut.clk250)
+        await RisingEdge(dut.clk250_buffered)
         await ReadOnly()
         captured.append(read_signal(dut.b))
     await Timer(1, unit="ns")

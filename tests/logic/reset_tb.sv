@@ -3,6 +3,7 @@
 module reset_tb;
 
   logic        clk250 = 1'b0;
+  wire         clk250_buffered;
   logic        rst_n = 1'b1;
   logic [15:0] w = 16'h0000;
   logic        wsync = 1'b0, sck = 1'b0, csn = 1'b1, mosi = 1'b0, cmp_out = 1'b0, bias_ok = 1'b0;
@@ -13,6 +14,8 @@ module reset_tb;
   wire  [1:0]  pe_i;
 
   mertx_logic dut (.*);
+
+  assign #0.4 clk250_buffered = clk250;
 
   // first rise at 5 ns, after reset is asserted at 1 ns
   initial begin
