@@ -84,5 +84,10 @@ plots: all
 	cp $(BUILD)/signoff/training.tt/spec/training/tt/training.png doc/training_tt.png
 	cp $(BUILD)/signoff/training.tt/spec/training/tt/bathtub.png doc/bathtub_tt.png
 
+# stock OpenROAD flow on mertx_logic at the slow and fast corners, in build/flow/run
+.PHONY: flow
+flow: venv
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) model/mertx/flow.py --work $(BUILD)/flow/run
+
 clean:
 	rm -rf $(BUILD)

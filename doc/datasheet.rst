@@ -57,7 +57,9 @@ Ports
      - pad pair, 200 fF of pad and ESD each
 
 Inside the lane, mertx_logic drives b0..b7 into tx_mux84, the codes into the driver, pulse generator and
-clock buffers, and cmp_clk into tx_phdet, whose cmp_out it reads through two flops.
+clock buffers, and cmp_clk into tx_phdet, whose cmp_out it reads through two flops. The logic runs on clk250,
+and its b0..b7 register alone runs on clk250_buffered, the output of the fifth tx_clkbuf (code 32) that also
+clocks tx_mux84.
 
 Serial bus and registers
 ------------------------
@@ -81,8 +83,8 @@ write mask (the bits that read back as written).
      - 0x00
    * - 0x01
      - CTRL
-     - drv_en[0] (0), src[2:1] word 0, PRBS 1, pattern 2 (0), prbs31[3] (0)
-     - 0x0F
+     - src[2:1] word 0, PRBS 1, pattern 2 (0), prbs31[3] (0); bit 0 unused
+     - 0x0E
    * - 0x02
      - SWING
      - swing[2:0] (3)
@@ -101,7 +103,8 @@ write mask (the bits that read back as written).
      - 0x0F
    * - 0x09
      - CAL
-     - start[0] self-clearing, busy[1], done[2], fail[3], sat[5:4] saturated trim 1..3
+     - start[0] and abort[6] self-clearing, busy[1], done[2] set on every finish, fail[3], sat[5:4]
+       saturated trim 1..3, 0 with fail after an abort
      - 0x00
    * - 0x0A
      - SEQ
@@ -113,12 +116,17 @@ write mask (the bits that read back as written).
      - settle[3:0] (10), count[7:4] (4)
      - 0xFF
 
-The sequencer waits up to 2^14 cycles for bias_ok, settles the driver for 2^8 cycles and gives the calibration
-2^22 cycles. A time-out sets its flag, halts with the driver and bias off, and holds there until the next
-SEQ.start.
+The sequencer alone drives drv_en and bias_en, and CTRL has no enable. After SEQ.start it raises bias_en and
+waits up to 2^14 cycles for bias_ok, raises drv_en and settles the driver for 2^8 cycles, and then starts the
+phase correction and gives it 2^22 cycles. A calibration that ends in ready leaves both enables high. A
+time-out, bias_ok lost while the driver settles, or a calibration that ends with fail (an abort included) sets
+its flag, halts with the driver and bias off, and holds there until the next SEQ.start. The time-out of the
+calibration step aborts the loop.
 The logic bench runs both the bias time-out and the calibration time-out, the latter at the longest settle and
-count codes with a silent comparator, for the full 2^22 cycles (27 cases in all, 0 failures, 0 unknown outputs
-after reset, logic bench of the clean-clone run).
+count codes with a silent comparator, for the full 2^22 cycles. It also aborts a search over the bus, aborts the
+calibration step of a bring-up, and commits a CALCFG write inside a strobe window, which must leave the trims
+and the cycle count of the undisturbed run unchanged (30 cases in all, 0 failures, 0 unknown outputs after
+reset, logic bench of the clean-clone run).
 
 Phase correction
 ----------------
@@ -129,19 +137,155 @@ The error of a contrast is half the difference of the two decisions, so the comp
 deadband without moving its centre. The loop steps the trim against the error into the deadband, walks out to
 both edges and sets the midpoint. 1100 moves TRIM2, 1001 moves TRIM1 and TRIM3 apart and 1010 moves them
 together. TRIM0 stays at its register value. A search that reaches a trim's end fails with CAL.sat naming the
-trim and restores the codes it started from. While the loop runs it owns TRIM1 to TRIM3 and bus writes to them
-are ignored.
+trim and restores the codes it started from. Writing CAL.abort stops a running loop, restores its start codes
+and ends it with done and fail set and sat 0. An abort of an idle loop does nothing. Every finish sets done,
+and fail says whether the codes were found. While the loop runs it owns TRIM1 to TRIM3 and bus writes to them
+are ignored. settle and count are latched when the loop starts, so a CALCFG write during a calibration takes
+effect at the next start.
+
+Routed logic
+------------
+
+mertx_logic goes through the stock OpenROAD flow for sky130hd (``python3 model/mertx/flow.py``, the ``flow``
+bench of signoff/mertx.toml, with flow/config.mk and flow/mertx_logic.sdc). The flow synthesises the same RTL
+that the logic bench and the training co-simulation run. Every figure below is from the routed design, timed at
+each Liberty corner in a session of its own with a 5 % derate, early and late. The run on this machine with the
+flow's four threads took 8.0 minutes and 18.4 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow corner (ss_n40C_1v60)
+     - Fast corner (ff_n40C_1v95)
+   * - cells, flops
+     -
+     - 2,057 and 466
+     - the same
+   * - cell area
+     -
+     - 24,565 um2 at 49 % utilisation
+     - the same
+   * - worst setup slack
+     - at least 0
+     - 0.063 ns
+     - 1.403 ns
+   * - worst hold slack
+     - at least 0
+     - 0.184 ns
+     - 0.141 ns
+   * - b0..b7 setup to the buffered clk250 fall, least
+     - at least 0
+     - 0.294 ns
+     - 1.403 ns
+   * - b0..b7 hold to the buffered clk250 rise, least
+     - at least 0
+     - 1.173 ns
+     - 0.247 ns
+   * - routing violations
+     - 0
+     - 0
+     - 0
+
+The kit has no view at 1.71 V. The slow corner is the ss view at 1.60 V, the nearest below the supply's floor,
+and -40 C is the slower of its two temperatures on this design. The fast corner is the ff view at 1.95 V, the
+nearest above 1.89 V, where -40 C leaves the least hold slack. Cells with a four-high PMOS stack (the 4-input
+OR and NOR cells, o41 and a2111) are kept out of synthesis, because at the slow corner one of them took 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk250 and clk250_buffered
+     - 4 ns, 50 ps edges
+     - clk250_buffered is the fifth tx_clkbuf's output, 0.321 ns (ff) and 0.463 ns (ss) behind clk250 in the
+       phase bench; each corner takes its own process's delay
+   * - w0..w15, wsync
+     - 1 ns after the clk250 rise
+     - the converter launches each word so
+   * - sck, csn, mosi, cmp_out, bias_ok
+     - at most 4 ns, no hold check
+     - each reaches only the first flop of a two-flop synchroniser
+   * - rst_n
+     - at most 4 ns, no removal check
+     - it reaches only the two reset synchroniser flops, whose release is timed on clk250
+   * - b0..b7 setup
+     - by the clk250_buffered fall less 36.8 ps
+     - tx_mux84 passes b0..b3 from the buffered fall, which comes early by the clk250 buffer's duty error (ff)
+   * - b0..b7 hold
+     - at least 227.5 ps after the clk250_buffered rise
+     - the b4..b7 latches close before q first moves, at most mux84_delay_min (ss) behind the rise
+   * - b0..b7 load
+     - 40 fF
+     - the largest tx_mux84 gate and 200 um of route
+   * - other outputs
+     - within the cycle, 20 fF
+     - codes and enables are levels, and miso and cmp_clk are resynchronised or slow
+
+The b0..b7 register runs on clk250_buffered, so tx_mux84 and the register that feeds it share one buffer, and
+the byte window does not move with the logic's clock tree. With the other process's buffer delay on the same
+corner, which no die has, the worst setup slack is -0.031 ns at the slow corner and the worst hold slack
+0.106 ns at the fast one. These are printed by the flow bench and not judged.
+
+The lane simulates tx_gearbox, mertx_gearbox synthesised alone, in place of the routed logic, which a
+transistor lane cannot carry. Its output flops are clocked by the same buffered clk250 as the routed b0..b7
+register, so both launch the byte one clock-to-output delay after the buffered rise. tx_mux84's outputs depend
+only on the byte being there after its latches close and before the buffered fall, and the routed design's
+b0..b7 setup and hold slacks above show that window held at both corners.
 
 Training
 --------
 
 The firmware (fw/mertx_fw.c, built by g++ into build/fw/libmertx_fw.so and called through ctypes) checks ID,
-runs the phase correction, enables the driver with PRBS data, and then tries every swing and pulse code (264 in
-all) in order of the supply current that the link model measures for each code. It keeps the first whose
-reported margin clears 75 mV and 0.55 UI, which leaves the transistor lane its 60 mV and 0.5 UI with the 20 %
-model agreement. Every write is read back and compared through the write mask. A garbled or badly summed
-sideband line, a read-back that differs, a wrong ID, a calibration failure or a time-out stops training with an
-error code and writes the reset codes back. When no code clears, it returns failure with the best margin seen.
+writes CALCFG with its reset value, for which the caller's poll budget is sized, and brings the lane up with
+SEQ.start. It polls SEQ until the sequencer is ready or halted. A halt is reported with its flag, and a
+calibration halt also returns CAL, whose sat names the trim. After ready it reads the trims, sets CTRL.src to
+PRBS and tries every swing and pulse code (264 in all) in order of the supply current that the link model
+measures for each code. It keeps the first whose reported margin clears 75 mV and 0.55 UI, which leaves the
+transistor lane its 60 mV and 0.5 UI with the 20 % model agreement, and then puts the word source back. Every
+write is read back and compared through the write mask. When no code clears, it returns failure with the best
+margin seen and leaves that code in the registers.
+
+On any error the firmware writes CAL.abort and then the reset values of CALCFG, SWING, PE, TRIM0..3 and CTRL,
+so the registers, the loop and b0..b7 are idle at reset. The default poll budget is 2000 polls of 1000 cycles.
+The longest calibration at the reset CALCFG is about 1.3 M cycles, so the budget covers it after the bias and
+driver steps and ends before the sequencer's own calibration time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0 ok
+     - a code clears the target
+   * - 1 no code
+     - no code clears; the best margin is returned
+   * - 2 HAL
+     - a register, sideband or wait call failed
+   * - 3 ID
+     - ID does not read 0x4D
+   * - 4 read-back
+     - a read-back differs through the write mask; the register is returned
+   * - 5 sideband
+     - a garbled or badly summed sideband line
+   * - 6 time-out
+     - neither ready nor a halt within the poll budget
+   * - 7 calibration
+     - the sequencer halted on a failed or aborted calibration; CAL is returned
+   * - 8 bias
+     - bias_ok did not rise within 2^14 cycles
+   * - 9 driver
+     - bias_ok fell while the driver settled
+   * - 10 calibration time-out
+     - the sequencer's calibration step ran out
+   * - 11 halt
+     - the sequencer halted with no flag
+
+In the co-simulation the sideband answers a shut eye (0 mV, 0 UI) while drv_en is low or the source is not
+PRBS, as a receiver would.
 
 The receiver's margin arrives over the sideband as ``MARGIN h=<0.1 mV> w=<0.01 UI> ck=<hex>``, where ck is the
 sum of the preceding bytes modulo 256.

@@ -355,3 +355,36 @@ no longer simulates, and the CI run above found that it no longer moved long_tra
 LVS reference of the drawn block, so that slip now stands in signoff/tx_driver.toml, where LVS catches it.
 The fault that must move a row of the model is now a port-order slip in tx_pulsegen, whose outputs reach the
 pulse switches of the opposite edge, and the training bench at tt no longer trains the long trace with it.
+
+Routed logic
+------------
+
+The flow's hook after the clock tree sources the SDC from inside a procedure, so its ``set`` commands made
+local variables and the procedures that used them failed. The phase bench figures now live in a Tcl namespace,
+so the file reads the same wherever it is sourced. ``report_worst_slack`` in this OpenROAD has no corner option,
+so each Liberty corner is timed in a session of its own with only its own library read, which also keeps one
+corner's clock latency out of the other's checks.
+
+At ``ss_n40C_1v60`` the cells are about three times slower than typical, and a 4 ns cycle leaves the logic depth
+of a 1.3 ns typical one. With ``SYNTH_ARGS = -noabc`` the bus and loop enables came out as or3b and or4 chains
+(worst setup -0.81 ns). Yosys's own abc pass turned the strobe counters into half-adder ripple chains, so the
+platform's adder cells are left out as well (-0.38 ns). A four-high PMOS stack was then the slowest arc left,
+an or4b_1 at 1.5 to 1.7 ns on the loop's worst path, so the 4-input OR and NOR cells and their o41 and a2111
+relatives are kept out of the library (-0.20 ns). Denser placement with smaller tree clusters made setup worse
+(-0.49 ns after global routing), and a 0.4 ns transition limit kept the timing-driven placement repair running
+for minutes without finishing its first pass, so neither was kept.
+
+What remained was in the RTL. The loop's abort and start were each the OR of a bus flop and a sequencer flop,
+and every trim, search and span register decoded them in a priority chain together with the search's reading
+of e. The bus and sequencer requests now reach the loop through one flop each, the trims load from registered
+selects only, an abort finishes through the failed-step branch a cycle later, and the search registers its
+reading of e (seek and at_edge) a cycle after each decision. The search idles through every measurement, so
+the extra cycles cost nothing against the 2^settle cycles of each measurement.
+
+The byte window at tx_mux84 is 1.59 ns wide: b0..b7 must change after the b4..b7 latches close behind the
+buffered rise and before the buffered fall. Launched from clk250 through the logic's clock tree, the byte left
+2.47 ns after the pin rise at the slow corner and about 0.8 ns at the fast one, so the window held only with
+each corner's own tx_clkbuf delay, by 10 ps, and missed by 0.19 ns with the ff delay for setup and the ss delay
+for hold. The b0..b7 register now runs on clk250_buffered, the tx_clkbuf output that clocks tx_mux84, as the
+lane's gearbox already did. The buffer's delay then drops out of the byte window, and only the
+clk250-to-clk250_buffered transfer inside the logic depends on it.

@@ -109,7 +109,10 @@ Second review
      - blocks prbs in the product
      - The flow must constrain b0..b7 against the buffered clk250 edges at tx_mux84, setup to the fall and
        hold to the rise, clock tree and buffer delay included.
-     - Not built yet (routed mertx_logic and its flow script). Listed in signoff/pending.
+     - ``flow`` bench: b0..b7 setup to the buffered fall and hold to the buffered rise on the routed
+       mertx_logic at both Liberty corners, at least 0.294 ns and 0.247 ns. The b0..b7 register runs on the
+       buffered clk250 that clocks tx_mux84, because launched from clk250 through the logic's clock tree the
+       byte missed the window by 0.19 ns with the ff buffer delay for setup and the ss one for hold.
 
 Review of the revised plan
 --------------------------

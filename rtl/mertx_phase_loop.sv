@@ -52,6 +52,7 @@ module mertx_phase_loop (
   // preset while its phase is not running, so it holds its start value on entry
   logic [15:0] elapsed, strobes, votes;
   logic        settled, strobes_full, drained, issue;
+  logic [3:0]  settle_group;
   logic [1:0]  strobe_phase;
   logic [3:0]  strobe_pipe;
 
@@ -96,13 +97,17 @@ module mertx_phase_loop (
     if (!rst_n) begin
       strobe_pipe  <= 4'b0000;
       strobe_phase <= 2'd0;
+      settle_group <= 4'b0000;
       settled      <= 1'b0;
       strobes_full <= 1'b0;
       drained      <= 1'b0;
     end else begin
       strobe_pipe  <= {strobe_pipe[2:0], issue};
       strobe_phase <= measure == MEASURE_STROBE ? strobe_phase + 2'd1 : 2'd0;
-      settled      <= elapsed[settle_run];
+      // bit settle of the elapsed count, picked in two registered steps of four
+      settle_group <= {elapsed[{2'd3, settle_run[1:0]}], elapsed[{2'd2, settle_run[1:0]}],
+                       elapsed[{2'd1, settle_run[1:0]}], elapsed[{2'd0, settle_run[1:0]}]};
+      settled      <= settle_group[settle_run[3:2]];
       strobes_full <= strobes[count_run];
       drained      <= strobe_pipe == 4'b0000;
     end

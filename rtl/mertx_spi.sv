@@ -24,16 +24,19 @@ module mertx_spi (
   mertx_sync #(.RESET_VALUE(1'b1)) sync_csn (.clk250, .rst_n, .d(csn), .q(csn_sync));
   mertx_sync sync_mosi (.clk250, .rst_n, .d(mosi), .q(mosi_sync));
 
+  // sck_rise is registered so that the shift enables start at a flop; at 25 MHz a bus half
+  // period is five clk250 cycles, so the cycle it adds is free
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       sck_last <= 1'b0;
       csn_last <= 1'b1;
+      sck_rise <= 1'b0;
     end else begin
       sck_last <= sck_sync;
       csn_last <= csn_sync;
+      sck_rise <= !csn_sync && sck_sync && !sck_last;
     end
 
-  assign sck_rise    = !csn_sync && sck_sync && !sck_last;
   assign frame_start = !csn_sync && csn_last;
   assign frame_end   = csn_sync && !csn_last;
 

@@ -50,6 +50,8 @@ version.
 | short-trace saving | at least 1 % | 32.1 % | 32.6 % | 34.0 % | 31.9 / 32.5 / 33.7 % | model, training |
 | UI error after the phase loop, worst of 5 samples | at most 20 ps | 11.5 ps | 18.2 ps | 14.8 ps | the same | schematic, phase |
 | failure reported on an unreachable target | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
+| routed logic, worst setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.063 / 0.141 ns | | | | routed mertx_logic, flow |
+| routed logic, routing violations | 0 | 0 | | | | routed mertx_logic, flow |
 | long-trace training clears 75 mV and 0.55 UI | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
 
 A transistor run proves no low error rate: 127 bits were simulated and compared at each corner, and ngspice's
@@ -58,16 +60,15 @@ noise and 1 ps rms random jitter. No eye height, eye width or energy of the lane
 the driver's extraction replaces its schematic. The drawn driver is 200 by 373.6 um, passes the kit's DRC and
 matches its schematic, and its layout is shown in `doc/layout_tx_driver.png`. The other rows and the block figures are in
 `doc/datasheet.rst`, and `signoff/pending` lists every row that is not met and every part not yet built, with
-its figure. The rows still open are the setup, hold and routing rows of the logic's stock flow, which is not
-built yet.
+its figure. The logic's flow rows come from its own slow and fast Liberty corners and stand in the tt column.
 
 ![far-end eye at tt](doc/eye_lane_tt.png)
 
 ## Set-up
 
 The project needs these tools on the PATH: `signoff` (the sign-off command that judges every row; only a last
-line of `SIGNOFF PASS` is signed off), ngspice 45, Magic 8.3, Yosys with read_slang, Icarus Verilog, g++ and GNU
-make, with the SKY130 PDK under `$PDK_ROOT`, and `/usr/bin/python3` with its venv module. `make layout-png`
+line of `SIGNOFF PASS` is signed off), ngspice 45, Magic 8.3, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, g++ and GNU make, with the SKY130 PDK under `$PDK_ROOT`, and `/usr/bin/python3` with its venv module. `make layout-png`
 also needs a Python with the klayout module, `$PYTHON_EXE`. The Makefile builds a Python venv
 in `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, pytest, cocotb and matplotlib) and runs every
 target in it.
@@ -100,6 +101,7 @@ the pending list.
 | `benches/` | ngspice decks of the driver, termination, pulse, boost and serial benches, the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
 | `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), logic runner, firmware wrapper, measurements, PRBS |
 | `layout/` | the Magic Tcl script that draws tx_driver |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and report script for mertx_logic |
 | `scripts/` | gearbox synthesis and netlist writer, register generator, the extraction's finger merge, the layout plot |
 | `signoff/` | the signoff configurations of the lane and of the drawn driver, the locked limits and the pending list |
 | `tests/` | pytest suites, cocotb benches in `logic/` and `training/`, planted faults in `faults/`, inputs in `tests/cases/` |
