@@ -105,13 +105,19 @@ def test_missing_report_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("name", [
-    "design", "worst slack", "byte setup", "byte hold", "crossed worst slack", "end",
+    "design", "check", "worst slack", "byte setup", "byte hold", "crossed worst slack", "end",
     "corner slow",
 ])
 def test_missing_section_fails(tmp_path, name):
     kept = [line for line in SLOW.read_text().splitlines() if line != f"== {name}"]
     with pytest.raises(flow.FlowError):
         flow.collect(run_folder(tmp_path, slow_text="\n".join(kept) + "\n"))
+
+
+def test_unclean_check_setup_fails():
+    text = SLOW.read_text().replace("== check\n", "== check\nWarning: There is 1 unconstrained endpoint.\n")
+    with pytest.raises(flow.FlowError, match="unconstrained endpoint"):
+        flow.parse_corner(text, "slow", SLOW.name)
 
 
 def test_report_of_the_other_corner_fails(tmp_path):
@@ -178,6 +184,18 @@ def test_corners_of_different_designs_fail(tmp_path):
 def test_cores_do_not_follow_the_machine(monkeypatch):
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: {0, 1})
     assert flow.core_count() == 4
+
+
+def test_flow_make_is_not_run_under_the_callers_job_server(monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(ROOT))
+    monkeypatch.setenv("PDK_ROOT", str(ROOT))
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: "/bin/true")
+    monkeypatch.setattr(flow.Path, "is_file", lambda path: True)
+    _, environment = flow.flow_environment()
+    assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
+    assert environment["TMPDIR"] == "/tmp"
 
 
 def test_missing_tool_fails(monkeypatch):

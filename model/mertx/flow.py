@@ -156,6 +156,11 @@ def parse_corner(text, corner, source):
     section(found, f"corner {corner}", source)
     if "end" not in found:
         raise FlowError(f"{source}: the report stops before its end")
+    if "check" not in found:
+        raise FlowError(f"{source}: no section 'check'")
+    # check_setup prints nothing when every endpoint is constrained and no loop is cut
+    if any(line.strip() for line in found["check"]):
+        raise FlowError(f"{source}: check_setup reports {next(line for line in found['check'] if line.strip())!r}")
     cells, flops, area = parse_design(section(found, "design", source), source)
     setup, hold = parse_worst(section(found, "worst slack", source), source)
     crossed = parse_worst(section(found, "crossed worst slack", source), source, "crossed worst slack")
@@ -237,6 +242,9 @@ def flow_environment():
     environment = dict(os.environ, TMPDIR="/tmp")
     # the constraints take one corner's figures when this is set, which the flow's own sessions must not
     environment.pop("MERTX_CORNER", None)
+    # under make -j the flow's own make would inherit the job server and build its steps out of order
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
     return makefile, environment
 
 
