@@ -149,8 +149,9 @@ Routed logic
 mertx_logic goes through the stock OpenROAD flow for sky130hd (``python3 model/mertx/flow.py``, the ``flow``
 bench of signoff/mertx.toml, with flow/config.mk and flow/mertx_logic.sdc). The flow synthesises the same RTL
 that the logic bench and the training co-simulation run. Every figure below is from the routed design, timed at
-each Liberty corner in a session of its own with a 5 % derate, early and late. The run on this machine with the
-flow's four threads took 8.0 minutes and 18.4 CPU minutes.
+each Liberty corner in a session of its own with a 5 % derate, early and late, in the ``flow`` bench of the
+clean-clone CI run. The flow runs on four threads on every machine, so the routed result does not depend on the
+core count, and it took 7.8 minutes and 18.1 CPU minutes there.
 
 .. list-table::
    :header-rows: 1
