@@ -803,4 +803,5 @@ Open items
 start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
 mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
 still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple on
-the schematic. The stock flow of the logic is not built yet.
+the schematic. The decoupling cell, the common-mode loop's AC bench and the enable ports of tx_driver,
+tx_cmfb and tx_bias are not built yet, so drv_en and bias_en reach no circuit.
