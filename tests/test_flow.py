@@ -189,7 +189,7 @@ def test_cores_do_not_follow_the_machine(monkeypatch):
 def test_flow_make_is_not_run_under_the_callers_job_server(monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(ROOT))
     monkeypatch.setenv("PDK_ROOT", str(ROOT))
-    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=3,4")
     monkeypatch.setenv("MAKELEVEL", "1")
     monkeypatch.setattr(flow.shutil, "which", lambda name: "/bin/true")
     monkeypatch.setattr(flow.Path, "is_file", lambda path: True)
