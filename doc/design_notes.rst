@@ -359,6 +359,9 @@ pulse switches of the opposite edge, and the training bench at tt no longer trai
 Routed logic
 ------------
 
+Every slack in this section is from a run of ``model/mertx/flow.py`` on this machine, on the routed netlist, read
+at the slow Liberty corner unless it says otherwise.
+
 The flow's hook after the clock tree sources the SDC from inside a procedure, so its ``set`` commands made
 local variables and the procedures that used them failed. The phase bench figures now live in a Tcl namespace,
 so the file reads the same wherever it is sourced. ``report_worst_slack`` in this OpenROAD has no corner option,
@@ -388,3 +391,9 @@ each corner's own tx_clkbuf delay, by 10 ps, and missed by 0.19 ns with the ff d
 for hold. The b0..b7 register now runs on clk250_buffered, the tx_clkbuf output that clocks tx_mux84, as the
 lane's gearbox already did. The buffer's delay then drops out of the byte window, and only the
 clk250-to-clk250_buffered transfer inside the logic depends on it.
+
+The first clean-clone CI run failed the flow bench at once. ``make -j2 check`` exports its job server in
+MAKEFLAGS, the flow's own make inherited it through signoff, and the flow's steps started out of order (no rule
+for 2_1_floorplan.sdc). flow.py now drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the
+flow, and a test in tests/test_flow.py checks that they are gone. The next clean-clone run gave the same slacks
+as the runs outside make.
