@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gearbox fw layout layout-png channel regs test signoff check lane-tt lane-ss lane-ff plots clean
+.PHONY: all venv gearbox fw layout layout-current layout-png channel regs test signoff check lane-tt lane-ss lane-ff plots clean
 
 all: venv gearbox fw layout
 
@@ -49,6 +49,10 @@ $(BUILD)/layout/tx_driver.gds: layout/tx_driver.tcl
 	@grep '^tx_driver:' $(BUILD)/layout/magic.log
 	test -s $@
 
+# average current of every listed via array and strap at swing 7 and pe_i 3 at ss, halved for 105 C
+layout-current: $(BUILD)/layout/tx_driver.gds
+	$(PYTHON_EXE) scripts/via_current.py $(BUILD)/layout/tx_driver.gds $(BUILD)/layout/tx_driver.vias --limit 1
+
 layout-png: layout venv
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/tx_driver.gds doc/layout_tx_driver.png
 
@@ -71,7 +75,7 @@ signoff: all
 signoff-%: all
 	signoff run signoff/$*.toml
 
-check: test signoff
+check: test layout-current signoff
 
 # trains at the corner on the model, then runs the transistor lane with the long-trace codes
 lane-tt lane-ss lane-ff: lane-%: all

@@ -41,9 +41,9 @@ vd2 d2 0 {bd2*vdd}
 * the driver has its own supply, so its current can be read alone
 xpre y dp dn vdd vss tx_predrv
 xpg dp dn d0 d1 d2 vdd pe_p pe_n pe_pb pe_nb vdd vss tx_pulsegen
-xbias iref vbn vdd vss tx_bias
-xcmfb vctr vcmref vbn vcmfb vdd vss tx_cmfb
-xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vddd vss tx_driver
+xbias iref vdd vbn vdd vss tx_bias
+xcmfb vctr vcmref vbn vdd vcmfb vdd vss tx_cmfb
+xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vdd vbn vcmfb outp outn vctr vddd vss tx_driver
 xpadp outp vdd vss tx_pad
 xpadn outn vdd vss tx_pad
 
@@ -108,6 +108,20 @@ while pe_code <= 3
     echo "boost_step_db = $&boost_step"
     let settled_mvpp = 1000*(held_rise - held_fall)
     echo "settled_mvpp = $&settled_mvpp"
+
+    * device stress: pads and tails against the rails at the largest pulse
+    meas tran outp_high max v(outp)
+    meas tran outn_high max v(outn)
+    meas tran outp_low min v(outp)
+    meas tran outn_low min v(outn)
+    meas tran tail_top_high max v(xdrv.tm)
+    meas tran tail_bottom_low min v(xdrv.bm)
+    let pad_max_v = max(outp_high, outn_high)
+    let pad_min_v = min(outp_low, outn_low)
+    echo "pad_max_v = $&pad_max_v"
+    echo "pad_min_v = $&pad_min_v"
+    echo "tail_top_max_v = $&tail_top_high"
+    echo "tail_bottom_min_v = $&tail_bottom_low"
   end
   let pe_code = pe_code + 1
 end

@@ -47,9 +47,20 @@ rpepb pepbsrc pe_pb 200
 rpen pensrc pe_n 200
 rpenb penbsrc pe_nb 200
 
-xbias iref vbn vdd 0 tx_bias
-xcmfb vctr vcmref vbn vcmfb vdd 0 tx_cmfb
-xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vddd vssd tx_driver
+* every block enabled, as the sequencer leaves them once ready
+ven en 0 {vdd}
+
+xbias iref en vbn vdd 0 tx_bias
+xcmfb vctr vcmref vbn en vcmfb vdd 0 tx_cmfb
+xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 en vbn vcmfb outp outn vctr vddd vssd tx_driver
+
+* replicas of one top and one bottom source unit, on the sources' own gates and fed the tail voltages
+* read from the driver, give the saturation voltage that the drawn units do not name
+vrsup rsup 0 {vdd}
+vrtop rtop 0 0
+vrbot rbot 0 0
+xreptop rtop vcmfb rsup rsup sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrepbot rbot vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpadp outp vdd 0 tx_pad
 xpadn outn vdd 0 tx_pad
 
@@ -77,6 +88,16 @@ let vcm_high = (v(outp) + v(outn)) / 2
 let vd_high = v(outp) - v(outn)
 set vcm_high = $&vcm_high
 set vd_high = $&vd_high
+let tail_top = v(xdrv.tm)
+let tail_bottom = v(xdrv.bm)
+alter vrtop dc = $&tail_top
+alter vrbot dc = $&tail_bottom
+op
+let margin_top_default_mv = 1000 * (v(rsup) - v(rtop) - abs(@m.xreptop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_bottom_default_mv = 1000 * (v(rbot) - abs(@m.xrepbot.msky130_fd_pr__nfet_01v8[vdsat]))
+print margin_top_default_mv margin_bottom_default_mv
+set margin_top_default = $&margin_top_default_mv
+set margin_bottom_default = $&margin_bottom_default_mv
 let vsupply = v(vdd)
 alter vdpoff dc = -vsupply
 alter vdnoff dc = vsupply
@@ -115,5 +136,32 @@ let headroom_top_v = v(vdd) - v(outp)
 let headroom_bottom_v = v(outn)
 print main_delivery_sw7 pe_delivery_pe3 main_top_delivery_sw7 main_bottom_delivery_sw7
 print pe_top_delivery_pe3 pe_bottom_delivery_pe3 headroom_top_v headroom_bottom_v
+
+* source margins at swing 7 for the record, then at swing 0, which training picks at every corner
+let vsupply = v(vdd)
+alter vpepoff dc = 0
+alter vpepboff dc = 0
+op
+let tail_top = v(xdrv.tm)
+let tail_bottom = v(xdrv.bm)
+alter vrtop dc = $&tail_top
+alter vrbot dc = $&tail_bottom
+op
+let margin_top_sw7_mv = 1000 * (v(rsup) - v(rtop) - abs(@m.xreptop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_bottom_sw7_mv = 1000 * (v(rbot) - abs(@m.xrepbot.msky130_fd_pr__nfet_01v8[vdsat]))
+print margin_top_sw7_mv margin_bottom_sw7_mv
+alter vs0 dc = 0
+alter vs1 dc = 0
+alter vs2 dc = 0
+op
+let tail_top = v(xdrv.tm)
+let tail_bottom = v(xdrv.bm)
+alter vrtop dc = $&tail_top
+alter vrbot dc = $&tail_bottom
+op
+let margin_top_trained_mv = 1000 * (v(rsup) - v(rtop) - abs(@m.xreptop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_bottom_trained_mv = 1000 * (v(rbot) - abs(@m.xrepbot.msky130_fd_pr__nfet_01v8[vdsat]))
+let source_margin_mv = min(min(margin_top_trained_mv, margin_bottom_trained_mv), min($margin_top_default, $margin_bottom_default))
+print margin_top_trained_mv margin_bottom_trained_mv source_margin_mv
 .endc
 .end

@@ -26,9 +26,9 @@ iiref 0 iref 100u
 rref iref 0 1meg
 vcm cmsrc 0 0.9
 rcm cmsrc vcmref 10k
-xbias iref vbn vdd vss tx_bias
-xcmfb vctr vcmref vbn vcmfb vdd vss tx_cmfb
-xdrv dp dn pe_p pe_n pe_pb pe_nb vdd vdd vss vdd vdd vbn vcmfb outp outn vctr vdd vss tx_driver
+xbias iref vdd vbn vdd vss tx_bias
+xcmfb vctr vcmref vbn vdd vcmfb vdd vss tx_cmfb
+xdrv dp dn pe_p pe_n pe_pb pe_nb vdd vdd vss vdd vdd vdd vbn vcmfb outp outn vctr vdd vss tx_driver
 rterm outp outn 100
 
 * duration code, set per run

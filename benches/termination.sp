@@ -40,7 +40,9 @@ rs2 s2src s2 200
 ri0 i0src i0 200
 ri1 i1src i1 200
 
-xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vdd vss tx_driver
+* enabled
+ven en 0 {vdd}
+xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 en vbn vcmfb outp outn vctr vdd vss tx_driver
 
 * test currents into the pads, one side at a time
 * 1 mA either way keeps each pad within 60 mV of the tap

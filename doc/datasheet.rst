@@ -128,6 +128,50 @@ calibration step of a bring-up, and commits a CALCFG write inside a strobe windo
 and the cycle count of the undisturbed run unchanged (30 cases in all, 0 failures, 0 unknown outputs after
 reset, logic bench of the clean-clone run).
 
+Power-down
+----------
+
+bias_en drives en on tx_bias and tx_cmfb, and drv_en drives en on tx_driver. With drv_en low every source
+group of the driver is off (each code is gated by en in the driver, and the always-on groups have selects of
+their own), the pulse tails are held at the centre tap, and the centre tap is pulled to vss, so both pads rest
+at 0 V. With bias_en low, vbn is pulled to vss and the amplifier's output is parked at vdd. The reference
+current is then sunk at vbn, about 0.1 V, and the chip's reference generator turns it off where it can.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source and bench
+   * - supply current, both enables low
+     - at most 100 uA (own)
+     - PDTT
+     - PDSS
+     - PDFF
+     - extracted driver, power
+   * - pad level, both enables low
+     - 
+     - PADTT
+     - PADSS
+     - PADFF
+     - extracted driver, power
+   * - pad common mode within 20 mV after drv_en, worst load
+     - at most 1024 ns (own, open)
+     - PUTT
+     - PUSS
+     - PUFF
+     - extracted driver, power
+
+The 100 uA limit is the leakage of the off devices at 105 C: the crossed ff corner at 105 C and 1.71 V
+draws 79 uA on the schematic, most of it through the off lvt top sources. The power bench powers the lane
+down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pad common mode on the long trace, the
+short trace and the pads alone for 6.9 us after drv_en. The common mode settles in about five times the
+driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
+reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
+
 Phase correction
 ----------------
 
@@ -563,6 +607,24 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 3.58 mA
      - 3.68 mA
      - extracted driver, boost
+   * - common-mode loop phase margin, worst of three loads, swing 0, 3 and 7 and pe_i 0 and 3
+     - at least 60 degrees (open)
+     - 29.9 degrees at 9.4 MHz
+     - 33.5 degrees at 8.2 MHz
+     - 25.3 degrees at 10.8 MHz
+     - extracted driver, cmloop
+   * - common-mode loop phase margin with the long trace
+     - at least 60 degrees (open)
+     - 37.7 degrees
+     - 46.5 degrees
+     - 31.2 degrees
+     - extracted driver, cmloop
+   * - top and bottom source Vsd - Vdsat at the default code
+     - at least 50 mV at ss (open)
+     - 
+     - -16 and 79 mV
+     - 
+     - extracted driver, driver, no mismatch
    * - current delivered at swing 7 and pe_i 3 (main, pulse)
      - at least 95 % (open)
      - 94 %, 80 %
@@ -803,5 +865,8 @@ Open items
 start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
 mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
 still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple on
-the schematic. The decoupling cell, the common-mode loop's AC bench and the enable ports of tx_driver,
-tx_cmfb and tx_bias are not built yet, so drv_en and bias_en reach no circuit.
+the schematic. The common-mode loop's phase margin (25 to 34 degrees with the pads alone, 31 to 47 degrees
+with the long trace, against 60) and the top source's margin at ss (-16 mV against 50 mV) are open, because
+the centre-tap capacitance, compensation and switch width that meet them are not drawn yet. The decoupling
+cell and the enable ports of tx_driver, tx_cmfb and tx_bias are not built yet, so drv_en and bias_en reach no
+circuit.

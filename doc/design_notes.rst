@@ -397,3 +397,83 @@ MAKEFLAGS, the flow's own make inherited it through signoff, and the flow's step
 for 2_1_floorplan.sdc). flow.py now drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the
 flow, and a test in tests/test_flow.py checks that they are gone. The next clean-clone run gave the same slacks
 as the runs outside make.
+
+Common-mode loop
+----------------
+
+benches/cmloop.sp breaks the loop at the amplifier input. The amplifier reads vctr through 1 GH, which keeps
+the operating point closed, and the test signal enters through 1 F. One lane each drives the long trace, the
+short trace and the pads alone (100 ohm and 200 fF a side), and the deck steps swing 0, 3 and 7 with pe_i 0 and
+3 and takes every unity-gain crossing from 1 kHz to 1 GHz. On the previous extracted driver the worst margin
+was 29.9, 33.5 and 25.3 degrees at tt, ss and ff, with the pads alone at swing 7, and 37.7, 46.5 and 31.2
+degrees with the long trace. The margins of 71 and 88 degrees in an earlier note came from a run that was not
+committed, and this bench does not reproduce them.
+
+Splitting the loop at tt showed why. With the long trace the output common mode is a pole near 48 kHz (about
+5.3 kohm of source resistance on 620 pF). The amplifier's zero recovered phase only from about 200 kHz, and its
+second pole sat near 8 MHz, where the pads-alone loop crossed. The loop now crosses below every load's pole and
+resonance with the schematic changes below, each tried on copies of the cells at swing 7 and pe_i 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, tt
+     - Long trace
+     - Short trace
+     - Pads alone
+   * - previous extracted driver
+     - 37.7
+     - 59.6
+     - 29.9
+   * - 60 pF on vctr, second stage at 400 uA, no vcmfb capacitor, Cc 40 pF
+     - 54.4
+     - 76.5
+     - 62.5
+   * - 100 pF on vctr, no vcmfb capacitor, Cc 40 pF, Rz three times longer, a two-unit diode on vcmfb with a
+       300 uA sink
+     - 77.4
+     - 82.5
+     - 70.3
+
+The last row is built. The extra 80 pF is an NMOS gate capacitor in tx_driver. Placed in tx_cmfb it sits on
+the far side of the break, and the bench then reads the loop without it. The diode on vcmfb lowers the second
+stage's output resistance, which moves the amplifier's second pole up, and it bounds the output, so a
+saturated amplifier asks for at most 1.5 times the nominal top current. The Miller capacitor takes about
+20,000 um2 of MIM.
+
+Power-down
+----------
+
+drv_en gates every source group of tx_driver: a nand of each code bit with en drives the slice selects, the
+always-on groups get selects of their own, the pulse tails are parked at the centre tap and vctr is pulled to
+vss. bias_en pulls vbn to vss in tx_bias and o1 and vcmfb to vdd in tx_cmfb. The pads rest at 0 V.
+
+With the pads parked at vcmref through tx_cmfb instead, ngspice's operating point put them at 2.0 V, above the
+supply, with the supplies absorbing current, and the transient that followed stopped at its first step. The
+cause was not found, and the pads are parked at vss.
+
+The always-on bottom groups behind their selects raised the boost bench's common-mode ripple at ff by 1.8 mV
+on the schematic, against their gates tied to vbn. 8 um selects and MIM capacitors on gbm and gbp took back
+1.8 mV. Faster pre-driver edges made it worse (37 mV with a final stage 1.3 times wider), and wider NMOS
+switches too (31 mV at 32 um).
+
+The pad common mode after drv_en settles slowly. In three attempts on the schematic, with the bias 16 ns
+ahead, with a first stage of four times the slew current (split tails, a degenerated pair, Cc 10 pF), and with
+the bias settled 1 us ahead, it took 3.4, 3.3 and 5.6 us on the long trace at tt to stay within 20 mV, against
+the driver step of 2^8 clk250 cycles (1.02 us). The faster first stage also cut the pads-alone margin to 30 to
+37 degrees. Probed on the pads-alone lane, the amplifier's output stays on its diode clamp and o1 holds still
+while the pad common mode creeps from 1.0 V toward 0.9 V over microseconds, which points at the
+compensation's own zero near 90 kHz (43 kohm and 40 pF). The loop needs that zero below the long trace's
+crossover to hold 60 degrees, and each large common-mode step leaves a tail with its time constant. That the
+zero sets the tail is inferred from these waveforms and was not isolated. The sequencer's driver step would
+need 2^11 cycles to cover it.
+
+Source margins
+--------------
+
+The driver bench reads each main source's Vsd - Vdsat from replica units fed the driver's tail voltages,
+because the extraction does not name the drawn units. The previous extracted driver gave -16 mV on the top
+source at ss at the default code (V2). On the schematic at ss, PMOS main switches of 75, 90 and 120 um give 59,
+111 and 177 mV. 75 um is built, because each step up raised the boost bench's common-mode ripple at ff (25.5 and
+26.8 mV at 75 and 90 um on the schematic, with the selects and capacitors above). No width raised the current delivered at swing 7 (85.1, 85.6 and
+85.6 % at ss with 60, 90 and 120 um), because the bottom source leaves saturation first (-48 mV at swing 7).

@@ -257,14 +257,19 @@ Rows whose part is not built yet name the work that will build it.
      - blocks vcm in use
      - The amplifier sets the crossover on chip, with at least 60 degrees at every corner on the long trace,
        the short trace and the pads alone, at swing 0, 3 and 7 and pe_i 0 and 3.
-     - Not built yet (tx_driver for a real chip: the common-mode loop bench).
+     - ``cmloop`` bench (benches/cmloop.sp) at tt, ss and ff on the extracted driver. It prints the worst
+       margin and is not met yet: 29.9, 33.5 and 25.3 degrees, with the pads alone at swing 7. The
+       compensation that reaches 60 degrees needs the driver's enables and centre-tap capacitance, which are
+       not drawn yet (listed in signoff/pending).
    * - V2
      - At ss the main top source has Vsd 0.285 V against Vdsat 0.301 V at the default code, because the PMOS
        switch drops 0.42 V. The swing row passes only because the loop pulls vcmfb down.
      - degrades swing and output impedance at ss
      - PMOS main switches sized for Vsd - Vdsat of at least 50 mV on both sources at ss, at the default and
        trained codes.
-     - Not built yet (tx_driver for a real chip: source margins in the driver bench).
+     - ``driver`` bench source margins from replica units at the driver's tail voltages. Not met yet: the top
+       source has -16 mV at ss at the default code on the extracted driver. The wider switch is not drawn yet
+       (listed in signoff/pending).
    * - V3
      - Each switch stripe of the drawn driver reaches its track through one via2 cut, and each trunk drop
        through three via3 cuts. The NMOS drain cuts carry 0.95 mA at the default code, 2 to 6 times the
@@ -354,7 +359,8 @@ Rows whose part is not built yet name the work that will build it.
      - degrades the loop fix
      - The load range is stated in the tx_cmfb row, and the crossover sits below every load's pole and
        resonance.
-     - Not built yet (tx_driver for a real chip: the common-mode loop bench).
+     - ``cmloop`` bench, which loads the loop with the long trace open at the far end for common mode, the
+       short trace and the pads alone. Not met yet (see V1).
    * - W4
      - With done on every finish, a saturated trim could step the sequencer to ready with the driver on, and
        an abort could end in ready with untrimmed phases.

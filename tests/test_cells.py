@@ -21,10 +21,10 @@ PORTS = {
     "tx_mux4": numbered("q", 4) + numbered("p", 4) + numbered("pb", 4) + ["y"],
     "tx_predrv": ["y", "dp", "dn"],
     "tx_pulsegen": ["dp", "dn", "d0", "d1", "d2", "pe_en", "pe_p", "pe_n", "pe_pb", "pe_nb"],
-    "tx_driver": ["dp", "dn", "pe_p", "pe_n", "pe_pb", "pe_nb", "s0", "s1", "s2", "i0", "i1",
+    "tx_driver": ["dp", "dn", "pe_p", "pe_n", "pe_pb", "pe_nb", "s0", "s1", "s2", "i0", "i1", "en",
                   "vbn", "vcmfb", "outp", "outn", "vctr"],
-    "tx_cmfb": ["vctr", "vcmref", "vbn", "vcmfb"],
-    "tx_bias": ["iref", "vbn"],
+    "tx_cmfb": ["vctr", "vcmref", "vbn", "en", "vcmfb"],
+    "tx_bias": ["iref", "en", "vbn"],
     "tx_pad": ["pad"],
 }
 

@@ -1,17 +1,15 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_deck import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "termination.sp"
 STANDIN = ROOT / "tests" / "cases" / "termination_standin.sp"
 
 # the same start-up settings as signoff's own deck runs
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", flags=re.M)
 
 
 def element(text, name, value):
@@ -30,21 +28,12 @@ def standin(**values):
 
 def run_deck(directory, cells, vdd=1.8):
     """Run the deck as signoff would, with the given cells in place of the kit, and return its figures."""
-    executable = shutil.which("ngspice")
-    if not executable:
-        pytest.fail("ngspice is not on PATH")
     title, body = DECK.read_text().split("\n", 1)
     prelude = f".param vdd={vdd}\n"
     if cells is not None:
         (directory / "cells.spice").write_text(cells)
         prelude += ".include cells.spice\n"
-    (directory / "run.sp").write_text(f"{title}\n{prelude}{body}")
-    (directory / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run([executable, "-b", "run.sp"], cwd=directory, capture_output=True, text=True,
-                            timeout=60)
-    log = result.stdout + result.stderr
-    failed = result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines())
-    return {name: float(value) for name, value in FIGURE.findall(log)}, failed, log
+    return run_ngspice(directory, f"{title}\n{prelude}{body}")
 
 
 def figures_of(directory, cells):

@@ -1,4 +1,4 @@
-.subckt tx_bias iref vbn vdd vss
+.subckt tx_bias iref en vbn vdd vss
 rb iref 0 6k
 rv iref vbn 1
 .ends

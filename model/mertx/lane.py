@@ -189,6 +189,12 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     lines.append("rvcmref vcmref_src vcmref 10k")
     lines.append("")
 
+    # the logic is not in this deck, so the enables stand at the sequencer's ready state
+    lines.append("* drv_en and bias_en, high once the sequencer is ready")
+    lines.append("vdrv_en drv_en 0 {vdd}")
+    lines.append("vbias_en bias_en 0 {vdd}")
+    lines.append("")
+
     codes = setup.codes
     lines.append("* phase buffers and clk250 buffer")
     for k in range(4):
@@ -212,9 +218,9 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     lines.append(f"xpg dp dn {duration} {_tie(codes.pe_en, pre)} pe_p pe_n pe_pb pe_nb {pre} 0 tx_pulsegen")
     swing = " ".join(_tie(b, drv) for b in _code_bits(codes.swing, 3))
     current = " ".join(_tie(b, drv) for b in _code_bits(codes.pe_i, 2))
-    lines.append(f"xdrv dp dn pe_p pe_n pe_pb pe_nb {swing} {current} vbn vcmfb padp padn vctr {drv} 0 tx_driver")
-    lines.append(f"xcm vctr vcmref vbn vcmfb {drv} 0 tx_cmfb")
-    lines.append(f"xbias iref vbn {drv} 0 tx_bias")
+    lines.append(f"xdrv dp dn pe_p pe_n pe_pb pe_nb {swing} {current} drv_en vbn vcmfb padp padn vctr {drv} 0 tx_driver")
+    lines.append(f"xcm vctr vcmref vbn bias_en vcmfb {drv} 0 tx_cmfb")
+    lines.append(f"xbias iref bias_en vbn {drv} 0 tx_bias")
     lines.append(f"xpadp padp {drv} 0 tx_pad")
     lines.append(f"xpadn padn {drv} 0 tx_pad")
     lines.append("")

@@ -123,9 +123,9 @@ CODE_PINS = ("s0", "s1", "s2", "i0", "i1", "d0", "d1", "d2", "pe_en")
 BLOCK_INSTANCES = [
     "xpre y dp dn vdd_pre 0 tx_predrv",
     "xpg dp dn d0 d1 d2 pe_en pe_p pe_n pe_pb pe_nb vdd_pg 0 tx_pulsegen",
-    "xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb padp padn vctr vdd_drv 0 tx_driver",
-    "xcm vctr vcmref vbn vcmfb vdd_cm 0 tx_cmfb",
-    "xbias iref vbn vdd_bias 0 tx_bias",
+    "xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 drv_en vbn vcmfb padp padn vctr vdd_drv 0 tx_driver",
+    "xcm vctr vcmref vbn bias_en vcmfb vdd_cm 0 tx_cmfb",
+    "xbias iref bias_en vbn vdd_bias 0 tx_bias",
     "xpadp padp vdd_drv 0 tx_pad",
     "xpadn padn vdd_drv 0 tx_pad",
 ]
@@ -136,6 +136,10 @@ def supplies_and_references():
     lines += [f"v{supply} vdd_{supply} 0 {{vdd}}" for supply in SUPPLIES]
     lines += [
         "vdata vdd_data 0 {vdd}",
+        "",
+        "* drv_en and bias_en, high once the sequencer is ready",
+        "vdrv_en drv_en 0 {vdd}",
+        "vbias_en bias_en 0 {vdd}",
         "",
         "* references",
         f"iiref vdd_ref iref {REFERENCE_CURRENT * 1e6:g}u",

@@ -1,4 +1,4 @@
-.subckt tx_driver dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 vbn vcmfb outp outn vctr vdd vss
+.subckt tx_driver dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 en vbn vcmfb outp outn vctr vdd vss
 * legs and pads
 rlegp outp vctr 50
 rlegn outn vctr 60

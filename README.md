@@ -98,7 +98,7 @@ the pending list.
 | `cells/` | one SPICE subcircuit per block |
 | `rtl/` | mertx_logic and the register table |
 | `fw/` | training firmware and the generated register header |
-| `benches/` | ngspice decks of the driver, termination, pulse, boost and serial benches, the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
+| `benches/` | ngspice decks of the driver, common-mode loop, termination, pulse, boost and serial benches, the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
 | `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), logic runner, firmware wrapper, measurements, PRBS |
 | `layout/` | the Magic Tcl script that draws tx_driver |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and report script for mertx_logic |
