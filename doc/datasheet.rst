@@ -57,7 +57,8 @@ Ports
      - pad pair, 200 fF of pad and ESD each
 
 Inside the lane, mertx_logic drives b0..b7 into tx_mux84, the codes into the driver, pulse generator and
-clock buffers, and cmp_clk into tx_phdet, whose cmp_out it reads through two flops. The logic runs on clk250,
+clock buffers, drv_en into tx_driver's en and bias_en into the en of tx_bias and tx_cmfb, and cmp_clk into
+tx_phdet, whose cmp_out it reads through two flops. The logic runs on clk250,
 and its b0..b7 register alone runs on clk250_buffered, the output of the fifth tx_clkbuf (code 32) that also
 clocks tx_mux84.
 
@@ -148,29 +149,64 @@ current is then sunk at vbn, about 0.1 V, and the chip's reference generator tur
      - Source and bench
    * - supply current, both enables low
      - at most 100 uA (own)
-     - PDTT
-     - PDSS
-     - PDFF
+     - 0.13 uA
+     - 1.91 uA
+     - 0.005 uA
      - extracted driver, power
    * - pad level, both enables low
      - 
-     - PADTT
-     - PADSS
-     - PADFF
+     - 0.1 mV
+     - 2.4 mV
+     - under 0.01 mV
      - extracted driver, power
    * - pad common mode within 20 mV after drv_en, worst load
      - at most 1024 ns (own, open)
-     - PUTT
-     - PUSS
-     - PUFF
+     - 5.58 us, long trace
+     - 5.56 us, long trace
+     - 4.87 us, long trace
      - extracted driver, power
 
 The 100 uA limit is the leakage of the off devices at 105 C: the crossed ff corner at 105 C and 1.71 V
-draws 79 uA on the schematic, most of it through the off lvt top sources. The power bench powers the lane
+draws 79 uA on the schematic (where it flows was not split out). The power bench powers the lane
 down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pad common mode on the long trace, the
 short trace and the pads alone for 6.9 us after drv_en. The common mode settles in about five times the
 driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
 reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
+
+Common-mode loop
+----------------
+
+tx_cmfb holds the pads' common mode at vcmref through the top sources' gates. Its first stage is a 4 uA lvt
+pair with a mirror load, and its second stage drives vcmfb with a 300 uA sink against a two-unit lvt diode,
+which sets the stage's output resistance and bounds its output so that a saturated amplifier asks for at most
+1.5 times the nominal top current. A Miller network of 43 kohm (res_generic_po, 0.5 by 450 um) and 40 pF
+(cap_mim_m3_1, 141 by 141 um) puts its zero near 90 kHz. The centre tap carries 100 pF in tx_driver: 20 pF of
+MIM and an 80 pF NMOS gate capacitor. With the pads alone that capacitance holds the crossover near 4 to 5 MHz,
+and with the long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave
+resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the zero has returned the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compensation part
+     - Size
+     - Area
+   * - Miller capacitor, tx_cmfb
+     - 40 pF MIM
+     - 19,900 um2
+   * - zero resistor, tx_cmfb
+     - 43 kohm poly
+     - 225 um2 of body, drawn as a meander
+   * - centre-tap MIM, tx_driver
+     - 20 pF, 12 units of 29 um
+     - 10,100 um2
+   * - centre-tap NMOS capacitor, tx_driver
+     - about 80 pF, 96 units of 10 by 10 um
+     - 9,600 um2 of gate, under the MIM rows
+
+The loop is judged by the cmloop bench (see Block figures). It breaks the loop at the amplifier input and
+loads it with the long trace, the short trace and the pads alone (100 ohm and 200 fF a side, as at wafer
+probe), at swing 0, 3 and 7 and pe_i 0 and 3, and takes every unity-gain crossing from 1 kHz to 1 GHz.
 
 Phase correction
 ----------------
@@ -436,7 +472,7 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - Source and bench
    * - trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims)
      - 
-     - 0, 1, 3, 2, 32 31 32 31
+     - 0, 1, 2, 3, 32 31 32 31
      - 0, 1, 3, 2, 32 31 31 31
      - 0, 1, 2, 4, 32 31 32 31
      - model and RTL, lane
@@ -454,39 +490,39 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - extracted driver, lane
    * - far-end eye height
      - at least 60 mV
-     - 112.4 mV
-     - 133.2 mV
-     - 107.9 mV
+     - 113.0 mV
+     - 132.6 mV
+     - 106.3 mV
      - extracted driver, lane
    * - far-end eye width
      - at least 0.5 UI (stretch 0.6)
-     - 0.864 UI
+     - 0.860 UI
      - 0.880 UI
-     - 0.864 UI
+     - 0.860 UI
      - extracted driver, lane
    * - energy per bit
      - at most 18 pJ/bit at tt (stretch 10)
-     - 5.81 pJ/bit
-     - 5.38 pJ/bit
-     - 6.38 pJ/bit
+     - 5.92 pJ/bit
+     - 5.48 pJ/bit
+     - 6.49 pJ/bit
      - extracted driver, lane
    * - model eye height, same bits
      - 
-     - 111.6 mV
-     - 128.8 mV
-     - 106.3 mV
+     - 109.5 mV
+     - 126.6 mV
+     - 104.1 mV
      - model, lane
    * - model against transistor eye height
      - at most 20 %
-     - 0.72 %
-     - 3.32 %
-     - 1.44 %
+     - 3.11 %
+     - 4.49 %
+     - 2.06 %
      - model and extracted driver, lane
    * - short-trace saving
      - at least 1 %
-     - 32.1 %
-     - 32.6 %
-     - 34.0 %
+     - 31.7 %
+     - 31.9 %
+     - 33.7 %
      - model, training
    * - failure reported on an unreachable target
      - 1
@@ -525,14 +561,14 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - Source and bench
    * - common mode, 10 mismatch samples
      - 0.84 to 0.96 V
-     - 0.895 to 0.901 V
-     - 0.895 to 0.901 V
-     - 0.895 to 0.901 V
+     - 0.894 to 0.902 V
+     - 0.893 to 0.902 V
+     - 0.894 to 0.902 V
      - extracted driver, driver
    * - swing at the default code
      - 320 to 480 mVpp
      - 392 mVpp
-     - 427 mVpp
+     - 428 mVpp
      - 355 mVpp
      - extracted driver, driver
    * - termination legs, outp and outn
@@ -549,82 +585,95 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, termination
    * - pad capacitance of the driver at 1 GHz, outp and outn
      - at most 150 fF (open)
-     - 377 and 343 fF
-     - 340 and 314 fF
-     - 326 and 390 fF
+     - 466 and 383 fF
+     - 478 and 355 fF
+     - 383 and 437 fF
      - extracted driver, termination
    * - shortest pulse (code 0)
      - at most 150 ps (own: 95 at tt, 140 at ss)
-     - 75.7 ps
-     - 106.4 ps
-     - 56.5 ps
+     - 74.4 ps
+     - 105.4 ps
+     - 55.2 ps
      - extracted driver, pulse
    * - longest pulse (code 7)
      - at least 300 ps (own: 440 to 560 at tt, 315 at ff)
-     - 538 ps
-     - 705 ps
-     - 402 ps
+     - 539 ps
+     - 706 ps
+     - 403 ps
      - extracted driver, pulse
    * - largest step over the mean step
      - at most 1.5 (own)
-     - 1.43
-     - 1.42
-     - 1.38
+     - 1.45
+     - 1.44
+     - 1.41
      - extracted driver, pulse
    * - pre-driver crossing skew
      - at most 10 ps (own)
-     - 0.9 ps
-     - 5.3 ps
-     - 1.9 ps
+     - 1.3 ps
+     - 4.9 ps
+     - 2.2 ps
      - extracted driver, pulse
    * - pulse start after the main edge
      - 20 ps at ss and ff (open)
-     - 28 ps
-     - 38 ps
-     - 20.5 ps
+     - 28.7 ps
+     - 39.1 ps
+     - 21.2 ps
      - extracted driver, pulse
    * - boost at swing 3, pe_i 0 / 1 / 2 / 3
      - at least 5 dB at pe_i 3
      - 3.4 / 5.2 / 6.7 / 8.0 dB
      - 2.6 / 4.2 / 5.6 / 6.7 dB
-     - 4.1 / 6.1 / 7.9 / 9.3 dB
+     - 4.1 / 6.2 / 7.9 / 9.4 dB
      - extracted driver, boost
    * - boost step, pe_i 3 over pe_i 0
      - at least 3 dB (own)
-     - 4.67 dB
-     - 4.16 dB
+     - 4.63 dB
+     - 4.10 dB
      - 5.29 dB
      - extracted driver, boost
    * - common-mode ripple at the pads, worst pe_i
      - at most 20 mV pp (own)
-     - 12.2 mV
-     - 13.2 mV
-     - 19.1 mV
+     - 12.4 mV
+     - 13.5 mV
+     - 19.2 mV
      - extracted driver, boost
    * - driver idle current, every pe_i
      - 
-     - 3.65 mA
-     - 3.58 mA
-     - 3.68 mA
+     - 3.66 mA
+     - 3.59 mA
+     - 3.70 mA
      - extracted driver, boost
-   * - common-mode loop phase margin, worst of three loads, swing 0, 3 and 7 and pe_i 0 and 3
-     - at least 60 degrees (open)
-     - 29.9 degrees at 9.4 MHz
-     - 33.5 degrees at 8.2 MHz
-     - 25.3 degrees at 10.8 MHz
+   * - common-mode loop phase margin, worst of long trace, short trace and pads alone, swing 0, 3 and 7,
+       pe_i 0 and 3
+     - at least 60 degrees (own)
+     - 71.3 degrees at 4.4 MHz (pads alone)
+     - 71.6 degrees at 4.1 MHz (pads alone)
+     - 69.3 degrees at 5.2 MHz (pads alone)
      - extracted driver, cmloop
-   * - common-mode loop phase margin with the long trace
-     - at least 60 degrees (open)
-     - 37.7 degrees
-     - 46.5 degrees
-     - 31.2 degrees
+   * - common-mode loop phase margin and crossover with the long trace
+     - 
+     - 78.5 degrees at 0.26 MHz
+     - 85.2 degrees at 0.24 MHz
+     - 71.7 degrees at 0.31 MHz
      - extracted driver, cmloop
-   * - top and bottom source Vsd - Vdsat at the default code
-     - at least 50 mV at ss (open)
+   * - least gain margin of the common-mode loop
      - 
-     - -16 and 79 mV
-     - 
-     - extracted driver, driver, no mismatch
+     - 18.3 dB
+     - 17.3 dB
+     - 18.6 dB
+     - extracted driver, cmloop
+   * - least Vsd - Vdsat of the main top and bottom sources, default and trained swing
+     - at least 50 mV at ss (own)
+     - 190 mV
+     - 59 mV
+     - 314 mV
+     - extracted driver, driver, replica units
+   * - pads and tails at pe_i 3, swing 3 (highest pad, lowest pad, highest top tail, lowest bottom tail)
+     - within 0 V and vdd
+     - 1.144, 0.656, 1.500, 0.272 V
+     - 1.129, 0.672, 1.501, 0.214 V
+     - 1.158, 0.640, 1.495, 0.387 V
+     - extracted driver, boost
    * - current delivered at swing 7 and pe_i 3 (main, pulse)
      - at least 95 % (open)
      - 94 %, 80 %
@@ -708,21 +757,66 @@ top, then metal4 down to the wells).
 
 .. image:: layout_tx_driver.png
 
-The block is 200 by 373.6 um (74,775 um2). From the top down, the code slices sit at the left, then the PE and
-main top tail arrays, the PMOS bridges, the two termination legs with the centre tap between them, the NMOS
-bridges, the main and PE bottom tail arrays, and the MIM capacitors. The output side is mirrored about the
-middle, with outp on the left and outn on the right. Each tail array is one generator device with one finger
-per unit at the schematic's width (25 um PMOS, 10 um NMOS), two units to a shared drain stripe, interleaved
-and mirrored about the middle of the array, with a dummy finger tied off at each end. Each 15-unit PE slice
-has one unit paired with an off dummy, and the schematic carries those four dummies. The capacitors are
-arrays of units of at most 30 um: 12 of 29 um on the centre tap, 4 of 20 um on vcmfb and on gbp0, and 4 of
-30 um on gbp1.
+The block is 171.1 by 419.5 um (71,771 um2). The PMOS switch row lies under the north edge with the NMOS
+switch row below it, and the two termination legs and the centre tap below those. The logic of the codes and
+the enable sits in two rows at the north-west: a nand and an inverter for each code bit, the enable inverter,
+and the selects of the seven source groups. Below the termination come the main and pulse top tail arrays and
+the main and pulse bottom tail arrays, and the MIM rows fill the south end, with the NMOS capacitor on the
+centre tap drawn under them (12 rows of 8 units of 10 by 10 um). The output side is mirrored about the middle,
+with outp on the left and outn on the right. Each tail array is one generator device with one finger per unit
+at the schematic's width (25 um PMOS, 10 um NMOS), two units to a shared drain stripe, interleaved and mirrored
+about the middle of the array, with a dummy finger tied off at each end. The MIM capacitors are arrays of
+units of at most 30 um: 12 of 29 um on the centre tap, 4 of 30 um on gbm and on gbp1, and 4 of 20 um on gbp and
+on gbp0.
 
-The straps are sized for the tail currents at ss: 5.8 mA of main current at swing 7 and 6 mA of pulse
-current at pe_i 3. The kit rates metal3 and metal4 at 6.8 mA/um and metal1 and metal2 at 2.8 mA/um of
-average current at 90 C. Halved for 105 C, the 2 to 3 um tail and output straps carry 6.8 to 10 mA. The
-switch gates are pinned on their metal4 trunks at the bridges, where the pre-driver and pulse generator land
-from above, and every other port on metal4 or metal3 at the block edge.
+The ports lie on the block edge facing the block that drives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Ports
+     - Faces
+   * - north, metal4
+     - en, s2, s0, i1, s1, i0 (left part); pe_n, pe_pb, dn, dp, pe_nb, pe_p (middle); vdd, vss (right, 5 um)
+     - logic, pre-driver and pulse generator, supplies
+   * - west, metal3
+     - vcmfb, vbn, vctr
+     - tx_cmfb and tx_bias
+   * - west and east, metal5
+     - outp (west), outn (east)
+     - the pads
+
+Every switch stripe, trunk drop and main strap is sized for its average current at swing 7 and pe_i 3 at ss
+(5.8 mA of main tail and 6 mA of pulse tails, each taken as continuous, each switch conducting half the time)
+within 70 % of the kit's rating halved for 105 C. The ratings at 90 C are 0.36, 0.29, 0.48, 0.48 and 2.49 mA a
+cut for mcon, via, via2, via3 and via4, and 2.8, 6.8 and 10.17 mA/um for metal1 and 2, metal3 and 4, and
+metal5. The layout script lists every array and strap it sizes, with its current, in
+build/layout/tx_driver.vias, and ``make layout-current`` (run by CI) counts the cuts of the built GDS inside
+each listed rectangle and fails above the halved rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Items, drawn layout
+     - Count
+     - Worst current over the halved rating
+   * - switch stripes, mcon, via and via2
+     - 60 each
+     - 0.758, 0.862, 0.781
+   * - tail stripes, via and via2
+     - 252 each
+     - 0.690, 0.417
+   * - trunk drops, via3 and via4
+     - 46 and 2
+     - 0.694, 0.632
+   * - straps, metal3, metal4 and metal5
+     - 34, 22 and 2
+     - 0.694, 0.694, 0.683
+
+The worst cut is the via1 column of xpen1's drain, whose 3.9 um finger holds no more cuts. Current that runs
+along a stripe's own metal1 and metal2 between the finger end and its via2 column is not listed, and is
+estimated at most 0.86 of the rating.
 
 .. list-table::
    :header-rows: 1
@@ -730,62 +824,47 @@ from above, and every other port on metal4 or metal3 at the block edge.
    * - Net
      - Extracted wiring capacitance
    * - outp, outn
-     - 91 fF, 86 fF
+     - 119 fF, 105 fF
    * - tm, bm (main tails)
-     - 271 fF, 113 fF
+     - 275 fF, 138 fF
    * - tpe, tpe0, tpe1 (PE top tails)
-     - 107, 121, 179 fF
+     - 144, 162, 214 fF
    * - bpe, bpe0, bpe1 (PE bottom tails)
-     - 56, 80, 100 fF
+     - 111, 118, 131 fF
    * - dp, dn
-     - 14 fF each
+     - 11.7 fF each
    * - pe_p, pe_n and pe_pb, pe_nb
-     - 8 fF and 11 fF each
+     - 11.2 fF and 11.8 fF each
+   * - vctr, vcmfb
+     - 2056 fF, 136 fF
    * - whole block
-     - 3978 fF
+     - 6111 fF
 
-The schematic carried 8 fF on each tail node as an estimate. Most of the tail capacitance is the metal1 of the
-25 um drain stripes beside their source stripes, and it sits behind the on switch.
-
-Against the schematic runs of the previous version, the lane's eye heights, eye widths and energies move by at
-most 1.1 % and the trained codes are the same. The swing is the same within 0.2 mV, because the drawn devices
-have the schematic's sizes and the extraction adds capacitance and junction areas only. The figures that move
-by more than 5 % are listed here.
+The schematic carries 8 fF on each tail node as an estimate. Most of the tail capacitance is the metal1 of the
+drain stripes beside their source stripes, and it sits behind the on switch. The main arrays' drain stripes
+carry metal1 over their middle 60 % only, which cuts tm by 45 fF and leaves about 2 mV of average drop in the
+local interconnect at each finger's ends, which a C-only extraction does not show. The centre tap's wiring is
+mostly the NMOS capacitor's spine under the MIM rows (inferred from its place, not split out).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Schematic, tt / ss / ff
-     - Extracted driver, tt / ss / ff
+   * - Figure, tt unless stated
+     - Schematic
+     - Extracted driver
      - Cause
-   * - pad capacitance at 1 GHz, outp
-     - 307 / 270 / 248 fF
-     - 377 / 340 / 326 fF
-     - the wire of tm and bm behind the on switch and the output straps (extracted capacitances)
-   * - common-mode ripple, boost bench
-     - 14.0 / 14.7 / 24.3 mV
-     - 12.2 / 13.2 / 19.1 mV
-     - inferred, not probed: pe_pb and pe_nb carry 11 fF of wire against 8 fF on pe_p and pe_n, which holds
-       the top pulse switches back toward the bottom ones, and the tails carry more capacitance
-   * - pulse start after the main edge
-     - 24 / 35 / 19 ps
-     - 28 / 38 / 20.5 ps
-     - inferred, not probed: dp and dn carry 14 fF and the pulse gates 8 to 11 fF of wire, which the schematic
-       left out, so the switch gates cross later
-   * - pre-driver crossing skew
-     - 0.5 / 5.7 / 1.7 ps
-     - 0.9 / 5.3 / 1.9 ps
-     - the same wire on dp and dn; the skew stays under 6 ps
-   * - shortest pulse, largest step over the mean step
-     - 79 / 109 / 59 ps, 1.38 / 1.38 / 1.32
-     - 76 / 106 / 57 ps, 1.43 / 1.42 / 1.38
-     - the pulse gates' wire (the step rose to 1.55 before the gate ports moved onto their trunks)
+   * - pad capacitance at 1 GHz, outp and outn
+     - 379 and 283 fF
+     - 466 and 383 fF
+     - the tails' wire behind the on switch and the output straps (extracted capacitances)
+   * - common-mode ripple, boost bench, ff
+     - 25.8 mV at ff
+     - 19.2 mV at ff
+     - inferred, not probed: the wire on the pulse gates delays the pulse switches against the schematic
 
-The current delivered at the largest codes is now read from the driver's own supplies, and the schematic gives
-the same 94 % and 80 % at tt on that reading. The figures in this section come from the clean-clone run of
-``signoff run signoff/mertx.toml`` and ``signoff run signoff/tx_driver.toml``, except the schematic pad
-capacitance, which comes from ``signoff sim signoff/tx_driver.toml termination --schematic``.
+The figures in this section come from the clean-clone run of ``signoff run signoff/mertx.toml`` and
+``signoff run signoff/tx_driver.toml``, from ``make layout-current`` of the same run, and from the extraction
+that it wrote. The schematic figures come from ``signoff sim ... --schematic`` of the same version.
 
 Crossed corners
 ---------------
@@ -865,8 +944,7 @@ Open items
 start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
 mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
 still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple on
-the schematic. The common-mode loop's phase margin (25 to 34 degrees with the pads alone, 31 to 47 degrees
-with the long trace, against 60) and the top source's margin at ss (-16 mV against 50 mV) are open, because
-the centre-tap capacitance, compensation and switch width that meet them are not drawn yet. The decoupling
-cell and the enable ports of tx_driver, tx_cmfb and tx_bias are not built yet, so drv_en and bias_en reach no
-circuit.
+the schematic. The pad common mode takes about 5 us after drv_en to settle within 20 mV, against the
+sequencer's driver step of 2^8 cycles, because the compensation zero that holds the long trace's phase margin leaves a
+slow tail after each large common-mode step (see the design notes). The decoupling cell, the package and the
+wires between blocks are not built yet.

@@ -441,6 +441,12 @@ stage's output resistance, which moves the amplifier's second pole up, and it bo
 saturated amplifier asks for at most 1.5 times the nominal top current. The Miller capacitor takes about
 20,000 um2 of MIM.
 
+The enables put a select between vcmfb and every group of top source gates. Run once at the crossed corners,
+the loop gave 36.5 degrees at ss and -40 C with the pads alone. Split there, the select of the always-on main
+group had a pole near 1.3 MHz: a standard-threshold transmission gate passing vcmfb (about 1 V) is nearly off
+at that corner. The top selects are now lvt devices of 0.35 um length, 4 to 16 um wide, and the loop gives 71.4,
+71.6 and 69.5 degrees at tt, ss and ff, and 65.6 and 73.3 degrees at ss_cold and ff_hot, on the schematic.
+
 Power-down
 ----------
 
@@ -477,3 +483,44 @@ source at ss at the default code (V2). On the schematic at ss, PMOS main switche
 111 and 177 mV. 75 um is built, because each step up raised the boost bench's common-mode ripple at ff (25.5 and
 26.8 mV at 75 and 90 um on the schematic, with the selects and capacitors above). No width raised the current delivered at swing 7 (85.1, 85.6 and
 85.6 % at ss with 60, 90 and 120 um), because the bottom source leaves saturation first (-48 mV at swing 7).
+
+Driver redraw
+-------------
+
+layout/tx_driver.tcl was rewritten for the enables, the lvt selects, the 75 um PMOS switches, the MIM
+capacitors on gbm and gbp, the NMOS capacitor on vctr and two review items. The ports now lie on the block
+edge facing the block that drives them: the switch gates, codes, en and supplies on the north edge, where the
+pre-driver, pulse generator and logic sit, vbn, vcmfb and vctr on the west edge toward tx_bias and tx_cmfb,
+and outp and outn on the west and east edges toward the pads. The switch rows moved up to the north edge, so
+dp and dn carry 11.7 fF of extracted wire (14.1 fF before) and the pulse gates 11.2 to 11.8 fF (8.4 to
+10.9 fF). The NMOS capacitor sits under the MIM rows, 12 rows of 8 units with a metal1 spine for the gates.
+The block is 171.1 by 419.5 um.
+
+Every switch stripe and every trunk drop is sized from its average current at swing 7 and pe_i 3 at ss:
+5.8 mA of main tail and 6 mA of pulse tails, each taken as continuous, each switch conducting half the time,
+and each switch's current divided over its drain stripes and over its source stripes. Arrays and straps are
+drawn for 70 % of the kit's rating halved for 105 C. The script writes every array and strap it sizes, with
+its current, to build/layout/tx_driver.vias, and ``make layout-current`` counts the cuts inside each listed
+rectangle of the built GDS. The first drawing had one via2 cut a stripe and three via3 cuts a trunk drop
+(V3). The worst ratio is now 0.862 (via1 on xpen1's drain, whose 3.9 um finger holds no more cuts) and 0.694
+on the straps. Current that runs along a stripe's own metal1 and metal2 between the finger end and its via2
+column is not listed. It is estimated at most 0.86 of the rating, on the NMOS main switches' source stripes,
+and was not measured.
+
+The redraw first put the boost bench's common-mode ripple at ff at 20.09 mV on the extraction, against 20 and
+against 26.25 mV on the schematic. The pulse gates' wires had become nearly equal (11.2 fF on pe_p and pe_n,
+11.8 fF on pe_pb and pe_nb, where pe_p and pe_n carried 2.5 fF less before), which took away part of the few
+picoseconds by which pe_pb and pe_nb trail. The pulse generator's complement NMOS passes went from 6 to 5.5 um
+to restore it: the ripple at ff is 19.2 mV at 5.5 and 5.75 um, 19.6 mV at 5.25 um and 20.9 mV at 5 um, and the
+pulse step ratio stays at 1.45, 1.44 and 1.41 at tt, ss and ff. The cause is inferred from the wire
+capacitances and the trend of the sweep, and was not probed.
+
+Three layout attempts at the pad capacitance (tt, outp and outn at 1 GHz) started from 488.4 and 393.0 fF after
+the redraw: narrower tail trunks spread apart gave 485.5 and 386.0 fF, metal1 over the middle 60 % of the main
+arrays' drain stripes gave 476.0 and 381.9 fF (tm from 318 to 273 fF), and pad straps on metal5 beyond the
+output trunks gave 463.2 and 380.0 fF. All three are kept. The bare local-interconnect ends of those drain
+stripes drop about 2 mV on average across a tail finger (7 mV at the far end), which the C-only extraction does
+not show. The schematic alone gives 378.8 and 282.6 fF, because the 75 um PMOS switches that the source margin
+needs add about 70 fF against 60 um, so the 150 fF limit stays out of reach with this bridge and stands in
+signoff/pending.
+

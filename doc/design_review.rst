@@ -239,7 +239,8 @@ Review of the trained lane
 The trained lane and the drawn driver were read as a whole, and cases were run on copies of the project:
 loop-gain decks, operating points at ss, a bond-wire deck, a via count on the GDS and co-simulations of the
 firmware against the logic (V1 to V11). The revised plan was then read again and worked by hand (W1 to W5).
-Rows whose part is not built yet name the work that will build it.
+Rows whose part is not built yet name the work that will build it. The figures of V1, V2 and V6 come from
+the clean-clone run of signoff/mertx.toml that closed the driver work.
 
 .. list-table::
    :header-rows: 1
@@ -257,19 +258,18 @@ Rows whose part is not built yet name the work that will build it.
      - blocks vcm in use
      - The amplifier sets the crossover on chip, with at least 60 degrees at every corner on the long trace,
        the short trace and the pads alone, at swing 0, 3 and 7 and pe_i 0 and 3.
-     - ``cmloop`` bench (benches/cmloop.sp) at tt, ss and ff on the extracted driver. It prints the worst
-       margin and is not met yet: 29.9, 33.5 and 25.3 degrees, with the pads alone at swing 7. The
-       compensation that reaches 60 degrees needs the driver's enables and centre-tap capacitance, which are
-       not drawn yet (listed in signoff/pending).
+     - ``cmloop`` bench (benches/cmloop.sp), own row cm_phase_margin at tt, ss and ff on the extracted driver:
+       71.3, 71.6 and 69.3 degrees, worst with the pads alone at swing 7 and pe_i 3. The crossed corners gave
+       65.6 and 73.3 degrees on the schematic (ss_cold, ff_hot, run once outside CI).
    * - V2
      - At ss the main top source has Vsd 0.285 V against Vdsat 0.301 V at the default code, because the PMOS
        switch drops 0.42 V. The swing row passes only because the loop pulls vcmfb down.
      - degrades swing and output impedance at ss
      - PMOS main switches sized for Vsd - Vdsat of at least 50 mV on both sources at ss, at the default and
        trained codes.
-     - ``driver`` bench source margins from replica units at the driver's tail voltages. Not met yet: the top
-       source has -16 mV at ss at the default code on the extracted driver. The wider switch is not drawn yet
-       (listed in signoff/pending).
+     - ``driver`` bench, own row source_margin at ss, from replica units fed the driver's tail voltages: 59 mV
+       on the extracted driver with 75 um PMOS switches (-16 mV before). The current delivered at swing 7 stays
+       open (drive_at_largest_codes in signoff/pending).
    * - V3
      - Each switch stripe of the drawn driver reaches its track through one via2 cut, and each trunk drop
        through three via3 cuts. The NMOS drain cuts carry 0.95 mA at the default code, 2 to 6 times the
@@ -277,7 +277,10 @@ Rows whose part is not built yet name the work that will build it.
      - blocks reliability of the drawn driver
      - Via arrays sized from the per-cut ratings at swing 7 and pe_i 3 at ss, halved for 105 C, and counted
        on the built GDS.
-     - Not built yet (tx_driver for a real chip: a current-density check on the GDS).
+     - ``make layout-current`` in CI: scripts/via_current.py counts the cuts of the built GDS inside every array
+       that the layout script lists (732 arrays, 58 straps) and fails above the rating. Worst ratios 0.862
+       (cuts) and 0.694 (straps). The fault stripe_via_one_cut draws every stripe with one via2 cut and is
+       caught.
    * - V4
      - Every block runs from an ideal supply. With 1 nH on each driver rail the boost bench shows 330 mV pp on
        the rail and 90 mV of pad common mode at tt.
@@ -290,14 +293,16 @@ Rows whose part is not built yet name the work that will build it.
      - degrades the pulse rows
      - Wire estimates on every net between blocks from a stated floorplan, and driver ports on the block edge
        facing their source.
-     - Not built yet (the driver's ports: tx_driver for a real chip; the wires: the lane in its package).
+     - The drawn driver's ports are on its edge, facing the pre-driver, pulse generator and logic (north),
+       tx_bias and tx_cmfb (west) and the pads (west and east); LVS and the pulse and boost rows hold on its
+       extraction. The wires between blocks are not built yet (the lane in its package).
    * - V6
      - drv_en and bias_en drive nothing, so a lane that times out keeps transmitting and drawing about 7 mW.
      - blocks power-down in silicon
      - Enable ports on tx_driver, tx_bias and tx_cmfb, driven by the sequencer's drv_en and bias_en.
-     - The logic's half is built: drv_en and bias_en come from the sequencer alone (``logic`` bench,
-       register_read_back writes CTRL 0xFF and both stay low). The enable ports are not built yet
-       (tx_driver for a real chip: power-down).
+     - Enable ports on tx_driver, tx_bias and tx_cmfb. The lane and model decks, which hold no logic, tie
+       drv_en and bias_en high as the sequencer leaves them once ready. ``power`` bench at tt, ss and ff: own row powerdown_current (0.13, 1.91 and 0.005 uA with the pads
+       at 0 V). The power-up row is open (powerup_settle in signoff/pending).
    * - V7
      - A failed calibration set fail and sat but left done at 0. The firmware waited for done, reported a
        time-out after about 2.3 M cycles and lost the name of the saturated trim. Its test fake returned done
@@ -359,8 +364,9 @@ Rows whose part is not built yet name the work that will build it.
      - degrades the loop fix
      - The load range is stated in the tx_cmfb row, and the crossover sits below every load's pole and
        resonance.
-     - ``cmloop`` bench, which loads the loop with the long trace open at the far end for common mode, the
-       short trace and the pads alone. Not met yet (see V1).
+     - ``cmloop`` bench: the long trace open at the far end for common mode, the short trace and the pads alone
+       (see V1). The crossover sits at 0.24 to 0.31 MHz on the long trace and 4.1 to 5.2 MHz with the pads
+       alone, below the long trace's quarter-wave resonance near 16 MHz.
    * - W4
      - With done on every finish, a saturated trim could step the sequencer to ready with the driver on, and
        an abort could end in ready with untrimmed phases.
