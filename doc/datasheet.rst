@@ -136,7 +136,8 @@ bias_en drives en on tx_bias and tx_cmfb, and drv_en drives en on tx_driver. Wit
 group of the driver is off (each code is gated by en in the driver, and the always-on groups have selects of
 their own), the pulse tails are held at the centre tap, and the centre tap is pulled to vss, so both pads rest
 at 0 V. With bias_en low, vbn is pulled to vss and the amplifier's output is parked at vdd. The reference
-current is then sunk at vbn, about 0.1 V, and the chip's reference generator turns it off where it can.
+current, if the chip keeps it flowing, is then sunk to vss through vbn at about 0.1 V and is not counted in the
+supply current below.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +167,9 @@ current is then sunk at vbn, about 0.1 V, and the chip's reference generator tur
      - 4.87 us, long trace
      - extracted driver, power
 
-The 100 uA limit is the leakage of the off devices at 105 C: the crossed ff corner at 105 C and 1.71 V
-draws 79 uA on the schematic (where it flows was not split out). The power bench powers the lane
-down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pad common mode on the long trace, the
+The 100 uA limit is the leakage of the off devices at 105 C. The crossed ff corner at 105 C and 1.71 V
+draws 79 uA on the schematic (where it flows was not split out). The power bench powers the driver, amplifier
+and bias down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pad common mode on the long trace, the
 short trace and the pads alone for 6.9 us after drv_en. The common mode settles in about five times the
 driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
 reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
@@ -196,7 +197,7 @@ resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the z
      - 19,900 um2
    * - zero resistor, tx_cmfb
      - 43 kohm poly
-     - 225 um2 of body, drawn as a meander
+     - 225 um2 of body (tx_cmfb is not drawn)
    * - centre-tap MIM, tx_driver
      - 20 pF, 12 units of 29 um
      - 10,100 um2

@@ -411,8 +411,10 @@ committed, and this bench does not reproduce them.
 
 Splitting the loop at tt showed why. With the long trace the output common mode is a pole near 48 kHz (about
 5.3 kohm of source resistance on 620 pF). The amplifier's zero recovered phase only from about 200 kHz, and its
-second pole sat near 8 MHz, where the pads-alone loop crossed. The loop now crosses below every load's pole and
-resonance with the schematic changes below, each tried on copies of the cells at swing 7 and pe_i 3:
+second pole sat near 8 MHz, where the pads-alone loop crossed. With the schematic changes below, each tried on
+copies of the cells at swing 7 and pe_i 3, the loop crosses well below the long trace's quarter-wave resonance
+(16 MHz) and the short trace's (77 MHz), and with the pads alone the centre tap's own capacitance sets the
+crossover below the amplifier's second pole:
 
 .. list-table::
    :header-rows: 1
@@ -480,9 +482,10 @@ Source margins
 The driver bench reads each main source's Vsd - Vdsat from replica units fed the driver's tail voltages,
 because the extraction does not name the drawn units. The previous extracted driver gave -16 mV on the top
 source at ss at the default code (V2). On the schematic at ss, PMOS main switches of 75, 90 and 120 um give 59,
-111 and 177 mV. 75 um is built, because each step up raised the boost bench's common-mode ripple at ff (25.5 and
-26.8 mV at 75 and 90 um on the schematic, with the selects and capacitors above). No width raised the current delivered at swing 7 (85.1, 85.6 and
-85.6 % at ss with 60, 90 and 120 um), because the bottom source leaves saturation first (-48 mV at swing 7).
+111 and 177 mV. 75 um is built, because each step up raised the boost bench's common-mode ripple at ff (25.5
+and 26.8 mV at 75 and 90 um on the schematic, with the selects and capacitors above). No width raised the
+current delivered at swing 7 (85.1, 85.6 and 85.6 % at ss with 60, 90 and 120 um), because the bottom source
+leaves saturation first (-48 mV at swing 7).
 
 Driver redraw
 -------------
