@@ -527,3 +527,11 @@ not show. The schematic alone gives 378.8 and 282.6 fF, because the 75 um PMOS s
 needs add about 70 fF against 60 um, so the 150 fF limit stays out of reach with this bridge and stands in
 signoff/pending.
 
+The first cmloop deck started its worst-case vectors from ngspice's vector(n), which holds 0 to n-1, so a
+load with no unity-gain crossing printed a margin of 1000 degrees and a pe_i of 4 as if measured. The stand-in
+test found it. The vectors now start from constants, and a load with no crossing stops the deck with an error.
+
+The current check on the GDS was first written as a signoff command bench, and signoff refused it because a
+command bench must read its extracted netlist, which the check has no use for. It runs instead as
+``make layout-current`` in ``make check``, and its planted fault in signoff/tx_driver.toml calls that target.
+
