@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gearbox fw layout layout-current layout-png channel regs test signoff check lane-tt lane-ss lane-ff plots clean
+.PHONY: all venv gearbox fw layout layout-current layout-png floorplan channel regs test signoff check lane-tt lane-ss lane-ff plots clean
 
 all: venv gearbox fw layout
 
@@ -55,6 +55,10 @@ layout-current: $(BUILD)/layout/tx_driver.gds
 
 layout-png: layout venv
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/tx_driver.gds doc/layout_tx_driver.png
+
+# wire estimates between blocks and the floorplan plot are committed, so rerun this after editing the floorplan
+floorplan: venv
+	$(PYTHON) model/mertx/floorplan.py --spice benches/wires.spice --plot doc/floorplan.png
 
 channel: venv
 	$(PYTHON) model/mertx/channel.py --out benches/channel --plot doc/channel_loss.png

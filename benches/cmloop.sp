@@ -5,6 +5,7 @@ mertx common-mode loop gain, broken at the amplifier input, on the long trace, t
 .include ../cells/tx_driver.spice
 .include ../cells/tx_pad.spice
 .include channel/trace_long.spice
+.include wires.spice
 .include channel/trace_short.spice
 
 vsup vdd 0 {vdd}
@@ -39,6 +40,12 @@ xcmfb sense vcmref vbn en vcmfb vdd vss tx_cmfb
 xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 en vbn vcmfb outp outn vctr vdd vss tx_driver
 xpadp outp vdd vss tx_pad
 xpadn outn vdd vss tx_pad
+* wires between blocks
+cw_vbn vbn vss {cw_vbn}
+cw_vcmfb vcmfb vss {cw_vcmfb}
+cw_vctr vctr vss {cw_vctr}
+cw_outp outp vss {cw_outp}
+cw_outn outn vss {cw_outn}
 lbreak vctr sense 1g
 cinj sense inj 1
 vinj inj vss dc 0 ac 1

@@ -5,6 +5,7 @@ driver, bias and common-mode amplifier into the long trace
 .include ../cells/tx_driver.spice
 .include ../cells/tx_pad.spice
 .include channel/trace_long.spice
+.include wires.spice
 
 * default codes: swing 3, pe_i 1
 .param bs0=1 bs1=1 bs2=0 bi0=1 bi1=0
@@ -63,6 +64,12 @@ xreptop rtop vcmfb rsup rsup sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7
 xrepbot rbot vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpadp outp vdd 0 tx_pad
 xpadn outn vdd 0 tx_pad
+* wires between blocks
+cw_vbn vbn 0 {cw_vbn}
+cw_vcmfb vcmfb 0 {cw_vcmfb}
+cw_vctr vctr 0 {cw_vctr}
+cw_outp outp 0 {cw_outp}
+cw_outn outn 0 {cw_outn}
 
 * long trace and far-end load
 xtrace outp outn farp farn trace_long

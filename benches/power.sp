@@ -5,6 +5,7 @@ mertx driver, bias and common-mode amplifier powered down, then powered up, on e
 .include ../cells/tx_driver.spice
 .include ../cells/tx_pad.spice
 .include channel/trace_long.spice
+.include wires.spice
 .include channel/trace_short.spice
 
 * each lane has its own supply, so its current reads alone
@@ -43,6 +44,12 @@ xcmfb vctr vcmref vbn ben vcmfb vdd vss tx_cmfb
 xdrv dp dn pe_p pe_n pe_pb pe_nb s0 s1 s2 i0 i1 den vbn vcmfb outp outn vctr vdd vss tx_driver
 xpadp outp vdd vss tx_pad
 xpadn outn vdd vss tx_pad
+* wires between blocks
+cw_vbn vbn vss {cw_vbn}
+cw_vcmfb vcmfb vss {cw_vcmfb}
+cw_vctr vctr vss {cw_vctr}
+cw_outp outp vss {cw_outp}
+cw_outn outn vss {cw_outn}
 .ends lane
 
 * long trace

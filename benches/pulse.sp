@@ -1,5 +1,7 @@
 mertx pulse generator, pulse width over the duration codes
 
+.include wires.spice
+
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
@@ -30,6 +32,15 @@ xbias iref vdd vbn vdd vss tx_bias
 xcmfb vctr vcmref vbn vdd vcmfb vdd vss tx_cmfb
 xdrv dp dn pe_p pe_n pe_pb pe_nb vdd vdd vss vdd vdd vdd vbn vcmfb outp outn vctr vdd vss tx_driver
 rterm outp outn 100
+
+* routes between blocks
+cw_y y 0 {cw_y}
+cw_dp dp 0 {cw_dp}
+cw_dn dn 0 {cw_dn}
+cw_pe_p pe_p 0 {cw_pe_p}
+cw_pe_n pe_n 0 {cw_pe_n}
+cw_pe_pb pe_pb 0 {cw_pe_pb}
+cw_pe_nb pe_nb 0 {cw_pe_nb}
 
 * duration code, set per run
 vcode0 code0 0 0

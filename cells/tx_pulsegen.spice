@@ -69,8 +69,10 @@ xmtp1ns p1_n sel1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 xmtp1p p1 p2 p1_p vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmtp1ps p1_p sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * tap driver for codes 1 to 7, code 0 passes the predriver edge straight in
-xmep0n dp sel0 tap_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmep0p dp sel0_b tap_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the code 0 pass is held at 2.75 um, so code 0 ends later and its step to code 1 stays near the
+* mean with the wires between blocks (1.49 times the mean at tt with 3 um)
+xmep0n dp sel0 tap_p vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xmep0p dp sel0_b tap_p vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xmtp0n tap_p p1 tap_p_n vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 xmtp0ns tap_p_n sel0_b vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 xmtp0p tap_p p1 tap_p_p vdd sky130_fd_pr__pfet_01v8 w=9.75 l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08
@@ -91,9 +93,9 @@ xmtn1n n1 n2 n1_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.17 ad=0.87 as=0.87 pd=6.58
 xmtn1ns n1_n sel1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmtn1p n1 n2 n1_p vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.17 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmtn1ps n1_p sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* tap driver for codes 1 to 7, code 0 passes the predriver edge straight in
-xmen0n dn sel0 tap_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmen0p dn sel0_b tap_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tap driver for codes 1 to 7, code 0 passes the predriver edge straight in, sized as for tap_p
+xmen0n dn sel0 tap_n vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xmen0p dn sel0_b tap_n vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xmtn0n tap_n n1 tap_n_n vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 xmtn0ns tap_n_n sel0_b vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 xmtn0p tap_n n1 tap_n_p vdd sky130_fd_pr__pfet_01v8 w=9.75 l=0.15 ad=2.827 as=2.827 pd=20.08 ps=20.08

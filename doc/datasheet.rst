@@ -174,6 +174,149 @@ short trace and the pads alone for 6.9 us after drv_en. The common mode settles 
 driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
 reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
 
+Floorplan
+---------
+
+The lane occupies 925 x 600 um with its bond pads on the north die edge. tx_driver sits between the two pads,
+with outp on its west edge and outn on its east edge 20 um from them, and its gate, code and supply ports on
+its north edge. The pre-driver, pulse generator, 4:1 mux, 8:4 mux and the five clock buffers fill the strip
+between the driver's north edge and the die edge, so dp, dn and the four pulse gates run straight down into the
+driver. tx_cmfb and tx_bias sit west of the driver, level with its vbn, vcmfb and vctr ports, and tx_phdet east
+of it under outn's pad. The four tx_decap instances fill the east side. Only tx_driver is drawn, and every
+other outline is an estimate from its device area at about 40 % density, or for tx_decap from its MIM array.
+
+.. image:: floorplan.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - x, y (um)
+     - Width x height (um)
+   * - xdrv
+     - tx_driver (drawn)
+     - 200, 100
+     - 171.1 x 419.5
+   * - xpadp, xpadn
+     - tx_pad
+     - 100, 440 and 391, 440
+     - 80 x 120
+   * - xpre
+     - tx_predrv
+     - 302, 526
+     - 28 x 30
+   * - xpg
+     - tx_pulsegen
+     - 286, 562
+     - 60 x 34
+   * - xm4
+     - tx_mux4
+     - 262, 526
+     - 30 x 30
+   * - xm84
+     - tx_mux84
+     - 232, 574
+     - 28 x 22
+   * - xcb0..xcb3, xcbc
+     - tx_clkbuf
+     - 202 and 232, 526 to 574
+     - 28 x 22
+   * - xgb
+     - tx_gearbox
+     - 30, 470
+     - 50 x 50
+   * - xcm
+     - tx_cmfb
+     - 30, 240
+     - 160 x 170
+   * - xbias
+     - tx_bias
+     - 120, 160
+     - 70 x 70
+   * - xpd
+     - tx_phdet
+     - 391, 365
+     - 70 x 70
+   * - xdecdrv, xdecpre, xdecclk, xdecdig
+     - tx_decap
+     - 475, 100; 475, 440; 700, 440; 700, 270
+     - 220 x 130
+
+Each net between blocks carries a wire capacitance to the ground under its route of 0.1 fF per um of routed
+length, in the lane deck and in every block bench that holds both of its ends (boost, pulse, driver, cmloop,
+power, phase and the link model's characterisation). The routes are Manhattan polylines in
+layout/floorplan.toml, which also holds the drawn driver's pin positions (a test checks them against the port
+labels of the built GDS). ``make floorplan`` writes benches/wires.spice and the plot above from it. Lines of a
+matched group (the eight phase lines p0..p3 and pb0..pb3, and the four clock pins) each carry the longest
+member's length. Wire resistance is not modelled. The static code lines reach the blocks from the register
+block west of the lane and are tied to a rail at the block pins in the decks, so their routes are listed but
+carry no capacitor there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Route
+     - Length (um)
+     - cw (fF)
+   * - dp, dn
+     - pre-driver to the driver's gates, the pulse generator and tx_phdet
+     - 187.9
+     - 18.8
+   * - pe_p, pe_n, pe_pb, pe_nb
+     - pulse generator to the driver's pulse gates
+     - 42.9
+     - 4.3
+   * - y
+     - 4:1 mux to pre-driver
+     - 10.0
+     - 1.0
+   * - p0..p3, pb0..pb3
+     - clock buffers to the 4:1 mux, matched
+     - 58.0
+     - 5.8
+   * - q0..q3
+     - 8:4 mux to 4:1 mux
+     - 46.0
+     - 4.6
+   * - b0..b7
+     - gearbox to 8:4 mux
+     - 237.0
+     - 23.7
+   * - c250
+     - clk250 buffer to the 8:4 mux and the gearbox
+     - 214.0
+     - 21.4
+   * - ph0..ph3, clk250
+     - lane pins to the clock buffers
+     - 253.0, 202.0
+     - 25.3, 20.2
+   * - vbn
+     - tx_bias to the driver and tx_cmfb
+     - 229.5
+     - 23.0
+   * - vcmfb, vctr
+     - tx_cmfb to the driver's west edge
+     - 15.5
+     - 1.6
+   * - outp, outn
+     - driver to its pad
+     - 20.5, 20.4
+     - 2.1, 2.0
+   * - iref, vcmref
+     - lane pins to tx_bias and tx_cmfb
+     - 120.0, 30.0
+     - 12.0, 3.0
+   * - cmp_clk, cmp_out
+     - tx_phdet to the lane's south edge
+     - 365.0
+     - 36.5
+   * - drv_en, bias_en
+     - register block to the driver, and to tx_bias and tx_cmfb
+     - 304.3, 160.0
+     - 30.4, 16.0
+
 Common-mode loop
 ----------------
 

@@ -535,3 +535,26 @@ The current check on the GDS was first written as a signoff command bench, and s
 command bench must read its extracted netlist, which the check has no use for. It runs instead as
 ``make layout-current`` in ``make check``, and its planted fault in signoff/tx_driver.toml calls that target.
 
+
+Package and decoupling
+----------------------
+
+The boost bench first gave each of the four on-chip rails (vdd_drv, vss_drv, vdd_pre, vss_pre) its own pin of
+1 nH and 0.1 ohm, with one tx_decap across each rail pair. The rail pairs rang only 5 to 20 mV pp, but the pad
+common mode moved 64.9, 55.7 and 116.5 mV pp at tt, ss and ff on the extracted driver (12.4, 13.5 and 19.2 mV
+without the package). Probed at tt, the pad common mode followed vss_drv against the board (75 mV pp), and 0 V
+ammeters in dp, dn and the pulse gates showed about 70 fC crossing from the driver's domain into the
+pre-driver's at each rising edge, 87 % of it through pe_pb and pe_nb, which drive 60 um of PMOS. That charge
+returned through both domains' bond wires, and nothing on chip closed its loop. A doubled tx_decap changed
+nothing (65.4 mV), and 34 fF balance capacitors on pe_p and pe_n made it worse (85.8 mV). Joining the two
+grounds on chip without a strap gave 13.7, 12.2 and 19.5 mV, a third tx_decap from vdd_pre to vss_drv gave
+17.1, 14.4 and 18.9 mV, and joining both grounds and both supplies gave 13.0, 10.7 and 17.8 mV. The driver and
+pre-driver grounds are now one net on chip, each keeping its own pin, joined by a 0.1 ohm strap (about 30 um of
+wide metal4 between the pre-driver and the driver's north edge), and the supplies stay apart so that each
+current can be read. The boost bench then gives 13.8, 12.2 and 19.6 mV. At ff and pe_i 3 the ripple was 19.2 mV
+without the package, so the package adds little once the grounds are joined.
+
+The first lane with the package decoupled only the driver and pre-driver rails. vdd_clk and vdd_dig, each
+behind 1 nH with nothing but the blocks' own capacitance, rang 195 and 138 mV pp at tt, and the transient took
+755 CPU seconds against 533 s without the package. With a tx_decap on each of them the two rails move 5 to 9 mV
+pp and the run takes 488 s.

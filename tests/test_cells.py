@@ -26,6 +26,7 @@ PORTS = {
     "tx_cmfb": ["vctr", "vcmref", "vbn", "en", "vcmfb"],
     "tx_bias": ["iref", "en", "vbn"],
     "tx_pad": ["pad"],
+    "tx_decap": [],
 }
 
 KIT_DEVICE = re.compile(r"^sky130_fd_(pr|sc_hd)__\w+$")

@@ -62,9 +62,9 @@ def test_codes_become_ties():
     setup = lane.LaneSetup(codes=lane.Codes(swing=3, pe_i=2, pe_dur=4, trims=(32, 0, 63, 1)))
     text = lane.deck(setup, "h", "n", "c", 10e-9, "d")
     driver = re.search(r"^xdrv .*$", text, flags=re.M).group(0).split()
-    assert driver[7:12] == ["vdd_drv_n", "vdd_drv_n", "0", "0", "vdd_drv_n"]
+    assert driver[7:12] == ["vdd_drv_n", "vdd_drv_n", "vss_drv", "vss_drv", "vdd_drv_n"]
     pulse = re.search(r"^xpg .*$", text, flags=re.M).group(0).split()
-    assert pulse[3:7] == ["0", "0", "vdd_pre_n", "vdd_pre_n"]
+    assert pulse[3:7] == ["vss_pre", "vss_pre", "vdd_pre_n", "vdd_pre_n"]
     trims = [re.search(rf"^xcb{k} .*$", text, flags=re.M).group(0).split()[2:8] for k in range(4)]
     assert trims[0] == ["0"] * 5 + ["vdd_clk_n"]
     assert trims[1] == ["0"] * 6
@@ -145,3 +145,41 @@ def test_pad_diode_models_are_those_of_the_pad_cell():
         cell = re.search(rf"^{instance} \S+ \S+ (\S+) ", pad, flags=re.M).group(1)
         body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", kit, flags=re.M | re.S).group(0)
         assert re.search(rf"^D{cell} \S+ \S+ {model} ", body, flags=re.M), (cell, model)
+
+
+def test_every_pin_reaches_the_board_through_its_bond_wire():
+    text = lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "d").splitlines()
+    for supply in lane.SUPPLIES:
+        assert f"{supply} {supply}_board 0 {{vdd}}" in text
+        assert f"rbond_{supply} {supply}_board {supply}_pin 0.1" in text
+        assert f"lbond_{supply} {supply}_pin {supply}_n 1e-09" in text
+    for ground in ("vss_drv", "vss_pre"):
+        assert f"rbond_{ground} 0 {ground}_pin 0.1" in text
+        assert f"lbond_{ground} {ground}_pin {ground} 1e-09" in text
+    assert "rstrap vss_pre vss_drv 0.1" in text
+    assert "xdecdrv vdd_drv_n vss_drv tx_decap" in text
+    assert "xdecpre vdd_pre_n vss_pre tx_decap" in text
+    assert "xdecclk vdd_clk_n 0 tx_decap" in text
+    assert "xdecdig vdd_dig_n 0 tx_decap" in text
+
+
+def test_driver_and_predriver_sit_on_their_own_grounds():
+    text = lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "d")
+    for instance, ground in (("xdrv", "vss_drv"), ("xcm", "vss_drv"), ("xbias", "vss_drv"), ("xpadp", "vss_drv"),
+                             ("xpadn", "vss_drv"), ("xpre", "vss_pre"), ("xpg", "vss_pre"), ("xm4", "0")):
+        words = re.search(rf"^{instance} .*$", text, flags=re.M).group(0).split()
+        assert words[-2] == ground, instance
+
+
+def test_without_package_the_rails_are_the_sources():
+    text = lane.deck(lane.LaneSetup(package=False), "h", "n", "c", 10e-9, "d").splitlines()
+    assert "vdd_drv vdd_drv_n 0 {vdd}" in text
+    assert "vtie_vss_drv vss_drv 0 0" in text
+    assert not [line for line in text if line.startswith(("lbond", "xdec"))]
+
+
+def test_lane_saves_the_rails_it_reports():
+    lines = control_lines(lane.deck(lane.LaneSetup(), "h", "n", "c", 10e-9, "lane.dat"))
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    for node in lane.rail_nodes():
+        assert f"v({node})" in saved

@@ -31,7 +31,8 @@ def standin(**values):
 
 def run_deck(directory, cells):
     title, body = DECK.read_text().split("\n", 1)
-    body = re.sub(r"^\.include .*\n", "", body, flags=re.M)
+    body = re.sub(r"^\.include (?!wires\.spice).*\n", "", body, flags=re.M)
+    body = body.replace(".include wires.spice", f".include {ROOT / 'benches' / 'wires.spice'}")
     (directory / "cells.spice").write_text(cells)
     return run_ngspice(directory, f"{title}\n.param vdd={VDD}\n.include cells.spice\n{body}")
 

@@ -70,6 +70,22 @@ def lane_figures(data, setup, vdd, trace_delay):
     return eye, energy
 
 
+def lane_supply_noise(data, setup, trace_delay):
+    """On-chip droop of each rail (V peak to peak) and far-end crossing spread (s) over the compared bits."""
+    time = data["time"]
+    start, stop = setup.settle, setup.settle + setup.compare_bits * lane.UI
+    droop = {}
+    for supply in lane.SUPPLIES:
+        rail = data[f"v({supply}_n)"]
+        ground = lane.GROUNDS[supply]
+        if ground != "0":
+            rail = rail - data[f"v({ground})"]
+        droop[supply] = measure.peak_to_peak(time, rail, start, stop)
+    far = data["v(farp)"] - data["v(farn)"]
+    spread = measure.crossing_spread(time, far, lane.UI, setup.settle + trace_delay, setup.compare_bits)
+    return droop, spread
+
+
 def lane_codes(arguments, environment, work):
     """Codes for the lane: trained on the model at this corner, or given on the command line."""
     if arguments.codes == "given":
@@ -106,7 +122,8 @@ def lane_command(arguments):
 
     standins = tuple(name for name in arguments.standin.split(",") if name) if arguments.standin else ()
     codes, model = lane_codes(arguments, environment, work)
-    setup = lane.LaneSetup(trace=arguments.trace, codes=codes, standins=standins)
+    setup = lane.LaneSetup(trace=arguments.trace, codes=codes, standins=standins,
+                           package=not arguments.no_package, wires=not arguments.no_wires)
     trace_delay = channel.trace_delay(arguments.trace)
     netlist = environment["SIGNOFF_NETLIST"]
     if standins:
@@ -125,6 +142,7 @@ def lane_command(arguments):
     data = spiceio.read_wrdata(work / "lane.dat")
     eye, energy = lane_figures(data, setup, vdd, trace_delay)
     total, split = energy
+    droop, spread = lane_supply_noise(data, setup, trace_delay)
 
     print(f"codes ({arguments.codes}): swing {codes.swing}, pe_en {codes.pe_en}, pe_i {codes.pe_i}, "
           f"pe_dur {codes.pe_dur}, trims {' '.join(str(t) for t in codes.trims)}")
@@ -132,6 +150,9 @@ def lane_command(arguments):
     print(f"bits_compared = {eye.bits_compared}")
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.eye_width_ui:.3f}")
+    print(f"far_ddj_ps = {spread * 1e12:.2f}")
+    for supply, value in droop.items():
+        print(f"droop_{supply}_mvpp = {value * 1e3:.1f}")
     print(f"energy_pj_per_bit = {total * 1e12:.3f}")
     for supply, value in split.items():
         print(f"energy_{supply}_pj = {value * 1e12:.3f}")
@@ -149,6 +170,10 @@ def lane_command(arguments):
     )
     if standins:
         print(f"note: stand-ins in this run: {', '.join(standins)}; not a transistor lane")
+    if not setup.package:
+        print("note: no package and no decoupling in this run; not the lane as built")
+    if not setup.wires:
+        print("note: no wires between blocks in this run; not the lane as built")
     print(f"cpu seconds at {environment['SIGNOFF_CORNER']}: transistor lane {lane_cpu:.1f}")
     return 0
 
@@ -360,6 +385,10 @@ def main(argv=None):
     lane_parser.add_argument("--pe-i", type=int, default=defaults.pe_i)
     lane_parser.add_argument("--pe-dur", type=int, default=defaults.pe_dur)
     lane_parser.add_argument("--trim", type=int, nargs=4, default=list(defaults.trims))
+    lane_parser.add_argument("--no-package", action="store_true",
+                             help="ideal supplies on chip, no bond wires or decoupling, for comparison")
+    lane_parser.add_argument("--no-wires", action="store_true",
+                             help="no wire capacitance between blocks, for comparison")
     lane_parser.set_defaults(run=lane_command)
     commands.add_parser("training").set_defaults(run=training_command)
     commands.add_parser("phase").set_defaults(run=phase_command)

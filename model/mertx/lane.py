@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mertx import floorplan
 from mertx.prbs import prbs7
 
 UI = 500e-12
@@ -19,6 +20,36 @@ BLOCKS = (
 )
 
 SUPPLIES = ("vdd_clk", "vdd_dig", "vdd_pre", "vdd_drv", "vdd_ref")
+
+# on-chip ground of each supply; the driver and the pre-driver have ground pins of their own,
+# the other blocks sit on the core ground, which the deck takes as the board's
+GROUNDS = {"vdd_clk": "0", "vdd_dig": "0", "vdd_pre": "vss_pre", "vdd_drv": "vss_drv", "vdd_ref": "0"}
+GROUND_PINS = ("vss_pre", "vss_drv")
+BOND_HENRY = 1e-9
+BOND_OHM = 0.1
+# the two grounds are one net on chip, joined by about 30 um of wide metal4 between the pre-driver and
+# the driver; apart, the gate charge that crosses between them bounced the pad common mode 65 to 117 mV
+GROUND_STRAP_OHM = 0.1
+DECOUPLED = {"xdecdrv": "vdd_drv", "xdecpre": "vdd_pre", "xdecclk": "vdd_clk", "xdecdig": "vdd_dig"}
+
+# deck node and local ground of each net between blocks that the lane holds; the static code lines
+# are tied at the block pins here, so their routes carry no capacitor
+WIRED = {
+    "ph0": ("ph0_in", "0"), "ph1": ("ph1_in", "0"), "ph2": ("ph2_in", "0"), "ph3": ("ph3_in", "0"),
+    "clk250": ("clk250_in", "0"), "c250": ("c250", "0"),
+    **{f"p{k}": (f"p{k}", "0") for k in range(4)},
+    **{f"pb{k}": (f"pb{k}", "0") for k in range(4)},
+    **{f"b{k}": (f"b{k}", "0") for k in range(8)},
+    **{f"q{k}": (f"q{k}", "0") for k in range(4)},
+    "y": ("y", "0"),
+    "dp": ("dp", "vss_pre"), "dn": ("dn", "vss_pre"),
+    "pe_p": ("pe_p", "vss_pre"), "pe_n": ("pe_n", "vss_pre"),
+    "pe_pb": ("pe_pb", "vss_pre"), "pe_nb": ("pe_nb", "vss_pre"),
+    "vbn": ("vbn", "vss_drv"), "vcmfb": ("vcmfb", "vss_drv"), "vctr": ("vctr", "vss_drv"),
+    "outp": ("padp", "vss_drv"), "outn": ("padn", "vss_drv"),
+    "iref": ("iref", "vss_drv"), "vcmref": ("vcmref", "vss_drv"),
+    "drv_en": ("drv_en", "0"), "bias_en": ("bias_en", "0"),
+}
 
 PADS = ("xpadp", "xpadn")
 PAD_DIODE_MODELS = ("xesdn:ndiode", "xesdp:pdiode")
@@ -51,6 +82,8 @@ class LaneSetup:
     settle: float = 25e-9
     compare_bits: int = 127
     standins: tuple = ()
+    package: bool = True
+    wires: bool = True
 
     @property
     def clk250_first(self):
@@ -89,8 +122,8 @@ def without_cells(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
-def _tie(bit, rail):
-    return rail if bit else "0"
+def _tie(bit, rail, ground="0"):
+    return rail if bit else ground
 
 
 def _code_bits(value, width):
@@ -143,7 +176,40 @@ def word_events(setup):
     return words, sync
 
 
-def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_dir=None):
+def rail_nodes():
+    """On-chip supply and ground nodes whose droop the lane reports."""
+    nodes = [f"{supply}_n" for supply in SUPPLIES]
+    return nodes + [ground for ground in GROUND_PINS]
+
+
+def supply_lines(setup):
+    """Board sources, and the bond wire and lead of every supply and ground pin."""
+    lines = ["* supplies on the board"]
+    for supply in SUPPLIES:
+        board = f"{supply}_board" if setup.package else f"{supply}_n"
+        lines.append(f"{supply} {board} 0 {{vdd}}")
+    if not setup.package:
+        lines += [f"vtie_{ground} {ground} 0 0" for ground in GROUND_PINS]
+        return lines
+    lines.append(f"* package, {BOND_HENRY * 1e9:g} nH and {BOND_OHM:g} ohm a pin")
+    for supply in SUPPLIES:
+        lines.append(f"rbond_{supply} {supply}_board {supply}_pin {BOND_OHM:g}")
+        lines.append(f"lbond_{supply} {supply}_pin {supply}_n {BOND_HENRY:g}")
+    for ground in GROUND_PINS:
+        lines.append(f"rbond_{ground} 0 {ground}_pin {BOND_OHM:g}")
+        lines.append(f"lbond_{ground} {ground}_pin {ground} {BOND_HENRY:g}")
+    lines.append(f"rstrap {' '.join(GROUND_PINS)} {GROUND_STRAP_OHM:g}")
+    return lines
+
+
+def wire_lines(plan):
+    lines = ["* wires between blocks, from the floorplan"]
+    for net, (node, ground) in WIRED.items():
+        lines.append(f"cw_{net} {node} {ground} {plan.capacitance(net) * 1e15:.2f}f")
+    return lines
+
+
+def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_dir=None, plan=None):
     """The whole lane as ngspice text."""
     setup.codes.check()
     if setup.trace not in ("long", "short"):
@@ -162,10 +228,9 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     lines.append(f".include {channel_file}")
     lines.append("")
 
-    lines.append("* supplies")
-    for supply in SUPPLIES:
-        lines.append(f"{supply} {supply}_n 0 {{vdd}}")
+    lines += supply_lines(setup)
     clk, dig, pre, drv, ref = (f"{s}_n" for s in SUPPLIES)
+    gpre, gdrv = GROUNDS["vdd_pre"], GROUNDS["vdd_drv"]
     lines.append("")
 
     lines.append("* clocks at the pins")
@@ -213,17 +278,26 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
     lines.append(f"xgb {word_pins} c250 rst_n wsync {byte_pins} {dig} 0 tx_gearbox")
     lines.append(f"xm84 {byte_pins} c250 {nibble} {dig} 0 tx_mux84")
     lines.append(f"xm4 {nibble} {phases} {phases_b} y {dig} 0 tx_mux4")
-    lines.append(f"xpre y dp dn {pre} 0 tx_predrv")
-    duration = " ".join(_tie(b, pre) for b in _code_bits(codes.pe_dur, 3))
-    lines.append(f"xpg dp dn {duration} {_tie(codes.pe_en, pre)} pe_p pe_n pe_pb pe_nb {pre} 0 tx_pulsegen")
-    swing = " ".join(_tie(b, drv) for b in _code_bits(codes.swing, 3))
-    current = " ".join(_tie(b, drv) for b in _code_bits(codes.pe_i, 2))
-    lines.append(f"xdrv dp dn pe_p pe_n pe_pb pe_nb {swing} {current} drv_en vbn vcmfb padp padn vctr {drv} 0 tx_driver")
-    lines.append(f"xcm vctr vcmref vbn bias_en vcmfb {drv} 0 tx_cmfb")
-    lines.append(f"xbias iref bias_en vbn {drv} 0 tx_bias")
-    lines.append(f"xpadp padp {drv} 0 tx_pad")
-    lines.append(f"xpadn padn {drv} 0 tx_pad")
+    lines.append(f"xpre y dp dn {pre} {gpre} tx_predrv")
+    duration = " ".join(_tie(b, pre, gpre) for b in _code_bits(codes.pe_dur, 3))
+    lines.append(f"xpg dp dn {duration} {_tie(codes.pe_en, pre, gpre)} pe_p pe_n pe_pb pe_nb {pre} {gpre} tx_pulsegen")
+    swing = " ".join(_tie(b, drv, gdrv) for b in _code_bits(codes.swing, 3))
+    current = " ".join(_tie(b, drv, gdrv) for b in _code_bits(codes.pe_i, 2))
+    lines.append(f"xdrv dp dn pe_p pe_n pe_pb pe_nb {swing} {current} drv_en vbn vcmfb padp padn vctr {drv} {gdrv} tx_driver")
+    lines.append(f"xcm vctr vcmref vbn bias_en vcmfb {drv} {gdrv} tx_cmfb")
+    lines.append(f"xbias iref bias_en vbn {drv} {gdrv} tx_bias")
+    lines.append(f"xpadp padp {drv} {gdrv} tx_pad")
+    lines.append(f"xpadn padn {drv} {gdrv} tx_pad")
     lines.append("")
+
+    if setup.package:
+        lines.append("* on-chip decoupling")
+        for instance, supply in DECOUPLED.items():
+            lines.append(f"{instance} {supply}_n {GROUNDS[supply]} tx_decap")
+        lines.append("")
+    if setup.wires:
+        lines += wire_lines(plan or floorplan.load())
+        lines.append("")
 
     lines.append("* trace and far-end load")
     lines.append(f"xtrace padp padn farp farn trace_{setup.trace}")
@@ -234,7 +308,8 @@ def deck(setup, header, netlist, channel_file, trace_delay, data_file, standin_d
 
     stop = setup.stop_time(trace_delay)
     supplies = " ".join(f"i({s})" for s in SUPPLIES)
-    vectors = f"v(farp) v(farn) v(padp) v(padn) v(y) v(dp) {supplies}"
+    rails = " ".join(f"v({node})" for node in rail_nodes())
+    vectors = f"v(farp) v(farn) v(padp) v(padn) v(y) v(dp) {supplies} {rails}"
     lines += [
         # gear and a 20 ps step ceiling: trapezoidal steps ring on the switch nodes and cost
         # twice the Newton iterations, with no change to a 500 ps eye

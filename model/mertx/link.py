@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from mertx import channel, measure, spiceio, stateye
+from mertx import channel, floorplan, measure, spiceio, stateye
 from mertx.lane import UI, Codes, pad_diode_series_off
 from mertx.prbs import prbs7
 
@@ -130,6 +130,17 @@ BLOCK_INSTANCES = [
     "xpadn padn vdd_drv 0 tx_pad",
 ]
 
+# deck node of each net between the blocks above
+WIRED = {"y": "y", "dp": "dp", "dn": "dn", "pe_p": "pe_p", "pe_n": "pe_n", "pe_pb": "pe_pb", "pe_nb": "pe_nb",
+         "vbn": "vbn", "vcmfb": "vcmfb", "vctr": "vctr", "outp": "padp", "outn": "padn"}
+
+
+def block_lines():
+    plan = floorplan.load()
+    lines = BLOCK_INSTANCES + ["", "* wires between blocks, from the floorplan"]
+    lines += [f"cw_{net} {node} 0 {plan.capacitance(net) * 1e15:.2f}f" for net, node in WIRED.items()]
+    return lines
+
 
 def supplies_and_references():
     lines = ["* one supply for each block, so that each current can be read"]
@@ -162,7 +173,7 @@ def characterisation_deck(header, netlist, vdd, reference):
     lines += data_input([(RISE_AT, 1), (FALL_AT, 0)], rail)
     lines.append("* codes, set by the control section")
     lines += [f"v{pin} {pin} 0 0" for pin in CODE_PINS]
-    lines += [""] + BLOCK_INSTANCES + [
+    lines += [""] + block_lines() + [
         "",
         "* the trace's own impedance as load, and the test current of the ac run",
         f"rload padp padn {LOAD_OHM:g}",
@@ -742,7 +753,7 @@ def check_deck(header, netlist, vdd, codes, trace_file, trace_name, data_file, p
     lines.append("* codes")
     values = _bits(codes.swing, 3) + _bits(codes.pe_i, 2) + _bits(codes.pe_dur, 3) + [codes.pe_en]
     lines += [f"v{pin} {pin} 0 {rail if bit else 0}" for pin, bit in zip(CODE_PINS, values)]
-    lines += [""] + BLOCK_INSTANCES + [
+    lines += [""] + block_lines() + [
         "",
         "* trace and far-end load",
         f"xtrace padp padn farp farn trace_{trace_name}",

@@ -243,6 +243,49 @@ def energy_per_bit(t, currents, vdd, t_start, n_bits, ui):
     return Energy(per_bit=float(sum(split.values())), split=split)
 
 
+def peak_to_peak(t, v, t_start, t_stop):
+    """Peak-to-peak of v between t_start and t_stop, with the window ends interpolated."""
+    t, v = _waveform(t, v)
+    t_start = _finite(t_start, "t_start")
+    t_stop = _finite(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"window ends at {t_stop:.6g} s, not after its start {t_start:.6g} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(
+            f"window {t_start:.6g} to {t_stop:.6g} s lies outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > t_start) & (t < t_stop)
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return float(values.max() - values.min())
+
+
+def crossing_spread(t, v, ui, t_start, n_bits, least=8):
+    """Peak-to-peak spread of the zero crossings of v over n_bits UIs from t_start, in seconds.
+
+    Each crossing time is interpolated between samples and folded onto one UI around the circular
+    mean of all crossings, so a spread that straddles the fold is still measured whole."""
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_start = _finite(t_start, "t_start")
+    n_bits = _bit_count(n_bits, MIN_BITS)
+    t_stop = t_start + n_bits * ui
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(
+            f"window {t_start:.6g} to {t_stop:.6g} s lies outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+
+    inside = np.flatnonzero((t[:-1] >= t_start) & (t[1:] <= t_stop))
+    above = v > THRESHOLD
+    edges = inside[above[inside] != above[inside + 1]]
+    if edges.size < least:
+        raise MeasureError(f"{edges.size} zero crossings in the window, needs at least {least}")
+    v0, v1 = v[edges], v[edges + 1]
+    times = t[edges] + (THRESHOLD - v0) / (v1 - v0) * (t[edges + 1] - t[edges])
+
+    angles = 2 * np.pi * ((times - t_start) % ui) / ui
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    offsets = np.angle(np.exp(1j * (angles - mean))) * ui / (2 * np.pi)
+    return float(offsets.max() - offsets.min())
+
+
 def plot_eye(t, v, result, ui, t_first, n_bits, path, title=None):
     """Eye diagram PNG, folded at one UI and spanning two, with the threshold and centre phase marked."""
     t, v = _waveform(t, v)

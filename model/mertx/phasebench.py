@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from mertx import spiceio
+from mertx import floorplan, spiceio
 from mertx.measure import MeasureError
 from mertx.phase import CODES, PHASES, REFERENCE_CODE, PhaseModel
 from mertx.prbs import prbs7
@@ -25,6 +25,8 @@ STROBE_EDGE = 62.5e-12
 # a 20 ps ceiling moves single edges by up to 2 ps and 5 ps holds them to 0.1 ps, which trim steps
 # of about 2 ps need; the unit intervals are judged against 20 ps
 FINE_STEP = 5e-12
+# a serial run at a 20 ps ceiling took only 16 % fewer Newton iterations and moved the lane UIs by up
+# to 1.4 ps, since most iterations fall on the edges and just after the clock breakpoints
 SERIAL_STEP = 10e-12
 TRIM_EDGE = 50e-12
 TRIM_CHANGE = 0.7e-9
@@ -134,6 +136,15 @@ def vector_text(values):
     return "[ " + " ".join(f"{value:.9g}" for value in values) + " ]"
 
 
+# deck node of each net between blocks that the bench holds
+WIRED = {
+    **{f"ph{k}": f"ph{k}_in" for k in range(PHASES)}, "clk250": "clk250_in", "c250": "c250",
+    **{f"p{k}": f"p{k}" for k in range(PHASES)}, **{f"pb{k}": f"pb{k}" for k in range(PHASES)},
+    **{f"b{k}": f"b{k}" for k in range(8)}, **{f"q{k}": f"q{k}" for k in range(4)},
+    "y": "y", "dp": "dp", "dn": "dn", "cmp_clk": "cmp_clk",
+}
+
+
 def deck(header, netlist, vdd, timing):
     """The phase bench circuit; clocks, bytes, trims and strobe are set from the session."""
     lines = ["mertx phase bench", f".include {header}", f".include {netlist}", ""]
@@ -189,8 +200,8 @@ def deck(header, netlist, vdd, timing):
     lines.append("vout out 0 0.9")
     lines.append("vbottom bottom 0 0.45")
     for gate, name in (("dp", "p"), ("dn", "n")):
-        lines.append(f"xswp{name} out {gate} top top sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 "
-                     "ad=8.7 as=11.6 pd=61.74 ps=82.32")
+        lines.append(f"xswp{name} out {gate} top top sky130_fd_pr__pfet_01v8 w=75 l=0.15 nf=6 "
+                     "ad=10.875 as=14.5 pd=76.95 ps=102.6")
         lines.append(f"xswn{name} out {gate} bottom 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 "
                      "ad=3.48 as=5.22 pd=25.16 ps=37.74")
     lines.append("* pulse generator input stage")
@@ -201,13 +212,10 @@ def deck(header, netlist, vdd, timing):
                      "ad=1.16 as=1.16 pd=8.58 ps=8.58")
     lines.append("")
 
-    lines.append("* routes between blocks, 100 um for clocks and q, 30 um for y")
-    for k in range(PHASES):
-        lines.append(f"cw_p{k} p{k} 0 10f")
-        lines.append(f"cw_pb{k} pb{k} 0 10f")
-        lines.append(f"cw_q{k} q{k} 0 10f")
-    lines.append("cw_c250 c250 0 10f")
-    lines.append("cw_y y 0 3f")
+    lines.append("* wires between blocks, from the floorplan")
+    plan = floorplan.load()
+    for net, node in WIRED.items():
+        lines.append(f"cw_{net} {node} 0 {plan.capacitance(net) * 1e15:.2f}f")
     lines.append("")
 
     lines.append("* phase detector and its strobe")

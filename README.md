@@ -104,9 +104,9 @@ the pending list.
 | `cells/` | one SPICE subcircuit per block |
 | `rtl/` | mertx_logic and the register table |
 | `fw/` | training firmware and the generated register header |
-| `benches/` | ngspice decks of the driver, common-mode loop, power-down, termination, pulse, boost and serial benches, the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
-| `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), logic runner, firmware wrapper, measurements, PRBS |
-| `layout/` | the Magic Tcl script that draws tx_driver |
+| `benches/` | ngspice decks of the driver, common-mode loop, power-down, termination, pulse, boost and serial benches, the wire estimates between blocks (`wires.spice`, written by `make floorplan`), the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
+| `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), the floorplan's wire estimates, logic runner, firmware wrapper, measurements, PRBS |
+| `layout/` | the Magic Tcl script that draws tx_driver, and the lane's floorplan (block outlines and the routes between blocks) |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and report script for mertx_logic |
 | `scripts/` | gearbox synthesis and netlist writer, register generator, the extraction's finger merge, the layout's current check, the layout plot |
 | `signoff/` | the signoff configurations of the lane and of the drawn driver, the locked limits and the pending list |
