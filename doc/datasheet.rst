@@ -55,6 +55,13 @@ Ports
    * - outp, outn
      - out
      - pad pair, 200 fF of pad and ESD each
+   * - vdd_drv, vdd_pre, vdd_clk, vdd_dig, vdd_ref
+     - supply
+     - 1.8 V, a pin each: driver, amplifier, bias and pads; pre-driver and pulse generator; clock buffers;
+       gearbox and muxes; reference
+   * - vss_drv, vss_pre
+     - ground
+     - a pin each beside vdd_drv and vdd_pre, one net on chip; the other blocks use the core ground
 
 Inside the lane, mertx_logic drives b0..b7 into tx_mux84, the codes into the driver, pulse generator and
 clock buffers, drv_en into tx_driver's en and bias_en into the en of tx_bias and tx_cmfb, and cmp_clk into
@@ -162,9 +169,9 @@ supply current below.
      - extracted driver, power
    * - pad common mode within 20 mV after drv_en, worst load
      - at most 1024 ns (own, open)
-     - 5.58 us, long trace
-     - 5.56 us, long trace
-     - 4.87 us, long trace
+     - 5.59 us, long trace
+     - 5.48 us, long trace
+     - 4.88 us, long trace
      - extracted driver, power
 
 The 100 uA limit is the leakage of the off devices at 105 C. The crossed ff corner at 105 C and 1.71 V
@@ -173,6 +180,164 @@ and bias down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pa
 short trace and the pads alone for 6.9 us after drv_en. The common mode settles in about five times the
 driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
 reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
+
+Supply, package and decoupling
+------------------------------
+
+Each supply that the lane measures has its own pin: vdd_drv (driver, common-mode amplifier, bias and pads),
+vdd_pre (pre-driver and pulse generator), vdd_clk (the five clock buffers), vdd_dig (gearbox, 8:4 mux and 4:1
+mux) and vdd_ref (reference current). The driver and the pre-driver each have a ground pin beside theirs
+(vss_drv and vss_pre), and the two grounds are one net on chip, joined by a 0.1 ohm strap of wide metal4
+between the pre-driver and the driver's north edge. The clock buffers, logic and reference sit on the core
+ground, which the benches take as the board's. Every pin reaches the board through 1 nH and 0.1 ohm of bond
+wire and lead, in the boost and lane benches, and the lane reads each supply's current at its board source, so
+the energy per bit includes what the package and the decoupling lose. The signal pads go straight to the trace.
+
+One tx_decap sits across each supply and its ground: vdd_drv, vdd_pre, vdd_clk and vdd_dig. A quarter of its
+capacitance is direct MIM and the rest is MOS gate behind a damping resistor, so the rail's resonance with its
+bond wires stays damped. An undamped 100 pF on 2 nH would ring near 356 MHz with a Q near 22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device and size
+     - Value at tt
+   * - direct
+     - sky130_fd_pr__cap_mim_m3_1, 28 units of 30 x 30 um over the MOS array
+     - 50.9 pF
+   * - damped
+     - sky130_fd_pr__nfet_01v8 gate, 180 units of W 10 um, L 10 um
+     - 141.8 pF
+   * - damping resistor
+     - sky130_fd_pr__res_generic_po, 5 in parallel, w 23 um, l 10 um
+     - 4.2 ohm
+
+The cell is estimated at about 28,000 um2 (the MIM array of 7 by 4 units, about 217 x 124 um, over the MOS
+array, with the resistor beside it), so the four instances take about 0.11 mm2. It is not drawn. The kit's MOS
+model leaves out the channel resistance of the 10 um gates (about 1.5 ohm at tt by hand) and the resistor's head
+contacts (about a third more), and Q stays at 2 or less from about 2.5 to 12 ohm of total damping, which
+covers both.
+
+The boost bench reads the rails' impedance on chip with the package (AC, each rail pair driven alone), the ring
+of each rail pair and the bounce of each on-chip ground against the board in the 2 ns after each edge, and the
+same at swing 3 and pe_i 3 over a 48-bit PRBS7 burst, where the ring stops at 1.2 to 1.6 times that of a lone
+edge and does not build up. Figures are from the clean-clone run of ``signoff run signoff/mertx.toml`` (boost
+bench, extracted driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - driver rail resonance, peak impedance, frequency and Q
+     - Q at most 2 (own)
+     - 4.34 ohm, 325 MHz, 0.46
+     - 4.73 ohm, 539 MHz, 0.83
+     - 4.32 ohm, 293 MHz, 0.47
+   * - pre-driver rail resonance, peak impedance, frequency and Q
+     - Q at most 2 (own)
+     - 4.38 ohm, 486 MHz, 0.69
+     - 4.82 ohm, 545 MHz, 0.85
+     - 4.35 ohm, 296 MHz, 0.47
+   * - driver and pre-driver rail ring, worst pe_i
+     - 
+     - 21.3 and 16.5 mV pp
+     - 21.5 and 15.1 mV pp
+     - 20.7 and 18.1 mV pp
+   * - joined ground against the board, worst pe_i
+     - 
+     - 15.0 mV pp
+     - 11.8 mV pp
+     - 19.0 mV pp
+   * - PRBS7 burst at pe_i 3, driver and pre-driver rail ring
+     - 
+     - 28.1 and 25.0 mV pp
+     - 25.5 and 24.0 mV pp
+     - 28.5 and 25.8 mV pp
+   * - PRBS7 burst at pe_i 3, pad common mode over the burst
+     - 
+     - 70.4 mV pp
+     - 72.6 mV pp
+     - 32.4 mV pp
+
+The burst's common mode is read over the whole 25 ns, not in the 2 ns after each edge that the cm_ripple row
+judges, and it includes the slow common-mode loop's response to the pattern. Its cause was not probed.
+
+The figures below moved when the package, the decoupling and the wires came in. The "without" columns come from
+this version's cells with the benches as they were before (boost and pulse decks of the previous commit, and
+``bench.py lane --no-package --no-wires`` with the same trained codes), run once outside CI; the "with" columns
+are the clean-clone run. Every lane figure is from 127 bits simulated on the extracted driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt without / with
+     - ss without / with
+     - ff without / with
+     - Bench
+   * - common-mode ripple at the pads, worst pe_i (at most 20 mV)
+     - 12.4 / 14.0 mV
+     - 13.5 / 12.1 mV
+     - 19.1 / 19.5 mV
+     - boost
+   * - boost at pe_i 3 (at least 5 dB)
+     - 8.05 / 7.95 dB
+     - 6.72 / 6.60 dB
+     - 9.39 / 9.30 dB
+     - boost
+   * - boost step over pe_i 0 (at least 3 dB)
+     - 4.64 / 4.58 dB
+     - 4.10 / 4.03 dB
+     - 5.29 / 5.20 dB
+     - boost
+   * - driver rail current at idle, read at the board
+     - 3.66 / 3.97 mA
+     - 3.59 / 3.89 mA
+     - 3.70 / 4.00 mA
+     - boost
+   * - pulse step ratio (at most 1.5)
+     - 1.386 / 1.427
+     - 1.378 / 1.411
+     - 1.343 / 1.390
+     - pulse
+   * - pulse start after the main edge (at most 20 ps at ss and ff)
+     - 28.7 / 31.0 ps
+     - 39.1 / 40.7 ps
+     - 21.2 / 23.0 ps
+     - pulse
+   * - pre-driver crossing skew (at most 10 ps)
+     - 1.29 / 1.88 ps
+     - 4.89 / 4.48 ps
+     - 2.23 / 2.85 ps
+     - pulse
+   * - far-end eye height
+     - 112.9 / 112.0 mV
+     - 132.2 / 130.3 mV
+     - 106.1 / 106.2 mV
+     - lane
+   * - far-end eye width
+     - 0.860 / 0.864 UI
+     - 0.880 / 0.880 UI
+     - 0.860 / 0.860 UI
+     - lane
+   * - far-end data-dependent jitter, zero crossings peak to peak
+     - 69.8 / 67.9 ps
+     - 58.8 / 61.1 ps
+     - 69.7 / 70.9 ps
+     - lane
+   * - energy per bit
+     - 5.91 / 6.02 pJ/bit
+     - 5.48 / 5.58 pJ/bit
+     - 6.49 / 6.64 pJ/bit
+     - lane
+
+The driver rail's idle current at the board includes the common-mode amplifier (about 0.3 mA), which the old
+bench fed from another supply.
 
 Floorplan
 ---------
@@ -599,9 +764,13 @@ Results
 
 The lane bench trains at its corner on the model (block runs, the logic in Icarus and the firmware), then runs
 PRBS7 from the word inputs through pads and the long trace with every data-path block as transistors and the
-trained long-trace codes. It compares 127 bits, one PRBS7 period, after alignment by correlation. A run this
+trained long-trace codes, in the package with the decoupling and the wires between blocks (see Supply, package
+and decoupling, and Floorplan). It compares 127 bits, one PRBS7 period, after alignment by correlation. A run this
 short proves no low error rate, and ngspice's devices add no noise in a transient. The eye threshold is 0 V. Eye
 height is the inner opening at the best phase and eye width is the span of phases at which every bit is right.
+The data-dependent jitter is the peak-to-peak spread of the far-end zero crossings over the compared bits,
+folded onto one UI, and each rail's droop is the peak-to-peak of that rail against its ground on chip over the
+same bits.
 The figures in this section and under Block figures come from one run of ``signoff run signoff/mertx.toml``
 by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples that each row names.
 
@@ -634,37 +803,49 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - extracted driver, lane
    * - far-end eye height
      - at least 60 mV
-     - 113.0 mV
-     - 132.6 mV
-     - 106.3 mV
+     - 112.0 mV
+     - 130.3 mV
+     - 106.2 mV
      - extracted driver, lane
    * - far-end eye width
      - at least 0.5 UI (stretch 0.6)
-     - 0.860 UI
+     - 0.864 UI
      - 0.880 UI
      - 0.860 UI
      - extracted driver, lane
-   * - energy per bit
+   * - far-end data-dependent jitter, zero crossings peak to peak
+     - 
+     - 67.9 ps
+     - 61.1 ps
+     - 70.9 ps
+     - extracted driver, lane
+   * - on-chip rail droop, vdd_drv, vdd_pre, vdd_clk and vdd_dig against their grounds
+     - 
+     - 23.9, 24.3, 6.3, 9.3 mV pp
+     - 24.7, 23.3, 5.0, 8.3 mV pp
+     - 26.4, 26.9, 7.8, 10.3 mV pp
+     - extracted driver, lane
+   * - energy per bit, supplies read at the board
      - at most 18 pJ/bit at tt (stretch 10)
-     - 5.92 pJ/bit
-     - 5.48 pJ/bit
-     - 6.49 pJ/bit
+     - 6.02 pJ/bit
+     - 5.58 pJ/bit
+     - 6.64 pJ/bit
      - extracted driver, lane
    * - model eye height, same bits
      - 
-     - 109.5 mV
-     - 126.6 mV
+     - 109.4 mV
+     - 126.2 mV
      - 104.1 mV
      - model, lane
    * - model against transistor eye height
      - at most 20 %
-     - 3.11 %
-     - 4.49 %
-     - 2.06 %
+     - 2.31 %
+     - 3.16 %
+     - 1.97 %
      - model and extracted driver, lane
    * - short-trace saving
      - at least 1 %
-     - 31.7 %
+     - 31.6 %
      - 31.9 %
      - 33.7 %
      - model, training
@@ -735,9 +916,9 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, termination
    * - shortest pulse (code 0)
      - at most 150 ps (own: 95 at tt, 140 at ss)
-     - 74.4 ps
-     - 105.4 ps
-     - 55.2 ps
+     - 76.6 ps
+     - 108.9 ps
+     - 56.1 ps
      - extracted driver, pulse
    * - longest pulse (code 7)
      - at least 300 ps (own: 440 to 560 at tt, 315 at ff)
@@ -747,46 +928,58 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, pulse
    * - largest step over the mean step
      - at most 1.5 (own)
-     - 1.45
-     - 1.44
+     - 1.43
      - 1.41
+     - 1.39
      - extracted driver, pulse
    * - pre-driver crossing skew
      - at most 10 ps (own)
-     - 1.3 ps
-     - 4.9 ps
-     - 2.2 ps
+     - 1.9 ps
+     - 4.5 ps
+     - 2.9 ps
+     - extracted driver, pulse
+   * - pre-driver edges at the switch gates, dp and dn, 20 to 80 % rise and fall
+     - at most 80 ps at ss
+     - 44 / 34 and 45 / 35 ps
+     - 54 / 45 and 55 / 46 ps
+     - 36 / 25 and 36 / 26 ps
      - extracted driver, pulse
    * - pulse start after the main edge
-     - 20 ps at ss and ff (open)
-     - 28.7 ps
-     - 39.1 ps
-     - 21.2 ps
+     - at most 20 ps at ss and ff (own, open)
+     - 31.0 ps
+     - 40.7 ps
+     - 23.0 ps
      - extracted driver, pulse
-   * - boost at swing 3, pe_i 0 / 1 / 2 / 3
+   * - boost at swing 3, pe_i 0 / 3
      - at least 5 dB at pe_i 3
-     - 3.4 / 5.2 / 6.7 / 8.0 dB
-     - 2.6 / 4.2 / 5.6 / 6.7 dB
-     - 4.1 / 6.2 / 7.9 / 9.4 dB
+     - 3.4 / 7.9 dB
+     - 2.6 / 6.6 dB
+     - 4.1 / 9.3 dB
      - extracted driver, boost
    * - boost step, pe_i 3 over pe_i 0
      - at least 3 dB (own)
-     - 4.63 dB
-     - 4.10 dB
-     - 5.29 dB
+     - 4.58 dB
+     - 4.03 dB
+     - 5.20 dB
      - extracted driver, boost
    * - common-mode ripple at the pads, worst pe_i
      - at most 20 mV pp (own)
-     - 12.4 mV
-     - 13.5 mV
-     - 19.2 mV
+     - 14.0 mV
+     - 12.1 mV
+     - 19.5 mV
      - extracted driver, boost
-   * - driver idle current, every pe_i
+   * - driver rail current at the board at idle (driver, amplifier, bias), every pe_i
      - 
-     - 3.66 mA
-     - 3.59 mA
-     - 3.70 mA
+     - 3.97 mA
+     - 3.89 mA
+     - 4.00 mA
      - extracted driver, boost
+   * - least Vsd - Vdsat of the main sources over both edge windows, with the package, swing 3, pe_i 0 to 3
+     - at least 50 mV at ss (own, open)
+     - 22.8 mV
+     - -86.2 mV
+     - 180.6 mV
+     - extracted driver, boost, replica units
    * - common-mode loop phase margin, worst of long trace, short trace and pads alone, swing 0, 3 and 7,
        pe_i 0 and 3
      - at least 60 degrees (own)
@@ -814,9 +1007,9 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, driver, replica units
    * - pads and tails at pe_i 3, swing 3 (highest pad, lowest pad, highest top tail, lowest bottom tail)
      - within 0 V and vdd
-     - 1.144, 0.656, 1.500, 0.272 V
-     - 1.129, 0.672, 1.501, 0.214 V
-     - 1.158, 0.640, 1.495, 0.387 V
+     - 1.144, 0.660, 1.514, 0.266 V
+     - 1.128, 0.676, 1.513, 0.207 V
+     - 1.161, 0.647, 1.507, 0.378 V
      - extracted driver, boost
    * - current delivered at swing 7 and pe_i 3 (main, pulse)
      - at least 95 % (open)
@@ -826,15 +1019,15 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, driver
    * - UI error after the loop, worst UI
      - at most 20 ps
-     - 5.3 to 11.5 ps
-     - 15.5 to 18.2 ps
-     - 10.2 to 14.8 ps
+     - 4.6 to 10.5 ps
+     - 15.8 to 18.2 ps
+     - 9.4 to 13.7 ps
      - schematic, phase
    * - phase spacing error after the loop
      - 
-     - 2.6 to 5.7 ps
-     - 3.2 to 7.1 ps
-     - 2.4 to 4.6 ps
+     - 3.0 to 5.5 ps
+     - 4.4 to 7.1 ps
+     - 2.2 to 4.6 ps
      - schematic, phase
    * - serial errors, three skew cases and trim extremes
      - 0 (own)
@@ -852,7 +1045,7 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - within 10 mV, 3 sigma (own)
      - -3.16 to 3.63 mV
      - -3.16 to 3.63 mV
-     - -3.16 to 3.63 mV
+     - -3.16 to 3.71 mV
      - schematic, phase
    * - RC ripple at the comparator
      - at most 0.1 mV (own)
@@ -862,9 +1055,9 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - schematic, phase
    * - trim step
      - 1.4 to 3.5 ps (open)
-     - 0.41 to 1.56 (least), 4.11 to 4.61 (largest) ps
-     - -0.18 to 1.84 (least), 4.62 to 5.03 (largest) ps
-     - 0.73 to 1.54 (least), 3.43 to 4.43 (largest) ps
+     - 0.46 to 1.61 (least), 4.19 to 4.63 (largest) ps
+     - -0.11 to 1.85 (least), 4.58 to 5.02 (largest) ps
+     - 0.70 to 1.48 (least), 3.37 to 4.44 (largest) ps
      - schematic, phase
    * - trim reach below and above code 32, least
      - at least 40 ps (own)
@@ -874,15 +1067,15 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - schematic, phase
    * - clk250 buffer duty error
      - at most 20 ps (open)
-     - 3 to 28 ps
-     - 1 to 23 ps
-     - 22 to 40 ps
+     - 5 to 30 ps
+     - 1 to 22 ps
+     - 24 to 42 ps
      - schematic, phase
    * - phase buffer cko to ckob skew
      - at most 5 ps (open)
-     - 5.2 to 6.0 ps
-     - 4.7 to 7.5 ps
-     - 4.1 to 4.5 ps
+     - 6.6 to 7.3 ps
+     - 4.2 to 6.9 ps
+     - 5.2 to 5.6 ps
      - schematic, phase
 
 Layout
@@ -1081,14 +1274,60 @@ q0 settles 81 ps before p0 rises at either TRIM2. The lane at both crossed corne
 corner and carries PRBS7 with no error. The pulse step, the pre-driver skew and the common-mode ripple at
 ss_cold are listed in ``signoff/pending``.
 
+The pulse and boost benches were run again at both crossed corners with the package, the decoupling, the wires
+between blocks and this version's pulse generator, on the extracted driver, once outside CI
+(``signoff sim benches/crossed/crossed.toml boost pulse --corner C``). The lane was not run again there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - shortest and longest pulse
+     - at most 150 ps, at least 300 ps
+     - 68 and 668 ps
+     - 78 and 533 ps
+   * - largest pulse step over the mean step
+     - at most 1.5
+     - 1.72, missed
+     - 1.45
+   * - pre-driver crossing skew
+     - at most 10 ps
+     - 15.1 ps, missed
+     - 3.7 ps
+   * - pulse start after the main edge
+     - at most 20 ps
+     - 50.5 ps, missed
+     - 33.2 ps, missed
+   * - boost at pe_i 3, and its step over pe_i 0
+     - at least 5 dB, at least 3 dB
+     - 7.2 and 4.1 dB
+     - 7.2 and 4.1 dB
+   * - common-mode ripple, boost bench
+     - at most 20 mV pp
+     - 46.3 mV, missed
+     - 16.6 mV
+   * - Q of the driver and pre-driver rails
+     - at most 2
+     - 0.47 and 0.47
+     - 0.83 and 0.85
+   * - least Vsd - Vdsat of the main sources with the package
+     - at least 50 mV
+     - -60.4 mV, missed
+     - -50.4 mV, missed
+
 Open items
 ----------
 
 ``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The pulse
 start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
 mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
-still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple on
-the schematic. The pad common mode takes about 5 us after drv_en to settle within 20 mV, against the
-sequencer's driver step of 2^8 cycles, because the compensation zero that holds the long trace's phase margin leaves a
-slow tail after each large common-mode step (see the design notes). The decoupling cell, the package and the
-wires between blocks are not built yet.
+still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple.
+With the package, the main sources leave saturation for about 43 ps at every edge while dp and dn cross, and at
+ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
+takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
+because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
+common-mode step. CI takes about 40 minutes and 230 CPU minutes on 8 cores, against an aim of 30 minutes and
+about 200 CPU minutes.

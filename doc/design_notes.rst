@@ -4,8 +4,8 @@ Design notes
 Each note records a failure met while the lane was built and trained, with its cause and the fix that went
 in.
 Every figure here is from a schematic netlist, run as ``signoff sim signoff/mertx.toml BENCH --corner C`` on
-the bench that the note names, at tt unless a corner is given, except under Drawn driver, whose runs simulate
-the extracted layout of tx_driver and say so. The channel impedances come from the ngspice
+the bench that the note names, at tt unless a corner is given, except where a note says that its runs simulate
+the extracted layout of tx_driver (Drawn driver and the notes after it). The channel impedances come from the ngspice
 AC run of ``tests/test_channel.py``, and the loop phase margins from an AC run outside the committed benches.
 
 Channel ladder impedance
@@ -287,6 +287,15 @@ found in nine halvings of 20 mV either side, on the same 78 uV grid as before an
 ripple is read from 4 to 9 ns, the three calibrations share one Icarus run, and each run saves only what it
 reads. A sample still costs about 5 CPU minutes.
 
+The bench was profiled again on sample 1 of a clean-clone run (418, 403 and 452 CPU seconds at tt, ss and ff).
+The five PRBS streams take 66 % of a sample, the trim sweep 14 %, the idle rises 7 %, the ripple 5 %, the
+bisection 4 % and the calibration co-simulation 4 %, and inside a stream 73 % of the time is device evaluation
+(about 33,000 Newton iterations at 1.9 ms for 373 devices). On one 127-bit stream at tt, reltol 2e-3 or 3e-3
+with trtol 14 saved 3 to 7 % and moved a lane's mean UI by 0.15 to 0.19 ps, trapezoidal integration at a 20 ps
+ceiling saved 30 % and moved it by 1.5 ps, and a 40 ps ceiling saved 35 % with single edges off by up to 10 ps.
+Within 0.3 ps, about the bench's own accuracy and well under one trim step of 1.5 to 4.6 ps, the floor is about
+360 s a sample, and no setting was changed.
+
 
 Drawn driver
 ------------
@@ -557,4 +566,51 @@ without the package, so the package adds little once the grounds are joined.
 The first lane with the package decoupled only the driver and pre-driver rails. vdd_clk and vdd_dig, each
 behind 1 nH with nothing but the blocks' own capacitance, rang 195 and 138 mV pp at tt, and the transient took
 755 CPU seconds against 533 s without the package. With a tx_decap on each of them the two rails move 5 to 9 mV
-pp and the run takes 488 s.
+pp, and with the grounds joined as above the run takes 488 s.
+
+Pulse generator with wires
+--------------------------
+
+On the extracted driver, the wires from the floorplan (18.8 fF on dp and dn, 4.3 fF on each pulse gate, 1 fF
+on y) moved the pulse step ratio at tt from 1.452 to 1.494 against 1.5, and the pulse start from 28.7 to 31.0 ps. The largest step is
+code 0 to code 1, because code 1 adds the tap driver (77 ps at tt, probed) while each later stage adds 45 to 72
+ps. The code 0 entry passes went from 3/6 to 2.75/5.5 um, which ends code 0 about 5 ps later, and the ratio is
+1.43, 1.41 and 1.39 at tt, ss and ff.
+
+The pulse start stays 40.7 ps behind the main edge at ss (23.0 ps at ff) against 20 ps. Probed at ss, the pass
+NMOS that carries dp to pe_p delivers 0.7 mA while pe_p is below 0.4 V and nothing above 0.75 V, and the pass
+PMOS conducts only once dp is past about 0.8 V, so pe_p stalls at 0.5 to 0.8 V. Assist stacks from the rails
+on the pulse gates (31.3 ps at 20/8 um, with every pulse 64 ps longer), wider pass gates (33.1 ps, and 26.0 ps
+together with the assists, with code 7 past 560 ps at tt) and speed-up MIM capacitors (34.1 ps at 40 fF, with
+pe_p undershooting to -0.18 V) were tried and not kept. Any device whose gate is dp or dn is weak until that
+node is past mid-swing at ss, so the pulse needs an earlier edge from y or from the pre-driver's inner nodes,
+which needs a port that neither tx_pulsegen nor tx_predrv has today.
+
+At the crossed corner ss_cold the pre-driver's crossing skew is 15.1 ps and the step ratio 1.72. The final
+stage rises in 67 to 73 ps against 48 ps for the fall at -40 C. A 53 um final PMOS with a narrower true inverter
+brings the skew to 7.7 ps but raises the common-mode ripple at ff from 19.5 to 27.2 mV (8.1 to 17.1 mV at pe_i 0
+alone), and wider tap drivers alone take the ff ripple to 22.9 mV. The dp and dn crossing at ff sets that ripple
+(inferred from pe_i 0, where the pulse bridge barely contributes, and not probed at the pads), so a fix must move
+the -40 C crossing without moving the ff one. Both attempts were reverted.
+
+Source margins with droop
+-------------------------
+
+The boost bench reads the main sources' Vsd - Vdsat over both edge windows with the package, from replica
+units set to the least and the largest gate drive met in the windows (the Vdsat that ngspice saves during a
+transient did not follow the gate drive in the stand-in test). At ss it gives -92 mV on the extracted driver.
+Probed on the schematic, all four main switches are off together for about 43 ps while dp and dn pass mid-rail
+(each pair carries 0.05 mA at the crossing), so the sources push their current into the tails: tm rises about
+150 mV to 1.51 V and bm falls about 165 mV to 0.21 V, while Vdsat stays at 0.29 V. The tails recover with a time
+constant of about 125 ps, from about 0.9 pF on tm (inferred from the charge and the recovery slope). On the pulse
+plateau at ss and pe_i 3 the high pad rises 120 mV and the top source has -9 to -2 mV. A DC sweep shows that no
+single crossing point of dp and dn keeps both sources saturated: the top source needs the gates below 0.28 V and
+the bottom one above 1.43 V.
+
+Three attempts were made on the schematic and none is in the drawn driver. Doubled top units gave -80.9 mV
+(60 mV on the plateau) and cost the common-mode loop its margin at ss (38.8 degrees). Adding 3.6 pF on tm and 7.3
+pF on bm reached 50.2 mV, but the ripple rose to 22.6 and 35.0 mV at tt and ff and outn's drain capacitance to
+435 fF. Doubled NMOS switches with 3.6 pF on each tail reached 66.9 mV with 32 to 52 mV of ripple and 1.66 pF on
+outn, because the held tails no longer help the two bridges turn on together. A fourth run with both switch
+pairs a third wider met the plateau (50 and 113 mV at ss) but not the crossing (-55.1 mV). The row stands in
+signoff/pending.

@@ -240,7 +240,8 @@ The trained lane and the drawn driver were read as a whole, and cases were run o
 loop-gain decks, operating points at ss, a bond-wire deck, a via count on the GDS and co-simulations of the
 firmware against the logic (V1 to V11). The revised plan was then read again and worked by hand (W1 to W5).
 Rows whose part is not built yet name the work that will build it. The figures of V1, V2 and V6 come from
-the clean-clone run of signoff/mertx.toml that closed the driver work.
+the clean-clone run of signoff/mertx.toml that closed the driver work, and those of V4, V5, W1 and W2 from the
+clean-clone run that closed the package work, on the extracted driver unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +287,12 @@ the clean-clone run of signoff/mertx.toml that closed the driver work.
        the rail and 90 mV of pad common mode at tt.
      - blocks cm_ripple on a real package
      - A stated package in the boost and lane benches, and on-chip decoupling in a cell of its own.
-     - Not built yet (the lane in its package).
+     - ``boost`` and ``lane`` benches with every supply and the driver and pre-driver grounds behind 1 nH and
+       0.1 ohm, and one tx_decap on each rail. With separate grounds the pad common mode followed the driver
+       ground (64.9, 55.7 and 116.5 mV pp), so the two grounds are joined on chip. Own row cm_ripple on the
+       extracted driver: 14.0, 12.1 and 19.5 mV at tt, ss and ff. The lane carries 127 bits with no error at
+       every corner, with rail droops of 5 to 27 mV pp printed beside the eye. The crossed ss_cold corner gives
+       46.3 mV (open, crossed_ss_cold_cm_ripple in signoff/pending).
    * - V5
      - Nets between blocks carry no wire, and the drawn driver's gate ports sit 80 to 96 um inside the block.
        The shortest route moves the pulse step ratio from 1.43 to 1.48.
@@ -294,8 +300,12 @@ the clean-clone run of signoff/mertx.toml that closed the driver work.
      - Wire estimates on every net between blocks from a stated floorplan, and driver ports on the block edge
        facing their source.
      - The drawn driver's ports are on its edge, facing the pre-driver, pulse generator and logic (north),
-       tx_bias and tx_cmfb (west) and the pads (west and east); LVS and the pulse and boost rows hold on its
-       extraction. The wires between blocks are not built yet (the lane in its package).
+       tx_bias and tx_cmfb (west) and the pads (west and east). layout/floorplan.toml places every block and
+       routes every net between blocks, and its cw estimates (18.8 fF on dp and dn, 4.3 fF on each pulse gate)
+       sit in the lane deck and in the boost, pulse, driver, cmloop, power and phase benches and the link
+       model's decks. A test checks the drawn pins against the GDS. With the wires the code 0 passes of the
+       pulse generator were narrowed, and the ``pulse`` bench gives a step ratio of 1.43, 1.41 and 1.39 at tt,
+       ss and ff. The pulse start (40.7 ps at ss) stays open (pulse_start_offset).
    * - V6
      - drv_en and bias_en drive nothing, so a lane that times out keeps transmitting and drawing about 7 mW.
      - blocks power-down in silicon
@@ -351,13 +361,21 @@ the clean-clone run of signoff/mertx.toml that closed the driver work.
        ring it to about 122 mV pp on the driver rail.
      - blocks cm_ripple with the package
      - Part of the decoupling behind a series resistor, Q at most 2.
-     - Not built yet (the lane in its package).
+     - tx_decap: 50.9 pF of MIM direct and 141.8 pF of MOS gate behind 4.2 ohm. ``boost`` bench, own rows
+       rail_q_driver and rail_q_predriver from the AC impedance on chip: Q of 0.46, 0.83 and 0.47 (driver rail)
+       and 0.69, 0.85 and 0.47 (pre-driver rail) at tt, ss and ff. Over a 48-bit PRBS7 burst the rails ring 24
+       to 29 mV pp, 1.2 to 1.6 times a lone edge, and do not build up.
    * - W2
      - The plan's 0.5 V of source headroom used the tt termination. At ss and 11.8 mA about 0.43 V is left
        after common-mode error and droop.
      - degrades swing and boost at ss
      - Sources rated at the remaining headroom, judged in the boost bench with the package.
-     - Not built yet (the lane in its package).
+     - ``boost`` bench, own row source_margin_droop at ss from replica units on the live tails and on-chip
+       rails: -86 mV, because all four main switches are off together for about 43 ps while dp and dn cross, and
+       on the pulse plateau at pe_i 3 the top source has -9 to -2 mV (schematic). Three attempts on the schematic
+       (doubled top units, tail capacitors, doubled NMOS switches) each broke the loop margin, cm_ripple or the
+       drain capacitance, and the row stands in signoff/pending. At swing 7 and pe_i 3, 0.55 to 0.64 V is left
+       to each source and switch pair at ss.
    * - W3
      - The common-mode load was not stated. The long trace is an open stub of about 300 pF a side up to a
        quarter-wave resonance near 16 MHz.

@@ -26,33 +26,39 @@ failures met so far are in `doc/design_notes.rst`.
 ## Results
 
 PRBS7 through the pads and the long trace (14 dB at 1 GHz), with every data-path block as transistors and the
-codes that the logic and firmware trained on the link model at the same corner. tx_driver is drawn, and the
-tt, ss and ff columns simulate its C-only extraction in place of its schematic, so each of those figures comes
-from the extracted driver with every other block from its schematic netlist. Each figure comes from the bench in
-the last column, as `signoff run` ran it on a clean clone of this version. The column before the last gives the
-same figure from the clean-clone run of the previous version, before the driver gained its enables, its new
-common-mode compensation, wider PMOS switches and its redrawn layout. The common-mode loop and source margins
-of the previous driver come from this version's benches run on its extraction.
+codes that the logic and firmware trained on the link model at the same corner. The lane runs in its package:
+every supply pin and the driver and pre-driver ground pins reach the board through 1 nH and 0.1 ohm, a tx_decap
+sits across each rail, each net between blocks carries the wire capacitance of its route in the floorplan, and
+the supply currents are read at the board. tx_driver is drawn, and the tt, ss and ff columns simulate its
+C-only extraction in place of its schematic, so each of those figures comes from the extracted driver with every
+other block from its schematic netlist. Each figure comes from the bench in the last column, as `signoff run`
+ran it on a clean clone of this version. The column before the last gives the same figure from the clean-clone
+run of the previous version, whose benches had ideal supplies and no wires between blocks.
 
 | figure | limit | tt | ss | ff | previous version, tt / ss / ff | source and bench |
 |---|---|---|---|---|---|---|
-| trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 2, 3, 32 31 32 31 | 0, 1, 3, 2, 32 31 31 31 | 0, 1, 2, 4, 32 31 32 31 | pe_i 3 and pe_dur 2 at tt, the same at ss and ff | model and RTL, lane |
+| trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 2, 3, 32 31 32 31 | 0, 1, 3, 2, 32 31 31 31 | 0, 1, 2, 4, 32 31 32 31 | the same | model and RTL, lane |
 | bit errors | 0 | 0 | 0 | 0 | 0 / 0 / 0 | extracted driver, lane |
 | bits compared | at least 127 | 127 | 127 | 127 | 127 | extracted driver, lane |
-| far-end eye height | at least 60 mV | 113.0 mV | 132.6 mV | 106.3 mV | 112.4 / 133.2 / 107.9 mV | extracted driver, lane |
-| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.860 UI | 0.880 UI | 0.860 UI | 0.864 / 0.880 / 0.864 UI | extracted driver, lane |
-| energy per bit | at most 18 pJ/bit at tt (stretch 10) | 5.92 pJ/bit | 5.48 pJ/bit | 6.49 pJ/bit | 5.81 / 5.38 / 6.38 pJ/bit | extracted driver, lane |
-| model eye height, same bits |  | 109.5 mV | 126.6 mV | 104.1 mV | 111.6 / 128.8 / 106.3 mV | model, lane |
-| model against transistor eye height | at most 20 % | 3.11 % | 4.49 % | 2.06 % | 0.72 / 3.32 / 1.44 % | model and extracted driver, lane |
-| DC swing at the default code | 320 to 480 mVpp | 392.2 mVpp | 427.5 mVpp | 355.5 mVpp | 391.7 / 427.0 / 355.0 mVpp | extracted driver, driver |
-| boost at pe_i 3 | at least 5 dB | 8.05 dB | 6.72 dB | 9.39 dB | 8.04 / 6.72 / 9.35 dB | extracted driver, boost |
+| far-end eye height | at least 60 mV | 112.0 mV | 130.3 mV | 106.2 mV | 113.0 / 132.6 / 106.3 mV | extracted driver, lane |
+| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.864 UI | 0.880 UI | 0.860 UI | 0.860 / 0.880 / 0.860 UI | extracted driver, lane |
+| energy per bit, supplies read at the board | at most 18 pJ/bit at tt (stretch 10) | 6.02 pJ/bit | 5.58 pJ/bit | 6.64 pJ/bit | 5.92 / 5.48 / 6.49 pJ/bit | extracted driver, lane |
+| far-end data-dependent jitter, zero crossings peak to peak |  | 67.9 ps | 61.1 ps | 70.9 ps | not printed | extracted driver, lane |
+| on-chip droop of vdd_drv and vdd_pre |  | 23.9 and 24.3 mV pp | 24.7 and 23.3 mV pp | 26.4 and 26.9 mV pp | ideal supplies | extracted driver, lane |
+| model eye height, same bits |  | 109.4 mV | 126.2 mV | 104.1 mV | 109.5 / 126.6 / 104.1 mV | model, lane |
+| model against transistor eye height | at most 20 % | 2.31 % | 3.16 % | 1.97 % | 3.11 / 4.49 / 2.06 % | model and extracted driver, lane |
+| DC swing at the default code | 320 to 480 mVpp | 392.2 mVpp | 427.5 mVpp | 355.5 mVpp | the same | extracted driver, driver |
+| boost at pe_i 3 | at least 5 dB | 7.95 dB | 6.60 dB | 9.30 dB | 8.05 / 6.72 / 9.39 dB | extracted driver, boost |
+| common-mode ripple at the pads, worst pe_i | at most 20 mV pp (own) | 14.0 mV | 12.1 mV | 19.5 mV | 12.4 / 13.5 / 19.2 mV | extracted driver, boost |
+| Q of the driver rail's resonance with its bond wires | at most 2 (own) | 0.46 | 0.83 | 0.47 | no package | extracted driver, boost |
+| source Vsd - Vdsat over the edges with the package | at least 50 mV at ss (own, open) | 23 mV | -86 mV | 181 mV | not judged | extracted driver, boost |
 | termination legs, imbalance | at most 2 % | 50.03 ohm, 0.0002 % | 62.08 ohm, 0.003 % | 41.21 ohm, under 0.0001 % | the same | extracted driver, termination |
-| common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 71.3 degrees | 71.6 degrees | 69.3 degrees | 29.9 / 33.5 / 25.3 degrees | extracted driver, cmloop |
-| top and bottom source Vsd - Vdsat, default and trained swing | at least 50 mV at ss (own) | 190 mV | 59 mV | 314 mV | -16 mV at ss | extracted driver, driver |
-| supply current with both enables low | at most 100 uA (own) | 0.13 uA | 1.91 uA | 0.005 uA | no enables | extracted driver, power |
-| worst via and strap current over the kit's rating halved for 105 C, swing 7 and pe_i 3 at ss | at most 1 (own) | 0.862 and 0.694 | | | 2 to 6 times over (via2 and via3) | drawn layout, make layout-current |
-| short-trace saving | at least 1 % | 31.7 % | 31.9 % | 33.7 % | 32.1 / 32.6 / 34.0 % | model, training |
-| UI error after the phase loop, worst of 5 samples | at most 20 ps | 11.5 ps | 18.2 ps | 14.8 ps | the same | schematic, phase |
+| common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 71.3 degrees | 71.6 degrees | 69.3 degrees | the same | extracted driver, cmloop |
+| top and bottom source Vsd - Vdsat, default and trained swing, static | at least 50 mV at ss (own) | 190 mV | 59 mV | 314 mV | the same | extracted driver, driver |
+| supply current with both enables low | at most 100 uA (own) | 0.13 uA | 1.91 uA | 0.005 uA | the same | extracted driver, power |
+| worst via and strap current over the kit's rating halved for 105 C, swing 7 and pe_i 3 at ss | at most 1 (own) | 0.862 and 0.694 | | | the same | drawn layout, make layout-current |
+| short-trace saving | at least 1 % | 31.6 % | 31.9 % | 33.7 % | 31.7 / 31.9 / 33.7 % | model, training |
+| UI error after the phase loop, worst of 5 samples | at most 20 ps | 10.5 ps | 18.2 ps | 13.7 ps | 11.5 / 18.2 / 14.8 ps | schematic, phase |
 | failure reported on an unreachable target | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
 | routed logic, worst setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.063 / 0.141 ns | | | | routed mertx_logic, flow |
 | routed logic, routing violations | 0 | 0 | | | | routed mertx_logic, flow |
@@ -60,9 +66,9 @@ of the previous driver come from this version's benches run on its extraction.
 
 A transistor run proves no low error rate: 127 bits were simulated and compared at each corner, and ngspice's
 devices add no noise in a transient. The model's margins are estimates at a BER of 1e-12 with 1 mV rms receiver
-noise and 1 ps rms random jitter. In the previous version no eye height, eye width or energy of the lane moved by
-more than 1.1 % when the driver's extraction replaced its schematic. This version's lane was run on the
-extraction only. The drawn driver is 171.1 by 419.5 um, passes the kit's DRC and
+noise and 1 ps rms random jitter. With the same trained codes, the package, decoupling and wires moved the eye
+height by at most 1.5 % and raised the energy per bit by about 2 % (datasheet, Supply, package and decoupling).
+The lane was run on the extraction only. The drawn driver is 171.1 by 419.5 um, passes the kit's DRC and
 matches its schematic, and its layout is shown in `doc/layout_tx_driver.png`. The other rows and the block figures are in
 `doc/datasheet.rst`, and `signoff/pending` lists every row that is not met and every part not yet built, with
 its figure. The logic's flow rows come from its own slow and fast Liberty corners and stand in the tt column.
@@ -82,7 +88,7 @@ Train at tt, run the transistor lane with the trained codes, and write its eye t
 
     make lane-tt
 
-It trains on the model in about 3 CPU minutes and simulates 108 ns of lane in about 6 more (`lane-ss` and `lane-ff`
+It trains on the model in about 4 CPU minutes and simulates 108 ns of lane in its package in about 8 more (`lane-ss` and `lane-ff`
 do the same at the other corners). `make plots` writes the training trace and bathtub at tt.
 
 Run the tests and the sign-off, as CI does:
