@@ -1,5 +1,7 @@
 mertx serial path, rise and fall crossings from the nibble latches to dp and dn
 
+.include wires.spice
+
 vsup vdd 0 {vdd}
 
 * clocks at the pins, 50 ps 10 to 90 % edges through 100 ohm
@@ -75,21 +77,40 @@ xpen out pe_n top top sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=4.35 as=5.8 pd
 cpepb pe_pb 0 20f
 cpenb pe_nb 0 20f
 
-* routes between blocks, 100 um for clocks and q, 30 um for y
-cw_p0 p0 0 10f
-cw_p1 p1 0 10f
-cw_p2 p2 0 10f
-cw_p3 p3 0 10f
-cw_pb0 pb0 0 10f
-cw_pb1 pb1 0 10f
-cw_pb2 pb2 0 10f
-cw_pb3 pb3 0 10f
-cw_q0 q0 0 10f
-cw_q1 q1 0 10f
-cw_q2 q2 0 10f
-cw_q3 q3 0 10f
-cw_c250 c250 0 10f
-cw_y y 0 3f
+* wires between blocks, from the floorplan
+cw_ph0 ph0_in 0 {cw_ph0}
+cw_ph1 ph1_in 0 {cw_ph1}
+cw_ph2 ph2_in 0 {cw_ph2}
+cw_ph3 ph3_in 0 {cw_ph3}
+cw_clk250 clk250_in 0 {cw_clk250}
+cw_c250 c250 0 {cw_c250}
+cw_p0 p0 0 {cw_p0}
+cw_p1 p1 0 {cw_p1}
+cw_p2 p2 0 {cw_p2}
+cw_p3 p3 0 {cw_p3}
+cw_pb0 pb0 0 {cw_pb0}
+cw_pb1 pb1 0 {cw_pb1}
+cw_pb2 pb2 0 {cw_pb2}
+cw_pb3 pb3 0 {cw_pb3}
+cw_b0 b0 0 {cw_b0}
+cw_b1 b1 0 {cw_b1}
+cw_b2 b2 0 {cw_b2}
+cw_b3 b3 0 {cw_b3}
+cw_b4 b4 0 {cw_b4}
+cw_b5 b5 0 {cw_b5}
+cw_b6 b6 0 {cw_b6}
+cw_b7 b7 0 {cw_b7}
+cw_q0 q0 0 {cw_q0}
+cw_q1 q1 0 {cw_q1}
+cw_q2 q2 0 {cw_q2}
+cw_q3 q3 0 {cw_q3}
+cw_y y 0 {cw_y}
+cw_dp dp 0 {cw_dp}
+cw_dn dn 0 {cw_dn}
+cw_pe_p pe_p 0 {cw_pe_p}
+cw_pe_n pe_n 0 {cw_pe_n}
+cw_pe_pb pe_pb 0 {cw_pe_pb}
+cw_pe_nb pe_nb 0 {cw_pe_nb}
 
 .options klu method=gear
 

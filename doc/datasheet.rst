@@ -410,7 +410,7 @@ other outline is an estimate from its device area at about 40 % density, or for 
 
 Each net between blocks carries a wire capacitance to the ground under its route of 0.1 fF per um of routed
 length, in the lane deck and in every block bench that holds both of its ends (boost, pulse, driver, cmloop,
-power, phase and the link model's characterisation). The routes are Manhattan polylines in
+power, phase, serial and the link model's characterisation). The routes are Manhattan polylines in
 layout/floorplan.toml, which also holds the drawn driver's pin positions (a test checks them against the port
 labels of the built GDS). ``make floorplan`` writes benches/wires.spice and the plot above from it. Lines of a
 matched group (the eight phase lines p0..p3 and pb0..pb3, and the four clock pins) each carry the longest
@@ -1329,5 +1329,5 @@ With the package, the main sources leave saturation for about 43 ps at every edg
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
 takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
-common-mode step. CI takes about 40 minutes and 230 CPU minutes on 8 cores, against an aim of 30 minutes and
-about 200 CPU minutes.
+common-mode step. CI takes 40 to 49 minutes and 230 to 280 CPU minutes on 8 cores, against an aim of 30
+minutes and about 200 CPU minutes.

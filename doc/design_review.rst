@@ -302,8 +302,8 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - The drawn driver's ports are on its edge, facing the pre-driver, pulse generator and logic (north),
        tx_bias and tx_cmfb (west) and the pads (west and east). layout/floorplan.toml places every block and
        routes every net between blocks, and its cw estimates (18.8 fF on dp and dn, 4.3 fF on each pulse gate)
-       sit in the lane deck and in the boost, pulse, driver, cmloop, power and phase benches and the link
-       model's decks. A test checks the drawn pins against the GDS. With the wires the code 0 passes of the
+       sit in the lane deck and in the boost, pulse, driver, cmloop, power, phase and serial benches and the
+       link model's decks. A test checks the drawn pins against the GDS. With the wires the code 0 passes of the
        pulse generator were narrowed, and the ``pulse`` bench gives a step ratio of 1.43, 1.41 and 1.39 at tt,
        ss and ff. The pulse start (40.7 ps at ss) stays open (pulse_start_offset).
    * - V6

@@ -188,7 +188,7 @@ def test_link_decks_carry_each_wire():
 
 def test_plain_decks_name_the_wires_they_include():
     names = set(floorplan.wires_spice(floorplan.load()).split())
-    for deck in ("boost", "pulse", "driver", "cmloop", "power"):
+    for deck in ("boost", "pulse", "driver", "cmloop", "power", "serial"):
         text = (ROOT / "benches" / f"{deck}.sp").read_text()
         assert ".include wires.spice" in text, deck
         for used in set(re.findall(r"\{(cw_\w+)\}", text)):
