@@ -1,5 +1,7 @@
+import dataclasses
 import math
 import pathlib
+import re
 import shutil
 import struct
 import subprocess
@@ -16,6 +18,9 @@ from mertx import channel  # noqa: E402
 NAMES = ("long", "short")
 TARGET_TOLERANCE_DB = 0.2
 AC_TOLERANCE_DB = 0.3
+# a fresh fit moved the ladder's values by up to 5.5e-5 between two hosts' OpenBLAS kernels
+GENERATED_TOLERANCE = 1e-3
+WRITTEN_DIGITS = 6
 
 
 def run_ngspice(deck, directory):
@@ -31,10 +36,70 @@ def run_ngspice(deck, directory):
     return log
 
 
+def trace_file(name):
+    return ROOT / "benches" / "channel" / f"trace_{name}.spice"
+
+
 def include_trace(name, directory):
-    source = ROOT / "benches" / "channel" / f"trace_{name}.spice"
+    source = trace_file(name)
     shutil.copy(source, directory / source.name)
     return f".include {source.name}"
+
+
+def committed_ladder(name):
+    return channel.read_ladder(trace_file(name))
+
+
+def rounding_bound(ladder, frequency, digits=WRITTEN_DIGITS):
+    """Largest |S21| change that rounding every element to the written digits can make, summed worst case."""
+    base = ladder.s21(frequency)
+
+    def nudged(value):
+        return value + 0.5 * 10 ** (math.floor(math.log10(abs(value))) - digits + 1)
+
+    bound = np.zeros(base.size)
+    for field in ("series_r", "series_l"):
+        moved = dataclasses.replace(ladder, **{field: nudged(getattr(ladder, field))})
+        bound += np.abs(moved.s21(frequency) - base)
+    for field in ("skin", "dielectric"):
+        pairs = getattr(ladder, field)
+        for index, pair in enumerate(pairs):
+            for part in range(2):
+                changed = [list(item) for item in pairs]
+                changed[index][part] = nudged(pair[part])
+                moved = dataclasses.replace(ladder, **{field: tuple(tuple(item) for item in changed)})
+                bound += np.abs(moved.s21(frequency) - base)
+    return bound
+
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z%]*)$")
+
+
+def numbers_differ(generated, committed, tolerance=GENERATED_TOLERANCE):
+    """Places where two texts differ in a word, or in a number by more than the tolerance or one unit of
+    its last printed digit, whichever is larger."""
+    split = re.compile(r"(\s+|[=,()/])")
+    words, expected = split.split(generated), split.split(committed)
+    if len(words) != len(expected):
+        return [f"{len(words)} words against {len(expected)}"]
+    found = []
+    for word, other in zip(words, expected):
+        number, reference = NUMBER.match(word), NUMBER.match(other)
+        if not (number and reference):
+            if word != other:
+                found.append(f"{word!r} against {other!r}")
+            continue
+        if number.group(2) != reference.group(2):
+            found.append(f"{word!r} against {other!r}")
+            continue
+        value, target = float(number.group(1)), float(reference.group(1))
+        mantissa = reference.group(1).lower().split("e")[0]
+        decimals = len(mantissa.split(".")[1]) if "." in mantissa else 0
+        exponent = int(reference.group(1).lower().split("e")[1]) if "e" in reference.group(1).lower() else 0
+        last_digit = 10.0 ** (exponent - decimals)
+        if abs(value - target) > max(tolerance * abs(target), last_digit):
+            found.append(f"{word!r} against {other!r}")
+    return found
 
 
 def half_height_edges(time, wave):
@@ -244,7 +309,7 @@ def test_early_share_without_area_raises():
 @pytest.mark.parametrize("name", NAMES)
 def test_ladder_pulse_matches_exact(name, tmp_path):
     tr = channel.trace(name)
-    ladder = tr.ladder
+    ladder = committed_ladder(name)
     stop = channel.PULSE_START + tr.delay + 5e-9
     deck = f"""pulse through trace_{name}
 {include_trace(name, tmp_path)}
@@ -316,10 +381,12 @@ wrdata sweep.txt v(outp) v(outn)
     assert negative == pytest.approx(positive, abs=1e-9)
     assert abs(20 * math.log10(abs(positive)) + float(tr.loss_db()[0])) < AC_TOLERANCE_DB
 
+    # the netlist holds every value to six digits, so it agrees with them no closer than that allows
     sweep = np.loadtxt(tmp_path / "sweep.txt")
     f = sweep[:, 0]
     spice = 2 * (sweep[:, 1] + 1j * sweep[:, 2])
-    np.testing.assert_allclose(spice, tr.ladder.s21(f), atol=1e-6)
+    ladder = committed_ladder(name)
+    assert np.all(np.abs(spice - ladder.s21(f)) <= rounding_bound(ladder, f))
     error = 20 * np.log10(np.abs(spice)) - 20 * np.log10(np.abs(tr.s21(f)))
     assert np.max(np.abs(error[f <= 5e9])) < channel.MAX_FIT_ERROR_DB
 
@@ -344,7 +411,7 @@ wrdata zin.txt v(a)
     spice = data[:, 1] + 1j * data[:, 2]
     assert f[0] == pytest.approx(1e7) and f[-1] == pytest.approx(5e9)
 
-    np.testing.assert_allclose(spice, tr.ladder.input_impedance(f), rtol=1e-3)
+    np.testing.assert_allclose(spice, committed_ladder(name).input_impedance(f), rtol=1e-3)
     departure = np.abs(spice) / np.abs(tr.input_impedance(f)) - 1.0
     assert np.max(np.abs(departure)) < channel.MAX_IMPEDANCE_ERROR
 
@@ -369,7 +436,7 @@ wrdata step.txt v(a)
     run_ngspice(deck, tmp_path)
     data = np.loadtxt(tmp_path / "step.txt")
     time, exact = channel.near_end_step(tr.input_impedance)
-    _, fitted = channel.near_end_step(tr.ladder.input_impedance)
+    _, fitted = channel.near_end_step(committed_ladder(name).input_impedance)
 
     for delay in (300e-12, 5e-9):
         at = start + delay
@@ -386,14 +453,53 @@ def test_committed_files_match_generator(tmp_path):
                     "--plot", str(plot)], check=True, capture_output=True, timeout=600)
     for name in NAMES:
         generated = (tmp_path / f"trace_{name}.spice").read_text()
-        committed = (ROOT / "benches" / "channel" / f"trace_{name}.spice").read_text()
-        assert generated == committed, f"benches/channel/trace_{name}.spice is stale, run make channel"
+        committed = trace_file(name).read_text()
+        differences = numbers_differ(generated, committed)
+        assert not differences, f"benches/channel/trace_{name}.spice is stale, run make channel: {differences[:3]}"
         assert generated.startswith(f"* trace_{name}: generated by model/mertx/channel.py (make channel)")
         assert f".subckt trace_{name} inp inn outp outn" in generated
+
+    # the tolerance passes a host's fit, and catches a value doubled or of the wrong sign
+    committed = trace_file("long").read_text()
+    assert numbers_differ(committed.replace("62.1656", "62.165"), committed) == []
+    assert numbers_differ(committed.replace("62.1656", "124.331"), committed)
+    assert numbers_differ(committed.replace("62.1656", "-62.1656"), committed)
+    assert numbers_differ(committed.replace("14.6317n", "14.6318n"), committed) == []
+    assert numbers_differ(committed.replace("14.6317n", "14.6317p"), committed)
+    assert numbers_differ(committed.replace("rd0_1 in", "rd0_1 out"), committed)
 
     header = plot.read_bytes()[:24]
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
     assert struct.unpack(">II", header[16:24]) == (600, 400)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_read_ladder_gives_back_the_file(name, tmp_path):
+    ladder = committed_ladder(name)
+    assert ladder.name == f"trace_{name}" and ladder.sections >= 2
+    text = trace_file(name).read_text()
+    side = text[text.index(f".subckt trace_{name}_side"):]
+    assert "\n".join(ladder.spice_side()) + "\n" == side
+    assert float(ladder.loss_db()[0]) == pytest.approx(channel.TARGET_LOSS_DB[name], abs=TARGET_TOLERANCE_DB)
+
+
+@pytest.mark.parametrize("case", ["missing", "no line", "garbled", "one section changed", "empty"])
+def test_read_ladder_bad_file_raises(case, tmp_path):
+    text = trace_file("short").read_text()
+    path = tmp_path / "trace.spice"
+    if case == "missing":
+        path = tmp_path / "none.spice"
+    elif case == "no line":
+        path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("t1")))
+    elif case == "garbled":
+        path.write_text(text.replace("rs2 j1", "rs2 j1 x1"))
+    elif case == "one section changed":
+        line = next(line for line in text.splitlines() if line.startswith("rk2_1"))
+        path.write_text(text.replace(line, line.rsplit(" ", 1)[0] + " 1e3"))
+    elif case == "empty":
+        path.write_text("")
+    with pytest.raises((ValueError, OSError)):
+        channel.read_ladder(path)
 
 
 # bad input

@@ -432,6 +432,48 @@ class Ladder:
         return "\n".join(lines + self.spice_side()) + "\n"
 
 
+def read_ladder(path):
+    """The ladder of a written trace file, with the values the file holds.
+
+    The benches simulate the committed files, while a fresh fit agrees with them only to about the sixth
+    digit from one host's arithmetic to another's, so checks of the netlist read the file back."""
+    path = pathlib.Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("*")]
+    subckt = [words for words in lines if words[0] == ".subckt" and words[1].endswith("_side")]
+    if len(subckt) != 1:
+        raise ValueError(f"{path}: expected one .subckt NAME_side")
+    name = subckt[0][1][:-len("_side")]
+    values, delay, z0 = {}, None, None
+    try:
+        for words in lines:
+            if words[0] == "t1":
+                options = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+                z0, delay = float(options["z0"]), float(options["td"].rstrip("n")) * 1e-9
+            elif words[0][0] in "rlc" and len(words) == 4 and not words[0].startswith("."):
+                values[words[0]] = float(words[3])
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable element line ({error})") from error
+    if delay is None:
+        raise ValueError(f"{path}: no T line")
+
+    sections = max((int(key[2:]) for key in values if key.startswith("rs")), default=0)
+    skin_count = len([key for key in values if key.startswith("rk1_")])
+    dielectric_count = len([key for key in values if key.startswith("rd1_")])
+    try:
+        skin = tuple((values[f"rk1_{k}"], values[f"lk1_{k}"]) for k in range(1, skin_count + 1))
+        dielectric = tuple((values[f"rd1_{k}"], values[f"cd1_{k}"]) for k in range(1, dielectric_count + 1))
+        ladder = Ladder(name, sections, values["rs1"], values["ls1"], skin, dielectric, delay, z0)
+    except KeyError as error:
+        raise ValueError(f"{path}: no element {error}") from error
+
+    # every section and both ends must be the ones this ladder writes
+    written = {words[0]: float(words[3]) for words in (line.split() for line in ladder.spice_side())
+               if words[0][0] in "rlc" and len(words) == 4}
+    if sections < 2 or written.keys() != values.keys() or any(written[key] != values[key] for key in values):
+        raise ValueError(f"{path}: the sections are not those of one {name} ladder")
+    return ladder
+
+
 def trapezoid(time, start=PULSE_START, width=UNIT_INTERVAL, edge=PULSE_EDGE):
     """Unit pulse with linear edges, `width` measured at half height."""
     rise = np.clip((time - start) / edge, 0.0, 1.0)
