@@ -168,17 +168,22 @@ def delays_of(weights, bend=0.0, base=100.0):
     return {code: base + load + bend * load ** 2 for code, load in loads.items()}
 
 
+# the fit stops on a relative step of 1e-8, which its arithmetic reaches differently from host to host,
+# so its delays are held to 0.1 fs
+FIT_PS = 1e-4
+
+
 def test_trim_table_keeps_bank_weights():
     weights = [2.0, 4.1, 8.3, 15.9, 32.4, 63.0]
     table, misfit = trim_table(delays_of(weights))
     assert table[32] == 0
-    assert table[31] == pytest.approx(sum(weights[:5]) - weights[5], abs=1e-6)
-    assert table[63] == pytest.approx(sum(weights) - weights[5], abs=1e-6)
-    assert all(abs(error) < 1e-6 for error in misfit.values())
+    assert table[31] == pytest.approx(sum(weights[:5]) - weights[5], abs=FIT_PS)
+    assert table[63] == pytest.approx(sum(weights) - weights[5], abs=FIT_PS)
+    assert all(abs(error) < FIT_PS for error in misfit.values())
     low, high = phasebench.step_range(table)
     # the 31 to 32 carry is the smallest step here
-    assert low == pytest.approx(weights[5] - sum(weights[:5]), abs=1e-6)
-    assert high == pytest.approx(weights[2] - sum(weights[:2]), abs=1e-6)
+    assert low == pytest.approx(weights[5] - sum(weights[:5]), abs=FIT_PS)
+    assert high == pytest.approx(weights[2] - sum(weights[:2]), abs=FIT_PS)
 
 
 def test_trim_table_follows_the_bend():
