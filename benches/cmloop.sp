@@ -85,9 +85,10 @@ let load_pm = vector(3) * 0 + 1000
 let load_f = vector(3) * 0
 let gain_margin = vector(2) * 0 + 1000
 
-op
-let supply[0] = v(vdd)
-destroy all
+let supply[0] = @vsup[dc]
+
+* save the loop nodes alone, because each let in the crossing search slows with every vector the plot holds
+save lctr lsense sctr ssense pctr psense
 
 let a = 0
 while a < 3

@@ -82,6 +82,10 @@ print pd_current_ua pd_pad_p_v pd_pad_n_v
 destroy all
 
 * power-up from the powered-down operating point; the final level is the last sample, 6.9 us after drv_en
+* save the pads alone, because storing every node of three lanes at each 1 ns step slows the run
+* keep the 1 ns step and the default solver, because the pads still drift at 8 us and the settling times
+* move by 40 to 450 ns at a 2 ns or 0.5 ns step
+save lp ln sp sn pp pn
 tran 1n 8u
 let t = time
 let n = length(t)

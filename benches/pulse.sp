@@ -6,7 +6,8 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * data through a latch output and two series gates
-vdata din 0 pulse({vdd} 0 0.5n 100p 100p 1.9n 4n)
+* the edges stay 2 ns apart, because at 1.2 ns the second pulse at code 7 came out 8 ps short at ss
+vdata din 0 pulse({vdd} 0 0.1n 100p 100p 1.9n 4n)
 rdata din dq 200
 xlin dl dq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlip dl dq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,7 +63,9 @@ while code < 8
   alter vcode0 dc = $&b0
   alter vcode1 dc = $&b1
   alter vcode2 dc = $&b2
-  tran 2p 5n
+  * the record ends about 0.4 ns after the code 7 pulse at ss, and the ceiling stays at 5 ps because
+  * 10 ps moved the code 7 widths by 0.9 ps
+  tran 2p 3.8n 0 5p
   let half = v(vdd)[0]/2
   let low = 0.2*v(vdd)[0]
   let high = 0.8*v(vdd)[0]

@@ -269,6 +269,16 @@ A 10 ps step ceiling was tried first. It brought the characterisation at ss to 2
 eye by up to 4.4 mV. A shorter record does not work at ss, because the pad step at pe_dur 7 comes within 5 mV of
 its final value only 1.43 ns after the edge, and a 1.8 ns window moved a model eye by 15 mV.
 
+Each characterisation transient starts 50 ps before the data edge and ends 20 ps after the falling window.
+The pads hold their operating point until the edge, so the first sample stands in for the record before the
+start, and by 50 ps the steps have grown to the 5 ps ceiling, so every step from the edge on falls where it did
+in a run from 0. The operating points of the pe_i codes are the first samples of their transients. Operating
+points go straight to gmin stepping with a factor of 3 (``noopiter gminfactor=3``), because at ff every one
+failed the direct attempt and then took 500 to 800 iterations. Together these cut the Newton iterations by 14 %
+at tt, 12 % at ss and 25 % at ff and the time points by 17 %. Over every code on both traces no model eye moved
+by more than 0.0003 mV and no width moved. At tt device bypass moved a model eye by 1.5 mV, and reltol 2e-3 saved
+3 % of the transient iterations and moved a width by 0.002 UI, so neither is used.
+
 Phase bench run time
 --------------------
 
@@ -614,3 +624,20 @@ pF on bm reached 50.2 mV, but the ripple rose to 22.6 and 35.0 mV at tt and ff a
 outn, because the held tails no longer help the two bridges turn on together. A fourth run with both switch
 pairs a third wider met the plateau (50 and 113 mV at ss) but not the crossing (-55.1 mV). The row stands in
 signoff/pending.
+
+Pulse bench run time
+--------------------
+
+The pulse bench runs one transient for each duration code. At a 2 ps ceiling each run took a point every 2 ps
+over 5 ns, because the truncation error never asked for a smaller step, so a corner cost 20,208 time points and
+53,000 to 55,000 Newton iterations. The data edge now comes 0.1 ns after the operating point, the record ends at
+3.8 ns (about 0.4 ns after the code 7 pulse at ss) and the ceiling is 5 ps. A corner takes 6,248 time points and
+18,000 to 24,000 iterations, and ngspice took 31, 31 and 43 CPU seconds at tt, ss and ff against 79, 84 and 100
+for the old deck run beside it. No width moved by more than 0.36 ps, no edge by more than 0.30 ps, the start
+offsets by at most 0.07 ps, the skew by 0.06 ps and the step ratio by 0.003.
+
+A 10 ps ceiling moved the code 7 widths by 0.9 ps. The dp and dn edges stay 2 ns apart, because the pe_n pulse
+depends on how long the circuit has rested after the pe_p one: 1.2 ns apart, the code 7 pulse on pe_n came out
+8.4 ps short at ss, and 23.5 ps short at 1.0 ns. Stepping the eight codes inside one transient does not pay
+either. The select lines of tx_pulsegen take about 1.6 ns to come within 0.1 V of a new code at ss, and with
+2.6 ns windows the pe_p and pe_pb widths were off by up to 345 ps.

@@ -252,6 +252,38 @@ def test_transition_and_charge_of_a_known_run():
     assert link.charge_per_transition(current) == pytest.approx(0.1, rel=0.02)
 
 
+def test_a_transient_sits_on_the_record_from_its_start():
+    # 1 V/ns from 0.1 V on the run's own time base
+    run = np.arange(0.0, link.STOP - link.TRAN_START + 5e-12, 5e-12)
+    data = {"time": run, "vd": 0.1 + 1e9 * run}
+    vd = link.uniform(data, "ramp")["vd"]
+    assert vd.size == int(round(link.STOP / link.TIME_STEP))
+    assert vd[0] == pytest.approx(0.1) and vd[int(round(0.5e-9 / link.TIME_STEP))] == pytest.approx(0.1)
+    assert vd[int(round(link.RISE_AT / link.TIME_STEP))] == pytest.approx(0.15)
+    assert vd[-1] == pytest.approx(0.1 + 1e9 * (link.STOP - link.TIME_STEP - link.TRAN_START))
+
+
+def test_a_transient_that_stops_early_fails():
+    run = np.arange(0.0, link.STOP - link.TRAN_START - 100e-12, 5e-12)
+    with pytest.raises(link.LinkError):
+        link.uniform({"time": run, "vd": np.zeros(run.size)}, "short")
+
+
+def test_transients_start_before_the_edge_and_give_the_pe_i_operating_points():
+    deck = link.characterisation_deck("header.spice", "cells.spice", 1.8, REFERENCE)
+    words = re.search(r"vdin din 0 pwl\((.*)\)", deck).group(1).split()
+    edges = [float(word.rstrip("n")) * 1e-9 for word in words[2::2]]
+    assert edges[0] == pytest.approx(link.RISE_AT - link.TRAN_START)
+    assert edges[2] == pytest.approx(link.FALL_AT - link.TRAN_START)
+    stops = {float(stop) * 1e-9 for stop in re.findall(r"^ *tran 1p (\S+)n", deck, re.M)}
+    assert len(stops) == 1 and stops.pop() + link.TRAN_START >= link.FALL_AT - link.LEAD + link.WINDOW
+
+    control = deck.split(".control")[1]
+    assert sum(line.strip() == "op" for line in control.splitlines()) == 1
+    currents = control.split("every pulse current")[1]
+    assert currents.index("tran 1p") < currents.index("let vd = vd[0]") < currents.index('echo "op $&swing $&pe_i')
+
+
 def test_characterisation_deck_holds_the_blocks_and_every_code():
     deck = link.characterisation_deck("header.spice", "cells.spice", 1.8, REFERENCE)
     assert deck.splitlines()[0].startswith("mertx link model")

@@ -37,9 +37,15 @@ FALL_AT = 3.0e-9
 LEAD = 0.4e-9
 WINDOW = 2.2e-9
 QUIET = 0.3e-9
-STOP = 4.9e-9
+# 20 ps past the end of the falling window
+STOP = 4.82e-9
 MAX_STEP = 5e-12
 AC_POINTS_PER_DECADE = 20
+
+# transients start 50 ps before the data edge, because the pads hold their operating point until
+# then. By 50 ps the steps have grown to the 5 ps ceiling, so every step from the edge on falls where
+# it did in a run from 0, and the record before TRAN_START is the first sample
+TRAN_START = RISE_AT - 50e-12
 
 # trapezoidal with abstol and chgtol relaxed, because gear, as in the lane, fell into a cycle of
 # rejected 0.4 ps steps (pe_dur 4 at tt and the first transient at ss each ran for minutes). With the
@@ -47,6 +53,11 @@ AC_POINTS_PER_DECADE = 20
 # default tolerances
 SOLVER_OPTIONS = ".options klu method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-13"
 AC_BAND = (1e6, 1e11)
+
+# operating points go straight to gmin stepping, in steps of 3, because at ff every one failed the
+# direct attempt and then took 500 to 800 iterations at the default factor of 10. The points found
+# are the same to the printed digit at tt, ss and ff
+OPERATING_POINT_OPTIONS = ".options noopiter gminfactor=3"
 
 # link
 TIME_STEP = 1e-12
@@ -163,14 +174,15 @@ def supplies_and_references():
 
 
 def characterisation_deck(header, netlist, vdd, reference):
-    """One ngspice session: operating points of every swing and pe_i code, the AC output impedance,
-    and transients with the pulse off, at every pe_dur and at every pe_i."""
+    """One ngspice session: operating points of every swing code, the AC output impedance, and
+    transients with the pulse off, at every pe_dur and at every pe_i. The transients at the pe_i codes
+    also give those codes' operating points, their first samples."""
     rail = f"{vdd:.6g}"
     lines = ["mertx link model, driver characterisation", f".include {header}", f".include {netlist}", ""]
     lines += supplies_and_references()
 
-    # y rises at RISE_AT and falls at FALL_AT
-    lines += data_input([(RISE_AT, 1), (FALL_AT, 0)], rail)
+    # y rises at RISE_AT and falls at FALL_AT on the record's time base
+    lines += data_input([(RISE_AT - TRAN_START, 1), (FALL_AT - TRAN_START, 0)], rail)
     lines.append("* codes, set by the control section")
     lines += [f"v{pin} {pin} 0 0" for pin in CODE_PINS]
     lines += [""] + block_lines() + [
@@ -182,6 +194,7 @@ def characterisation_deck(header, netlist, vdd, reference):
         "",
         # 5 ps step ceiling, because at the lane's 20 ps the pad edges came about 5 ps early
         SOLVER_OPTIONS,
+        OPERATING_POINT_OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -201,23 +214,20 @@ def characterisation_deck(header, netlist, vdd, reference):
         return ["  " * depth + line for line in block]
 
     swing_pins, current_pins, duration_pins = ("s0", "s1", "s2"), ("i0", "i1"), ("d0", "d1", "d2")
-    operating_point = ["op", "let vd = v(padp) - v(padn)"]
-    operating_point += [f"let i_{supply} = -i(v{supply})" for supply in SUPPLIES]
-    values = " ".join(f"$&i_{supply}" for supply in SUPPLIES)
-    operating_point += [f'echo "op $&swing $&pe_i $&vd {values}"', "destroy all"]
+    readings = ["let vd = v(padp) - v(padn)"] + [f"let i_{supply} = -i(v{supply})" for supply in SUPPLIES]
+    names = ["vd"] + [f"i_{supply}" for supply in SUPPLIES]
+    op_line = ['echo "op $&swing $&pe_i ' + " ".join(f"$&{name}" for name in names) + '"']
 
-    lines += ["* operating points of every swing code, then of every pulse current code"]
+    lines += ["* operating points of every swing code"]
     lines += ["alter vpe_en dc = " + rail] + set_code(duration_pins, reference["pe_dur"])
     lines += [f"let pe_i = {reference['pe_i']}"] + set_code(current_pins, "pe_i")
     lines += ["let swing = 0", "while swing < 8"]
-    lines += indent(set_code(swing_pins, "swing") + operating_point + ["let swing = swing + 1"], 1)
-    lines += ["end", f"let swing = {reference['swing']}"] + set_code(swing_pins, "swing")
-    lines += ["let pe_i = 0", "while pe_i < 4", f"  if pe_i <> {reference['pe_i']}"]
-    lines += indent(set_code(current_pins, "pe_i") + operating_point, 2)
-    lines += ["  end", "  let pe_i = pe_i + 1", "end", ""]
+    lines += indent(set_code(swing_pins, "swing") + ["op"] + readings + op_line + ["destroy all"], 1)
+    lines += ["  let swing = swing + 1", "end", ""]
 
     lines.append("* output impedance at the reference codes")
-    lines += set_code(swing_pins, reference["swing"]) + set_code(current_pins, reference["pe_i"])
+    lines += [f"let swing = {reference['swing']}"] + set_code(swing_pins, "swing")
+    lines += set_code(current_pins, reference["pe_i"])
     lines += [
         f"ac dec {AC_POINTS_PER_DECADE} {AC_BAND[0]:g} {AC_BAND[1]:g}",
         "let z_real = real(v(padp) - v(padn))",
@@ -227,8 +237,7 @@ def characterisation_deck(header, netlist, vdd, reference):
         "",
     ]
 
-    tran = [f"tran 1p {STOP * 1e9:g}n 0 {MAX_STEP * 1e12:g}p", "let vd = v(padp) - v(padn)"]
-    tran += [f"let i_{supply} = -i(v{supply})" for supply in SWITCHING_SUPPLIES]
+    tran = [f"tran 1p {(STOP - TRAN_START) * 1e9:.4g}n 0 {MAX_STEP * 1e12:g}p"] + readings
     saved = "vd " + " ".join(f"i_{supply}" for supply in SWITCHING_SUPPLIES)
 
     lines += ["* transients with the pulse off", "alter vpe_en dc = 0"]
@@ -237,11 +246,11 @@ def characterisation_deck(header, netlist, vdd, reference):
     lines += ["let pe_dur = 0", "while pe_dur < 8"]
     lines += indent(set_code(duration_pins, "pe_dur") + tran, 1)
     lines += indent([f"wrdata duration$&pe_dur {saved}", "destroy all", "let pe_dur = pe_dur + 1"], 1)
-    lines += ["end", "", "* every pulse current at the reference duration"]
+    lines += ["end", "", "* every pulse current at the reference duration, and its operating point"]
     lines += set_code(duration_pins, reference["pe_dur"])
     lines += ["let pe_i = 0", "while pe_i < 4", f"  if pe_i <> {reference['pe_i']}"]
-    lines += indent(set_code(current_pins, "pe_i") + tran, 2)
-    lines += indent([f"wrdata current$&pe_i {saved}", "destroy all"], 2)
+    lines += indent(set_code(current_pins, "pe_i") + tran + [f"wrdata current$&pe_i {saved}"], 2)
+    lines += indent([f"let {name} = {name}[0]" for name in names] + op_line + ["destroy all"], 2)
     lines += ["  end", "  let pe_i = pe_i + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -324,10 +333,12 @@ def read_impedance(path):
 
 
 def uniform(data, name):
+    """A transient on the record's TIME_STEP grid, held at its first sample before TRAN_START."""
     time = np.arange(0.0, STOP, TIME_STEP)
-    if data["time"][-1] < STOP - 10 * TIME_STEP:
-        raise LinkError(f"transient {name} stops at {data['time'][-1]:.4g} s, before {STOP:g} s")
-    return {key: np.interp(time, data["time"], values) for key, values in data.items() if key != "time"}
+    run_time = np.asarray(data["time"]) + TRAN_START
+    if run_time[-1] < STOP - 10 * TIME_STEP:
+        raise LinkError(f"transient {name} stops at {run_time[-1]:.4g} s, before {STOP:g} s")
+    return {key: np.interp(time, run_time, values) for key, values in data.items() if key != "time"}
 
 
 def transition(vd, polarity=1.0):
