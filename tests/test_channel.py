@@ -448,9 +448,9 @@ wrdata step.txt v(a)
 # generated files
 
 def test_committed_files_match_generator(tmp_path):
+    # run in this process, so the ladders fitted by the tests above are not fitted again
     plot = tmp_path / "channel_loss.png"
-    subprocess.run([sys.executable, str(ROOT / "model" / "mertx" / "channel.py"), "--out", str(tmp_path),
-                    "--plot", str(plot)], check=True, capture_output=True, timeout=600)
+    assert channel.main(["--out", str(tmp_path), "--plot", str(plot)]) == 0
     for name in NAMES:
         generated = (tmp_path / f"trace_{name}.spice").read_text()
         committed = trace_file(name).read_text()

@@ -38,6 +38,20 @@ LOAD = 5e-15
 # b settles within the delay at which words are launched
 SETTLE = 1e-9
 
+# the kit's tt section cut to the devices of the standard cells, because loading its RF and
+# legacy discrete devices as well took as long as the transient itself
+KIT_SWITCHES = (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+                ("mismatch_factor", 1))
+KIT_MODELS = (
+    "libs.tech/combined/continuous/parameters_fet_tt.spice",
+    "libs.tech/combined/continuous/parameters_res_nom.spice",
+    "libs.tech/combined/continuous/models_global.spice",
+    "libs.tech/combined/continuous/models_fet.spice",
+    "libs.tech/combined/continuous/models_resistors.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+)
+
 
 def tool(name):
     path = shutil.which(name)
@@ -196,10 +210,11 @@ def expected_bytes():
 
 
 def write_deck(path, netlist):
-    lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [
-        "* tx_gearbox transistor check",
-        f".lib {lib} tt",
+    kit = pdk_root() / "sky130A"
+    lines = ["* tx_gearbox transistor check"]
+    lines += [f".param {name}={value}" for name, value in KIT_SWITCHES]
+    lines += [f".include {kit / model}" for model in KIT_MODELS]
+    lines += [
         f".include {netlist}",
         "",
         f"vvdd vdd 0 {VDD}",

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -58,3 +59,31 @@ def test_register_map_follows_the_table():
     assert logicsim.REGISTERS["TRIM2"]["reset"] == 32
     assert logicsim.field_code("SEQ", "timeout", "cal_fail") == 8
     assert logicsim.field_bits("CALCFG", "count", 4) | logicsim.field_bits("CALCFG", "settle", 10) == 0x4A
+
+
+def test_comparator_view_fields():
+    # cmp_clk 1, trim3 63, trim2 0, trim1 33, trim0 32, b 0xa5
+    fields = logicsim.view_fields("1" "111111" "000000" "100001" "100000" "10100101")
+    assert fields == {"cmp_clk": 1, "trim3": 63, "trim2": 0, "trim1": 33, "trim0": 32, "b": 0xA5}
+
+
+def test_comparator_view_unknown_bits():
+    fields = logicsim.view_fields("x" "1111z1" "000000" "100001" "100000" "HLHLLHLH")
+    assert fields["cmp_clk"] is None and fields["trim3"] is None
+    assert (fields["trim2"], fields["b"]) == (0, 0xA5)
+    with pytest.raises(logicsim.LogicSimError):
+        logicsim.view_fields("111111" "000000" "100001" "100000" "10100101")
+
+
+def test_comparator_view_follows_the_harness():
+    packed = re.search(r"comparator_view = \{(.*)\};", logicsim.HARNESS_TEXT).group(1)
+    assert [name.strip() for name in packed.split(",")] == [name for name, _ in logicsim.VIEW]
+    width = re.search(r"wire\s+\[(\d+):0\]\s+comparator_view", logicsim.HARNESS_TEXT).group(1)
+    assert int(width) + 1 == sum(bits for _, bits in logicsim.VIEW)
+
+
+def test_simulator_runs_one_blas_thread(tmp_path, monkeypatch):
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS", raising=False)
+    assert logicsim.cocotb_environment(tmp_path, "cases", tmp_path / "results.xml")["OPENBLAS_NUM_THREADS"] == "1"
+    monkeypatch.setenv("OPENBLAS_NUM_THREADS", "4")
+    assert logicsim.cocotb_environment(tmp_path, "cases", tmp_path / "results.xml")["OPENBLAS_NUM_THREADS"] == "4"

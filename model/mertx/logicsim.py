@@ -128,6 +128,25 @@ def bits_of(byte):
     return tuple((byte >> j) & 1 for j in range(8))
 
 
+# the harness packs what the comparator sees into one vector, so that a change of any of these
+# ports wakes the monitor through one trigger and one read
+VIEW = (("cmp_clk", 1), ("trim3", 6), ("trim2", 6), ("trim1", 6), ("trim0", 6), ("b", 8))
+WEAK_LEVELS = str.maketrans("LHlh", "0101")
+
+
+def view_fields(text):
+    """Each port of the comparator view from its binary string, None where a bit is unknown."""
+    text = text.translate(WEAK_LEVELS)
+    if len(text) != sum(width for _, width in VIEW):
+        raise LogicSimError(f"comparator view has {len(text)} bits")
+    fields, start = {}, 0
+    for name, width in VIEW:
+        bits = text[start:start + width]
+        fields[name] = int(bits, 2) if bits.strip("01") == "" else None
+        start += width
+    return fields
+
+
 async def reset(dut, release_cycle=4, bias_ok=0):
     """Inputs defined, rst_n released 1 ns after the given rise of the harness clock."""
     for name, value in (("w", 0), ("wsync", 0), ("sck", 0), ("csn", 1), ("mosi", 0), ("cmp_out", 0),
@@ -196,7 +215,7 @@ class ComparatorMonitor:
     def __init__(self, dut, model):
         self.dut = dut
         self.comparator = Comparator(model)
-        self.trim_signals = [dut.trim0, dut.trim1, dut.trim2, dut.trim3]
+        self.view = dut.comparator_view
         self.byte = (0,) * 8
         self.trims = (32, 32, 32, 32)
         self.strobe_level = 0
@@ -217,22 +236,22 @@ class ComparatorMonitor:
             self.task = None
 
     def sample(self):
-        byte = read_signal(self.dut.b)
+        fields = view_fields(str(self.view.value))
+        byte = fields["b"]
         self.byte = bits_of(byte or 0)
-        trims = [read_signal(signal) for signal in self.trim_signals]
+        trims = [fields[f"trim{k}"] for k in range(4)]
         if None not in trims:
             self.trims = tuple(trims)
-        self.strobe_level = read_signal(self.dut.cmp_clk) or 0
+        self.strobe_level = fields["cmp_clk"] or 0
 
     async def answer(self, decision):
         await Timer(COMPARATOR_DELAY_NS, unit="ns")
         self.dut.cmp_out.value = decision
 
     async def run(self):
-        dut = self.dut
-        changes = [dut.b.value_change, dut.cmp_clk.value_change] + [s.value_change for s in self.trim_signals]
+        change = self.view.value_change
         while True:
-            await First(*changes)
+            await change
             await ReadOnly()
 
             # b and the trims change within half a cycle after clk250 rises, so the elapsed time
@@ -311,6 +330,9 @@ module {HARNESS};
   // tx_clkbuf at code 32
   assign #{BUFFERED_CLOCK_DELAY_NS:g} clk250_buffered = clk250;
 
+  // what the comparator model sees
+  wire  [32:0] comparator_view = {{cmp_clk, trim3, trim2, trim1, trim0, b}};
+
   {TOP} dut (.*);
 endmodule
 """
@@ -349,6 +371,10 @@ def cocotb_environment(workdir, module, results, extra=None):
     if libpython is None:
         raise LogicSimError("libpython not found for cocotb")
     environment = dict(os.environ)
+
+    # one BLAS thread, because the idle threads of a larger pool spin and cost CPU at every import
+    # of numpy and scipy in the simulator's Python
+    environment.setdefault("OPENBLAS_NUM_THREADS", "1")
     environment.update({
         "COCOTB_TOPLEVEL": HARNESS,
         "COCOTB_TEST_MODULES": module,
