@@ -9,6 +9,8 @@ PYTHON := $(VENV)/bin/python
 
 # every target, and the command benches that signoff starts, run on the project's own venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# one BLAS thread a process, as one thread an ngspice run, because an idle pool spins at every import
+export OPENBLAS_NUM_THREADS := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv gearbox fw layout layout-current layout-png floorplan channel regs test signoff check lane-tt lane-ss lane-ff plots clean
