@@ -301,19 +301,19 @@ are the clean-clone run. Every lane figure is from 127 bits simulated on the ext
      - 3.70 / 4.00 mA
      - boost
    * - pulse step ratio (at most 1.5)
-     - 1.386 / 1.427
+     - 1.386 / 1.428
      - 1.378 / 1.411
-     - 1.343 / 1.390
+     - 1.343 / 1.393
      - pulse
    * - pulse start after the main edge (at most 20 ps at ss and ff)
-     - 28.7 / 31.0 ps
+     - 28.7 / 30.9 ps
      - 39.1 / 40.7 ps
-     - 21.2 / 23.0 ps
+     - 21.2 / 22.9 ps
      - pulse
    * - pre-driver crossing skew (at most 10 ps)
-     - 1.29 / 1.88 ps
-     - 4.89 / 4.48 ps
-     - 2.23 / 2.85 ps
+     - 1.29 / 1.87 ps
+     - 4.89 / 4.46 ps
+     - 2.23 / 2.92 ps
      - pulse
    * - far-end eye height
      - 112.9 / 112.0 mV
@@ -940,15 +940,15 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, pulse
    * - pre-driver edges at the switch gates, dp and dn, 20 to 80 % rise and fall
      - at most 80 ps at ss
-     - 44 / 34 and 45 / 35 ps
+     - 44 / 35 and 45 / 35 ps
      - 54 / 45 and 55 / 46 ps
-     - 36 / 25 and 36 / 26 ps
+     - 36 / 25 and 37 / 26 ps
      - extracted driver, pulse
    * - pulse start after the main edge
      - at most 20 ps at ss and ff (own, open)
-     - 31.0 ps
+     - 30.9 ps
      - 40.7 ps
-     - 23.0 ps
+     - 22.9 ps
      - extracted driver, pulse
    * - boost at swing 3, pe_i 0 / 3
      - at least 5 dB at pe_i 3
@@ -1329,5 +1329,5 @@ With the package, the main sources leave saturation for about 43 ps at every edg
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
 takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
-common-mode step. CI takes 40 to 49 minutes and 230 to 280 CPU minutes on 8 cores, against an aim of 30
-minutes and about 200 CPU minutes.
+common-mode step. A clean-clone CI run takes 16 minutes and 98 CPU minutes on an 8-core host, where the previous
+version took 133 CPU minutes, against an aim of 60 % of that (see the design notes, CI run time).

@@ -33,6 +33,19 @@ The near-end step reference came from a pulse held for half a 262 ns FFT record,
 dielectric terms had not settled in that time, so their level wrapped into the start of the record (0.9 %
 against ngspice). The reference is now the running sum of the edge response, 0.01 % from ngspice.
 
+On an AMD EPYC host the fit gave other values in the fifth and sixth digits: one dielectric branch resistor came
+out 10916.9 ohm against the committed 10917.5 (5.5e-5), and the magnitude of S21 moved by up to 1.13e-6. The
+test that compared the generated files as text failed, and the AC check, which held the committed netlist to a
+fresh fit within 1e-6, missed by 1.1e-6. The cause is the least-squares fit itself, whose stopping point follows
+the host's BLAS kernels, and rounding to fewer digits would only move the flips to other values. The benches
+simulate the committed files, so the tests now read a file back (``channel.read_ladder``, which fails on a file
+whose sections are not those of one ladder) and hold ngspice to the values it holds. Those are written to six
+digits, so the AC check allows the S21 change that rounding every element by half a unit of its last digit can
+make, summed over the elements, which is 0.4e-6 to 1.8e-6 on the long trace. A fresh fit is compared with the
+committed file number by number within 1e-3 of each value or one unit of its last printed digit, which passes
+that host's fit and fails a value doubled or of the wrong sign. The committed ladders and every bench figure are
+unchanged.
+
 Pulse generator
 ---------------
 
@@ -641,3 +654,125 @@ depends on how long the circuit has rested after the pe_p one: 1.2 ns apart, the
 8.4 ps short at ss, and 23.5 ps short at 1.0 ns. Stepping the eight codes inside one transient does not pay
 either. The select lines of tx_pulsegen take about 1.6 ns to come within 0.1 V of a new code at ss, and with
 2.6 ns windows the pe_p and pe_pb widths were off by up to 345 ps.
+
+CI run time
+-----------
+
+A clean-clone CI run of 70f1e20 took 142 CPU minutes on one host and 228 to 281 on others, so on a 2-core machine
+of the slow kind it would need 114 to 140 of CI's 120 minutes. Before any change was measured, each figure was
+given the resolution within which it must stay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Bench
+     - Resolution
+   * - lane
+     - eye height 1 mV, eye width 0.01 UI, energy 0.05 pJ/bit, far-end jitter 1 ps, rail droop 1 mV, model
+       agreement 0.3 %, bits and errors exact
+   * - training
+     - codes and trims exact, model heights 0.1 mV, widths 0.002 UI, energies 0.01 pJ/bit, short-trace saving
+       0.1 %, flags exact
+   * - phase
+     - UI and spacing errors 0.3 ps, trims and serial errors exact, trim reach 0.5 ps, trim steps 0.1 ps, offset
+       0.1 mV, ripple 1 uV, duty and skew 0.3 ps, slacks and mux delays 1 ps
+   * - pulse
+     - widths and edges 1 ps, step ratio 0.01, start offset 0.5 ps, skew 0.3 ps
+   * - boost
+     - boost 0.1 dB, common-mode ripple 0.3 mV, rail Q 0.02, source margins 2 mV
+   * - driver, cmloop, power
+     - vcm and swing 1 mV, margins 1 mV, phase margin 0.5 degree, power-down current 1 %, power-up 20 ns
+   * - logic, flow
+     - exact
+
+Clean clones of 70f1e20 and 06a1130 were then run one after the other on one 8-core AMD EPYC host, each with an
+empty HOME and shared/ beside it, under process accounting, and every process was charged to the run folder or
+step it belonged to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part of the run
+     - 70f1e20, CPU min
+     - 06a1130, CPU min
+   * - phase bench, 15 samples
+     - 49.9
+     - 41.9
+   * - lane, 3 corners
+     - 24.1
+     - 21.2
+   * - flow
+     - 9.0
+     - 7.4
+   * - training, 3 corners
+     - 7.3
+     - 5.2
+   * - pulse
+     - 6.0
+     - 1.8
+   * - boost
+     - 4.1
+     - 3.6
+   * - power
+     - 3.5
+     - 2.1
+   * - logic
+     - 3.1
+     - 2.1
+   * - cmloop
+     - 2.9
+     - 0.4
+   * - driver
+     - 2.3
+     - 2.2
+   * - faults of signoff/mertx.toml
+     - 14.2
+     - 5.0
+   * - signoff/tx_driver.toml
+     - 2.6
+     - 2.7
+   * - pytest
+     - 2.6
+     - 1.5
+   * - venv, layout, gearbox and the rest
+     - 1.2
+     - 1.2
+   * - whole run (/usr/bin/time)
+     - 132.9 (22.8 min wall)
+     - 98.4 (16.3 min wall)
+
+The new run takes 74 % of the old one's CPU. Every figure printed by both runs is the same except the pulse
+bench's (at most 0.36 ps in a width and 0.30 ps in an edge) and the long-trace model height at ff in training
+(0.01 mV), so no figure moved beyond its resolution. Half of the CPU time is 49 minutes on a 2-core machine of
+this kind and about 79 minutes on the slow kind, with the lane at one corner (about 7 CPU minutes) the longest
+single bench.
+
+The savings come from five places. Every make target now runs with one BLAS thread a process. OpenBLAS starts a
+pool of eight threads in every Python process, and an import of numpy and scipy cost 1.4 CPU seconds with the
+pool against 0.7 with one thread. The phase bench, whose code is unchanged and whose Python side fits trim tables
+and runs the calibrations between ngspice runs, lost 8 CPU minutes with it, so the pool also spins after the
+calls made there (inferred from the CPU saved, not probed). The lane and training lost 5 CPU minutes with it and
+the shorter driver characterisation together, with every figure the same. The faults now rerun short rows: the crossed pulse
+outputs fail the boost row (0.04 dB against 5 dB at tt) instead of training at every corner, and the swapped
+amplifier inputs fail the source margin at ss (-144 mV against 50 mV) in one driver run instead of 30 mismatch
+samples. The pulse bench runs a shorter record at a 5 ps ceiling (see Pulse bench run time). The cmloop and power
+benches save only the nodes they read, because every let in the cmloop's crossing search slowed with each vector
+the AC plot held. The driver characterisation starts 50 ps before the edge and shares three operating points
+(see Link and lane run time), and the logic harness wakes the comparator model on one vector.
+
+What is left is bound by the simulator at the stated resolutions. The phase bench's 15 samples, the transistor
+lane, the flow and the training are 77 % of the new run. In a phase sample the five PRBS streams take about two thirds,
+and a 15 ps or 20 ps ceiling on the three verification streams and the trim-extreme stream saved only 7 % of a
+sample while it moved the UI error of the three skew cases by 0.4 to 1.5 ps, so the streams keep the 10 ps
+ceiling. The runs that build the phase model keep their numerics (see Phase bench run time). In the lane, a copy
+with the gearbox's behavioural stand-in ran 30 ns for 53 CPU seconds against 85, so the synthesised gearbox is
+about 37 % of the transient, and it stays as transistors. A 30 ps ceiling on the lane took more time points (8650
+against 8410) and moved the far-end jitter by 1.4 ps, and device bypass moved its operating point by 60 mV. The
+routed flow spends about 6 of its CPU minutes in detailed routing and 2 in global routing on four threads, and its
+settings stay because they set the routed slacks. On the boost bench a 20 ps ceiling moved the common-mode
+ripple by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resistance moved the ripple by
+0.5 mV, and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench is unchanged.
+The power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1 ns one.
+ci_run_time stands in signoff/pending with these figures.

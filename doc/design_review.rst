@@ -400,3 +400,144 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - The firmware sets CTRL.src to PRBS after ready and puts the word source back at the end.
      - ``tests/test_firmware.py`` (CTRL written to PRBS, then back to the word source), the training
        co-simulation's sideband, and the ``training`` bench at every corner.
+
+Review of the routed logic, the real-chip driver and the package
+----------------------------------------------------------------
+
+The routed logic, the driver with its enables and the lane in its package were read as a whole, a clean-clone
+CI run was made on another host, and cases were run on copies of the project (X1 to X14). The revised plan was
+then read against the specification and worked by hand (Y1 to Y5). Rows whose part is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Nothing clamps vdd_drv to vss_drv. A 2 kV human-body zap from a pad drives about 1.3 A into the driver
+       rail, whose decoupling is mostly thin-oxide gate, and the pad reaches the centre tap's 80 pF of gate
+       oxide through 50 ohm.
+     - breaks a chip at ESD qualification
+     - tx_esd, an RC-triggered clamp beside the pads, the centre tap's capacitance as MIM or shown within its
+       oxide limit, and an esd bench at 2 kV of both polarities.
+     - Not built yet.
+   * - X2
+     - A halted lane keeps switching, because drv_en reaches only tx_driver, b0..b7 keep loading words and
+       pe_en resets to 1. The power bench reads only the driver's rail.
+     - breaks power-down
+     - b0..b7 held and pe_en forced low while not driving, drv_en stopping the phase buffers, and the power
+       bench reading every rail with words and clocks arriving.
+     - Not built yet.
+   * - X3
+     - The driver's decoupling sits about 400 um from the driver in the floorplan while every bench joins it to
+       the driver's pins. With the route's R and L the driver rail rings 93 mV pp at ff against 21 mV.
+     - degrades headroom
+     - Each tx_decap where its rail enters its block, and the route's R and L in the benches.
+     - Not built yet.
+   * - X4
+     - Under PRBS7 data at tt the pad common mode dips 70 mV pp where all four main switches are off together,
+       while cm_ripple reads two isolated edges.
+     - a limit missed under data, unseen by its row
+     - Separate PMOS and NMOS switch drives with offset crossings, and the common mode judged over the burst.
+     - Not built yet. source_margin_droop stands in signoff/pending.
+   * - X5
+     - Power-up slews from a wound-up amplifier, and discharged capacitors switched onto vbn at drv_en pull it
+       from 0.86 to 0.24 V. The pad common mode settles in 4.5 to 5.8 us against the 1.02 us driver step.
+     - degrades bring-up
+     - The loop preset near its working point while off, no discharged capacitor switched onto vbn, and the
+       amplifier on its own bias leg.
+     - Not built yet. powerup_settle stands in signoff/pending.
+   * - X6
+     - Power-down current is judged at ff and -40 C, where leakage is least. At ff and 105 C it is 85.6 uA.
+     - the row never meets its worst case
+     - The row judged at ff and 105 C as well.
+     - Not built yet.
+   * - X7
+     - A firmware error leaves the sequencer ready with the driver on, and SEQ has no stop.
+     - a failed lane turns itself on
+     - SEQ.stop from any state, written by the firmware on every error after the ID check.
+     - Not built yet.
+   * - X8
+     - bias_ok lost during calibration is never seen, and the sequencer steps on to ready.
+     - reports a falsehood
+     - bias_ok watched in every step after the bias step, with its own flag.
+     - Not built yet.
+   * - X9
+     - A receiver answering with the previous code's eye makes the firmware keep a code whose true margin is
+       under the target.
+     - reports a falsehood
+     - Numbered margin requests, answered from a measurement made wholly after the request.
+     - Not built yet.
+   * - X10
+     - A wrong ID still gets nine restore writes.
+     - can corrupt another device on the bus
+     - Nothing written after a wrong ID or a failed first read.
+     - Not built yet.
+   * - X11
+     - The first read-data bit leaves 8 to 12 ns of the 25 MHz SPI cycle for the pad, board and host.
+     - degrades the bus margin
+     - The read delay stated in the datasheet, or the read data fetched a cycle earlier.
+     - Not built yet.
+   * - X12
+     - On another host the channel fit differed from the committed ladders in the sixth digit, so the text
+       comparison of the generated files failed and the AC check missed its 1e-6 tolerance by 1.1e-6.
+     - blocks every landing on such a host
+     - Generated files compared number by number within a stated tolerance, and the netlist checked against
+       the values it holds.
+     - ``tests/test_channel.py`` on an AMD EPYC host, where the fit differs from the committed ladders by up to
+       5.5e-5 in a value: the committed ladders read back, ngspice held to them within the S21 change of their
+       six written digits (0.4e-6 to 1.8e-6), and a fresh fit compared number by number within 1e-3, a test
+       showing that a doubled or sign-swapped value fails. The trim-table fit tests hold 0.1 fs. Run in the
+       clean-clone CI of 06a1130 (547 passed); not run on a second host.
+   * - X13
+     - The same CI run took 142 CPU minutes on one host and 228 to 281 on others, over CI's 120 minutes on a
+       2-core machine of the slow kind.
+     - blocks landing on a 2-core machine
+     - About 60 % of the CPU time, measured side by side with the older commit, with no row, sample, corner or
+       bit count reduced.
+     - Clean-clone CI of 70f1e20 and 06a1130 side by side on one 8-core host: 132.9 against 98.4 CPU
+       minutes (74 %) with every figure within its stated resolution, about 49 minutes on a 2-core machine of
+       this kind. The 60 % aim is not met; ci_run_time stands in signoff/pending with three attempts (design
+       notes, CI run time).
+   * - X14
+     - The link model's eye runs 17 to 108 % above the transistor lane's at long pulses, which the firmware
+       chooses near the end of its reach.
+     - the firmware chooses codes on a model that no longer describes the lane
+     - Each code's pulse characterised, transitions depending on the spacing to the previous one, and an
+       agreement row at the longest pulses.
+     - Not built yet.
+   * - Y1
+     - Crossings within 10 ps of mid-rail still leave each PMOS switch unable to carry half the top current at
+       ss, so the top source enters triode at every edge.
+     - blocks the source margins
+     - Each pair's crossing level set by the switch that must carry half its tail with the source saturated.
+     - Not built yet.
+   * - Y2
+     - Unloaded switch gates cross 17 to 30 ps earlier than behind the driver, so the pulse start would be
+       judged against a crossing the lane never has.
+     - reports a falsehood in the pulse-start row
+     - The pulse bench loads the pre-driver with the extracted driver's gates and their routes.
+     - Not built yet.
+   * - Y3
+     - A preset ending at bias_en lets the amplifier wind up again before drv_en, and vcmfb parked at vdd pulls
+       the pad common mode down about 48 mV/ns.
+     - blocks power-up in the driver step
+     - The preset held until drv_en, with vcmfb from a replica of the top source.
+     - Not built yet.
+   * - Y4
+     - With every phase low, y floats and the pre-driver draws shoot-through, the clk250 buffer stays on and
+       tx_mux84 toggles.
+     - blocks the power-down row
+     - Parked phases leave lane 3's gate on, b0..b7 forced to zero, and those blocks in the power bench.
+     - Not built yet.
+   * - Y5
+     - No cell makes bias_ok, an aborted calibration sets the calibration-fail flag, and the firmware stops
+       reading SEQ at ready.
+     - reports a falsehood
+     - tx_bias drives bias_ok from a replica leg, an abort never sets cal_fail, and the firmware reads SEQ
+       after every margin answer.
+     - Not built yet.

@@ -88,8 +88,9 @@ Train at tt, run the transistor lane with the trained codes, and write its eye t
 
     make lane-tt
 
-It trains on the model in about 4 CPU minutes and simulates 108 ns of lane in its package in about 8 more (`lane-ss` and `lane-ff`
-do the same at the other corners). `make plots` writes the training trace and bathtub at tt.
+It trains on the model in about 2 CPU minutes and simulates 108 ns of lane in its package in about 5 more (`lane-ss` and `lane-ff`
+do the same at the other corners). `make plots` writes the training trace and bathtub at tt in about 2 CPU minutes. These
+times, like those below, are from an 8-core AMD EPYC host; a slow host takes about 1.6 times as long.
 
 Run the tests and the sign-off, as CI does:
 
@@ -102,6 +103,12 @@ average current of every via array and strap of the drawn driver against the kit
 lane and its blocks, and `signoff/tx_driver.toml` for the drawn driver's DRC, LVS, termination row and layout faults. With `-j2` pytest runs beside the sign-off, and make
 fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
+
+A clean-clone `.ci/run` takes about 16 minutes and 98 CPU minutes: the phase bench's 15 samples take 42, the
+transistor lane 21, the flow 7, the training 5, the planted faults 5 and pytest under 2. A 2-core machine needs
+about half the CPU time, so about 50 minutes, and about 80 on a slow host, against CI's 120. A figure that needs
+one more transistor lane a corner belongs in a make target whose result is recorded, such as `make lane-tt`
+(about 7 CPU minutes a corner), and not in CI.
 
 ## Layout of the repository
 
