@@ -1329,5 +1329,5 @@ With the package, the main sources leave saturation for about 43 ps at every edg
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
 takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
-common-mode step. A clean-clone CI run takes 16 minutes and 98 CPU minutes on an 8-core host, where the previous
-version took 133 CPU minutes, against an aim of 60 % of that (see the design notes, CI run time).
+common-mode step. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
+run at the same time, 91 % against an aim of 60 % (see the design notes, CI run time).

@@ -44,7 +44,10 @@ digits, so the AC check allows the S21 change that rounding every element by hal
 make, summed over the elements, which is 0.4e-6 to 1.8e-6 on the long trace. A fresh fit is compared with the
 committed file number by number within 1e-3 of each value or one unit of its last printed digit, which passes
 that host's fit and fails a value doubled or of the wrong sign. The committed ladders and every bench figure are
-unchanged.
+unchanged. The other tests were read for comparisons of a fit's, solver's or optimiser's output. The trim-table
+tests held a least-squares fit to 1e-6 ps, about where its stopping rule leaves it, and now hold 1e-4 ps. The
+floorplan, register and flow tests compare text made by plain arithmetic or read from committed logs, and the
+rest compare closed forms within stated tolerances.
 
 Pulse generator
 ---------------
@@ -686,9 +689,12 @@ given the resolution within which it must stay.
    * - logic, flow
      - exact
 
-Clean clones of 70f1e20 and 06a1130 were then run one after the other on one 8-core AMD EPYC host, each with an
+Clean clones of 70f1e20 and 58f03b3 were then run at the same time on one 8-core AMD EPYC host, each with an
 empty HOME and shared/ beside it, under process accounting, and every process was charged to the run folder or
-step it belonged to.
+step it belonged to. They ran together because the host's speed drifted: the same clean clone of 70f1e20 took
+132.9 CPU minutes in one run and 80.3 in another an hour later, and its boost bench, whose decks no change
+touched, 4.1 and 2.1. Runs one after the other gave ratios of 0.74 and 1.02 for the same pair of commits, so only
+the pair that shared the host is used here.
 
 .. list-table::
    :header-rows: 1
@@ -696,83 +702,83 @@ step it belonged to.
 
    * - Part of the run
      - 70f1e20, CPU min
-     - 06a1130, CPU min
+     - 58f03b3, CPU min
    * - phase bench, 15 samples
-     - 49.9
-     - 41.9
+     - 35.3
+     - 35.0
    * - lane, 3 corners
-     - 24.1
-     - 21.2
+     - 18.2
+     - 18.6
    * - flow
-     - 9.0
-     - 7.4
+     - 7.8
+     - 8.0
    * - training, 3 corners
-     - 7.3
      - 5.2
+     - 4.8
    * - pulse
-     - 6.0
-     - 1.8
+     - 4.4
+     - 1.6
    * - boost
-     - 4.1
-     - 3.6
+     - 3.3
+     - 3.2
    * - power
-     - 3.5
-     - 2.1
-   * - logic
-     - 3.1
-     - 2.1
-   * - cmloop
-     - 2.9
-     - 0.4
-   * - driver
-     - 2.3
+     - 2.6
      - 2.2
+   * - cmloop
+     - 2.2
+     - 0.4
+   * - logic
+     - 2.2
+     - 2.1
+   * - driver
+     - 2.0
+     - 2.0
    * - faults of signoff/mertx.toml
-     - 14.2
-     - 5.0
+     - 8.8
+     - 6.9
    * - signoff/tx_driver.toml
-     - 2.6
-     - 2.7
+     - 2.3
+     - 2.4
    * - pytest
-     - 2.6
-     - 1.5
+     - 2.0
+     - 1.2
    * - venv, layout, gearbox and the rest
-     - 1.2
-     - 1.2
+     - 0.9
+     - 0.9
    * - whole run (/usr/bin/time)
-     - 132.9 (22.8 min wall)
-     - 98.4 (16.3 min wall)
+     - 97.8
+     - 89.0
 
-The new run takes 74 % of the old one's CPU. Every figure printed by both runs is the same except the pulse
+The new run takes 91 % of the old one's CPU. Every figure printed by both runs is the same except the pulse
 bench's (at most 0.36 ps in a width and 0.30 ps in an edge) and the long-trace model height at ff in training
-(0.01 mV), so no figure moved beyond its resolution. Half of the CPU time is 49 minutes on a 2-core machine of
-this kind and about 79 minutes on the slow kind, with the lane at one corner (about 7 CPU minutes) the longest
-single bench.
+(0.01 mV), so no figure moved beyond its resolution. Run alone the new version took 81.6 CPU minutes and 14.5
+minutes. Half of its CPU time is 41 to 45 minutes on a 2-core machine of this kind and 65 to 71 minutes on the
+slow kind (1.6 times), with the lane at one corner (5 to 8 CPU minutes) the longest single bench.
 
-The savings come from five places. Every make target now runs with one BLAS thread a process. OpenBLAS starts a
-pool of eight threads in every Python process, and an import of numpy and scipy cost 1.4 CPU seconds with the
-pool against 0.7 with one thread. The phase bench, whose code is unchanged and whose Python side fits trim tables
-and runs the calibrations between ngspice runs, lost 8 CPU minutes with it, so the pool also spins after the
-calls made there (inferred from the CPU saved, not probed). The lane and training lost 5 CPU minutes with it and
-the shorter driver characterisation together, with every figure the same. The faults now rerun short rows: the crossed pulse
-outputs fail the boost row (0.04 dB against 5 dB at tt) instead of training at every corner, and the swapped
-amplifier inputs fail the source margin at ss (-144 mV against 50 mV) in one driver run instead of 30 mismatch
-samples. The pulse bench runs a shorter record at a 5 ps ceiling (see Pulse bench run time). The cmloop and power
-benches save only the nodes they read, because every let in the cmloop's crossing search slowed with each vector
-the AC plot held. The driver characterisation starts 50 ps before the edge and shares three operating points
-(see Link and lane run time), and the logic harness wakes the comparator model on one vector.
+The savings come from the short benches. The pulse bench runs a shorter record at a 5 ps ceiling (see Pulse bench
+run time). The cmloop and power benches save only the nodes they read, because every let in the cmloop's
+crossing search slowed with each vector the AC plot held. The swapped amplifier inputs now fail the source margin
+at ss (-144 mV against 50 mV) in one driver run instead of the vcm row's 30 mismatch samples. The crossed pulse
+outputs would fail the boost row too (0.04 dB against 5 dB in one run at tt outside CI), but that slip is the one
+that the training bench must see through the model, so it stays on long_trained, which reruns the training at
+every corner. The driver characterisation starts 50 ps before the edge and shares three operating points (see
+Link and lane run time), the logic harness wakes the comparator model on one vector, and pytest runs with one BLAS
+thread, fits the channel once and loads only the kit models that the gearbox check uses. Every make target now
+runs with one BLAS thread a process, because OpenBLAS starts a pool of eight threads in each Python process and
+an import of numpy and scipy cost 1.4 CPU seconds with the pool against 0.7 with one thread. The phase bench,
+whose code is unchanged, cost the same with it in the run that shared the host, so the pool's cost there is small.
 
 What is left is bound by the simulator at the stated resolutions. The phase bench's 15 samples, the transistor
-lane, the flow and the training are 77 % of the new run. In a phase sample the five PRBS streams take about two thirds,
-and a 15 ps or 20 ps ceiling on the three verification streams and the trim-extreme stream saved only 7 % of a
-sample while it moved the UI error of the three skew cases by 0.4 to 1.5 ps, so the streams keep the 10 ps
-ceiling. The runs that build the phase model keep their numerics (see Phase bench run time). In the lane, a copy
-with the gearbox's behavioural stand-in ran 30 ns for 53 CPU seconds against 85, so the synthesised gearbox is
-about 37 % of the transient, and it stays as transistors. A 30 ps ceiling on the lane took more time points (8650
-against 8410) and moved the far-end jitter by 1.4 ps, and device bypass moved its operating point by 60 mV. The
-routed flow spends about 6 of its CPU minutes in detailed routing and 2 in global routing on four threads, and its
-settings stay because they set the routed slacks. On the boost bench a 20 ps ceiling moved the common-mode
-ripple by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resistance moved the ripple by
-0.5 mV, and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench is unchanged.
-The power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1 ns one.
-ci_run_time stands in signoff/pending with these figures.
+lane, the flow and the training are 75 % of the new run. In a phase sample the five PRBS streams take about two
+thirds, and a 15 ps or 20 ps ceiling on the three verification streams and the trim-extreme stream saved only 7
+% of a sample while it moved the UI error of the three skew cases by 0.4 to 1.5 ps, so the streams keep the 10
+ps ceiling. The runs that build the phase model keep their numerics (see Phase bench run time). In the lane, a
+copy with the gearbox's behavioural stand-in ran 30 ns for 53 CPU seconds against 85, so the synthesised gearbox
+is about 37 % of the transient, and it stays as transistors. A 30 ps ceiling on the lane took more time points
+(8650 against 8410) and moved the far-end jitter by 1.4 ps, and device bypass moved its operating point by 60
+mV. The routed flow spends about 6 of its CPU minutes in detailed routing and 2 in global routing on four
+threads, and its settings stay because they set the routed slacks. On the boost bench a 20 ps ceiling moved the
+common-mode ripple by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resistance moved the
+ripple by 0.5 mV, and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench
+is unchanged. The power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1
+ns one. ci_run_time stands in signoff/pending with these figures.

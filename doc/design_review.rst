@@ -492,15 +492,15 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
        5.5e-5 in a value: the committed ladders read back, ngspice held to them within the S21 change of their
        six written digits (0.4e-6 to 1.8e-6), and a fresh fit compared number by number within 1e-3, a test
        showing that a doubled or sign-swapped value fails. The trim-table fit tests hold 0.1 fs. Run in the
-       clean-clone CI of 06a1130 (547 passed); not run on a second host.
+       clean-clone CI of 58f03b3 (547 passed); not run on a second host.
    * - X13
      - The same CI run took 142 CPU minutes on one host and 228 to 281 on others, over CI's 120 minutes on a
        2-core machine of the slow kind.
      - blocks landing on a 2-core machine
      - About 60 % of the CPU time, measured side by side with the older commit, with no row, sample, corner or
        bit count reduced.
-     - Clean-clone CI of 70f1e20 and 06a1130 side by side on one 8-core host: 132.9 against 98.4 CPU
-       minutes (74 %) with every figure within its stated resolution, about 49 minutes on a 2-core machine of
+     - Clean-clone CI of 70f1e20 and 58f03b3 run at the same time on one 8-core host: 97.8 against 89.0 CPU
+       minutes (91 %) with every figure within its stated resolution, 41 to 45 minutes on a 2-core machine of
        this kind. The 60 % aim is not met; ci_run_time stands in signoff/pending with three attempts (design
        notes, CI run time).
    * - X14

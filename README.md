@@ -104,10 +104,12 @@ lane and its blocks, and `signoff/tx_driver.toml` for the drawn driver's DRC, LV
 fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
-A clean-clone `.ci/run` takes about 16 minutes and 98 CPU minutes: the phase bench's 15 samples take 42, the
-transistor lane 21, the flow 7, the training 5, the planted faults 5 and pytest under 2. A 2-core machine needs
-about half the CPU time, so about 50 minutes, and about 80 on a slow host, against CI's 120. A figure that needs
-one more transistor lane a corner belongs in a make target whose result is recorded, such as `make lane-tt`
+A clean-clone `.ci/run` took 14.5 minutes and 82 CPU minutes alone on that host, and 89 CPU minutes while it shared
+the host with a run of the previous version: the phase bench's 15 samples take about 35, the transistor lane 16 to 19,
+the flow 8, the planted faults 7, the training 5 and pytest about 1. The same host ran one version at 80 to 133 CPU
+minutes from hour to hour, so run times are compared only between runs made at the same time. A 2-core machine
+needs about half the CPU time, so 41 to 45 minutes, and 65 to 71 on a slow host, against CI's 120. A figure that
+needs one more transistor lane a corner belongs in a make target whose result is recorded, such as `make lane-tt`
 (about 7 CPU minutes a corner), and not in CI.
 
 ## Layout of the repository
