@@ -770,15 +770,16 @@ whose code is unchanged, cost the same with it in the run that shared the host, 
 
 What is left is bound by the simulator at the stated resolutions. The phase bench's 15 samples, the transistor
 lane, the flow and the training are 75 % of the new run. In a phase sample the five PRBS streams take about two
-thirds, and a 15 ps or 20 ps ceiling on the three verification streams and the trim-extreme stream saved only 7
-% of a sample while it moved the UI error of the three skew cases by 0.4 to 1.5 ps, so the streams keep the 10
-ps ceiling. The runs that build the phase model keep their numerics (see Phase bench run time). In the lane, a
-copy with the gearbox's behavioural stand-in ran 30 ns for 53 CPU seconds against 85, so the synthesised gearbox
-is about 37 % of the transient, and it stays as transistors. A 30 ps ceiling on the lane took more time points
-(8650 against 8410) and moved the far-end jitter by 1.4 ps, and device bypass moved its operating point by 60
-mV. The routed flow spends about 6 of its CPU minutes in detailed routing and 2 in global routing on four
-threads, and its settings stay because they set the routed slacks. On the boost bench a 20 ps ceiling moved the
-common-mode ripple by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resistance moved the
-ripple by 0.5 mV, and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench
-is unchanged. The power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1
-ns one. ci_run_time stands in signoff/pending with these figures.
+thirds, and on sample 1 at tt a 15 ps or 20 ps ceiling on the three verification streams and the trim-extreme
+stream saved only 7 % of a sample while it moved the UI error of the three skew cases by 0.4 to 1.5 ps, so the
+streams keep the 10 ps ceiling. The runs that build the phase model keep their numerics (see Phase bench run
+time). In copies of the clean-clone lane deck at tt, with the extracted driver, one with the gearbox's
+behavioural stand-in ran 30 ns for 53 CPU seconds against 85, so the synthesised gearbox is about 37 % of the
+transient, and it stays as transistors. A 30 ps ceiling on the lane took more time points (8650 against 8410)
+and moved the far-end jitter by 1.4 ps, and device bypass moved its operating point by 60 mV. The routed flow
+spends about 6 of its CPU minutes in detailed routing and 2 in global routing on four threads, and its settings
+stay because they set the routed slacks. On the boost bench at tt a 20 ps ceiling moved the common-mode ripple
+by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resistance moved the ripple by 0.5 mV,
+and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench is unchanged. The
+power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1 ns one.
+ci_run_time stands in signoff/pending with these figures.
