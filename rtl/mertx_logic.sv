@@ -54,7 +54,7 @@ module mertx_logic (
   // registers
   logic [7:0] ctrl, swing_reg, pe_reg, pattern_reg, calcfg;
   logic [5:0] trim_reg [4];
-  logic       cal_start_write, cal_abort_write, seq_start_write;
+  logic       cal_start_write, cal_abort_write, seq_start_write, seq_stop_write;
   logic [11:0] selected;
 
   logic [5:0] loop_trim1, loop_trim2, loop_trim3;
@@ -62,8 +62,8 @@ module mertx_logic (
   logic       loop_busy, loop_done, loop_fail, loop_finish, loop_start, loop_abort, seq_cal_abort;
   logic [1:0] loop_sat;
   logic [2:0] seq_state;
-  logic [3:0] seq_timeout;
-  logic       seq_cal_start, seq_bias, seq_drive, seq_halted;
+  logic [2:0] seq_flag;
+  logic       seq_cal_start, seq_bias, seq_drive, seq_halted, seq_ready;
 
   always_ff @(posedge clk250 or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -79,11 +79,13 @@ module mertx_logic (
       cal_start_write <= 1'b0;
       cal_abort_write <= 1'b0;
       seq_start_write <= 1'b0;
+      seq_stop_write  <= 1'b0;
       selected        <= 12'h000;
     end else begin
       cal_start_write <= write && selected[MERTX_CAL_ADDR] && |(write_data & MERTX_CAL_START_MASK);
       cal_abort_write <= write && selected[MERTX_CAL_ADDR] && |(write_data & MERTX_CAL_ABORT_MASK);
       seq_start_write <= write && selected[MERTX_SEQ_ADDR] && |(write_data & MERTX_SEQ_START_MASK);
+      seq_stop_write  <= write && selected[MERTX_SEQ_ADDR] && |(write_data & MERTX_SEQ_STOP_MASK);
 
       // the address is decoded while the data byte still shifts in
       selected <= address < 7'd12 ? 12'h001 << address : 12'h000;
@@ -122,20 +124,21 @@ module mertx_logic (
         read_data = 8'(loop_busy) << MERTX_CAL_BUSY_SHIFT | 8'(loop_done) << MERTX_CAL_DONE_SHIFT
                   | 8'(loop_fail) << MERTX_CAL_FAIL_SHIFT | 8'(loop_sat) << MERTX_CAL_SAT_SHIFT;
       MERTX_SEQ_ADDR:
-        read_data = 8'(seq_state) << MERTX_SEQ_STATE_SHIFT | 8'(seq_timeout) << MERTX_SEQ_TIMEOUT_SHIFT;
+        read_data = 8'(seq_state) << MERTX_SEQ_STATE_SHIFT | 8'(seq_flag) << MERTX_SEQ_FLAG_SHIFT;
       MERTX_CALCFG_ADDR:  read_data = calcfg;
       default:            read_data = 8'h00;
     endcase
 
   // phase-correction loop and sequencer
   // the bus and the sequencer reach the loop through one flop each, which keeps their OR out
-  // of the loop's decode
+  // of the loop's decode; the bus may start the loop only in ready, because it measures the
+  // driven lane and the sequencer starts it itself in the calibration step
   always_ff @(posedge clk250 or negedge rst_sync_n)
     if (!rst_sync_n) begin
       loop_start <= 1'b0;
       loop_abort <= 1'b0;
     end else begin
-      loop_start <= cal_start_write || seq_cal_start;
+      loop_start <= cal_start_write && seq_ready || seq_cal_start;
       loop_abort <= cal_abort_write || seq_cal_abort;
     end
 
@@ -148,11 +151,13 @@ module mertx_logic (
   );
 
   mertx_sequencer sequencer (
-    .clk250, .rst_n(rst_sync_n), .start(seq_start_write), .bias_ok(bias_ok_sync),
-    .cal_finish(loop_finish), .cal_fail(loop_fail), .state(seq_state), .timeout(seq_timeout),
+    .clk250, .rst_n(rst_sync_n), .start(seq_start_write), .stop(seq_stop_write), .bias_ok(bias_ok_sync),
+    .cal_finish(loop_finish), .cal_fail(loop_fail), .cal_sat(loop_sat), .state(seq_state), .flag(seq_flag),
     .cal_start(seq_cal_start), .cal_abort(seq_cal_abort), .bias(seq_bias), .drive(seq_drive),
     .halted(seq_halted)
   );
+
+  assign seq_ready = seq_state == 3'(MERTX_SEQ_STATE_READY);
 
   // data sources
   logic [7:0] word_byte, prbs7_byte, prbs31_byte;
@@ -175,9 +180,12 @@ module mertx_logic (
   );
 
   // a pattern sends its nibble in both halves of the byte; b0..b7 leave on the buffered clk250
-  // that clocks tx_mux84, so their window there does not move with the logic's own clock tree
+  // that clocks tx_mux84, so their window there does not move with the logic's own clock tree.
+  // b0..b7 are held at zero while the driver is off, so the serialiser and pre-driver rest
   always_ff @(posedge clk250_buffered or negedge rst_sync_n)
     if (!rst_sync_n)
+      b <= 8'h00;
+    else if (!drv_en)
       b <= 8'h00;
     else if (loop_busy)
       b <= {loop_pattern, loop_pattern};
@@ -206,7 +214,7 @@ module mertx_logic (
   assign trim2  = trim_reg[2];
   assign trim3  = trim_reg[3];
   assign swing  = swing_reg[MERTX_SWING_SWING_SHIFT +: 3];
-  assign pe_en  = pe_reg[MERTX_PE_PE_EN_SHIFT];
+  assign pe_en  = pe_reg[MERTX_PE_PE_EN_SHIFT] && drv_en;
   assign pe_i   = pe_reg[MERTX_PE_PE_I_SHIFT +: 2];
   assign pe_dur = pe_reg[MERTX_PE_PE_DUR_SHIFT +: 3];
 

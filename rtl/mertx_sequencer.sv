@@ -7,11 +7,13 @@ module mertx_sequencer #(
   input  logic       clk250,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       stop,
   input  logic       bias_ok,
   input  logic       cal_finish,
   input  logic       cal_fail,
+  input  logic [1:0] cal_sat,
   output logic [2:0] state,
-  output logic [3:0] timeout,
+  output logic [2:0] flag,
   output logic       cal_start,
   output logic       cal_abort,
   output logic       bias,
@@ -32,15 +34,19 @@ module mertx_sequencer #(
   logic [23:0] elapsed;
   logic        restart;
   logic        bias_over, driver_over, cal_over;
+  logic        aborted;
 
   mertx_counter #(.BYTES(3)) step_count (
     .clk250, .rst_n, .load(restart), .load_value(24'd0), .enable(1'b1), .value(elapsed)
   );
 
+  // a loop that ends with fail and no saturated trim was aborted
+  assign aborted = cal_sat == 2'(MERTX_CAL_SAT_NONE);
+
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       state       <= IDLE;
-      timeout     <= 4'h0;
+      flag        <= 3'(MERTX_SEQ_FLAG_NONE);
       restart     <= 1'b0;
       bias_over   <= 1'b0;
       driver_over <= 1'b0;
@@ -55,48 +61,72 @@ module mertx_sequencer #(
       driver_over <= !restart && elapsed[DRIVER_SETTLE];
       cal_over    <= !restart && elapsed[CAL_TIMEOUT];
 
-      case (state)
-        IDLE, READY, HALT:
-          if (start) begin
-            state   <= BIAS;
-            timeout <= 4'h0;
-            restart <= 1'b1;
-          end
+      if (stop) begin
+        state     <= IDLE;
+        cal_abort <= 1'b1;
+      end else
+        case (state)
+          IDLE, HALT:
+            if (start) begin
+              state   <= BIAS;
+              flag    <= 3'(MERTX_SEQ_FLAG_NONE);
+              restart <= 1'b1;
+            end
 
-        BIAS:
-          if (bias_ok) begin
-            state   <= DRIVER;
-            restart <= 1'b1;
-          end else if (bias_over && !restart) begin
-            state   <= HALT;
-            timeout <= timeout | 4'(MERTX_SEQ_TIMEOUT_BIAS);
-          end
+          BIAS:
+            if (bias_ok) begin
+              state   <= DRIVER;
+              restart <= 1'b1;
+            end else if (bias_over && !restart) begin
+              state <= HALT;
+              flag  <= 3'(MERTX_SEQ_FLAG_BIAS_TIMEOUT);
+            end
 
-        // bias_ok must hold while the driver draws its current
-        DRIVER:
-          if (!bias_ok) begin
-            state   <= HALT;
-            timeout <= timeout | 4'(MERTX_SEQ_TIMEOUT_DRIVER);
-          end else if (driver_over && !restart) begin
-            state     <= CAL;
-            restart   <= 1'b1;
-            cal_start <= 1'b1;
-          end
+          DRIVER:
+            if (!bias_ok) begin
+              state <= HALT;
+              flag  <= 3'(MERTX_SEQ_FLAG_BIAS_LOST);
+            end else if (driver_over && !restart) begin
+              state     <= CAL;
+              restart   <= 1'b1;
+              cal_start <= 1'b1;
+            end
 
-        CAL:
-          if (cal_finish && cal_fail) begin
-            state   <= HALT;
-            timeout <= timeout | 4'(MERTX_SEQ_TIMEOUT_CAL_FAIL);
-          end else if (cal_finish) begin
-            state <= READY;
-          end else if (cal_over && !restart) begin
-            state     <= HALT;
-            timeout   <= timeout | 4'(MERTX_SEQ_TIMEOUT_CAL);
-            cal_abort <= 1'b1;
-          end
+          CAL:
+            if (!bias_ok) begin
+              state     <= HALT;
+              flag      <= 3'(MERTX_SEQ_FLAG_BIAS_LOST);
+              cal_abort <= 1'b1;
+            end else if (cal_finish && cal_fail) begin
+              state <= HALT;
+              flag  <= aborted ? 3'(MERTX_SEQ_FLAG_CAL_ABORTED) : 3'(MERTX_SEQ_FLAG_CAL_FAIL);
+            end else if (cal_finish) begin
+              state <= READY;
+            end else if (cal_over && !restart) begin
+              state     <= HALT;
+              flag      <= 3'(MERTX_SEQ_FLAG_CAL_TIMEOUT);
+              cal_abort <= 1'b1;
+            end
 
-        default: state <= HALT;
-      endcase
+          // a calibration started over the bus in ready halts the lane if it saturates a trim,
+          // and an aborted one leaves the trims it started from, so the lane runs on
+          READY:
+            if (!bias_ok) begin
+              state     <= HALT;
+              flag      <= 3'(MERTX_SEQ_FLAG_BIAS_LOST);
+              cal_abort <= 1'b1;
+            end else if (cal_finish && cal_fail && !aborted) begin
+              state <= HALT;
+              flag  <= 3'(MERTX_SEQ_FLAG_CAL_FAIL);
+            end else if (start) begin
+              state     <= BIAS;
+              flag      <= 3'(MERTX_SEQ_FLAG_NONE);
+              restart   <= 1'b1;
+              cal_abort <= 1'b1;
+            end
+
+          default: state <= HALT;
+        endcase
     end
 
   assign bias   = state == BIAS || state == DRIVER || state == CAL || state == READY;
