@@ -111,30 +111,119 @@ write mask (the bits that read back as written).
      - 0x0F
    * - 0x09
      - CAL
-     - start[0] and abort[6] self-clearing, busy[1], done[2] set on every finish, fail[3], sat[5:4]
-       saturated trim 1..3, 0 with fail after an abort
+     - start[0] (taken in ready only) and abort[6] self-clearing, busy[1], done[2] set on every finish,
+       fail[3], sat[5:4] saturated trim 1..3, 0 with fail after an abort
      - 0x00
    * - 0x0A
      - SEQ
-     - start[0] self-clearing, state[3:1] idle 0, bias 1, driver 2, cal 3, ready 4, halt 5, timeout[7:4]
-       bias 1, driver 2, cal 4, cal_fail 8
+     - start[0] and stop[1] self-clearing, state[4:2] idle 0, bias 1, driver 2, cal 3, ready 4, halt 5,
+       flag[7:5] cause of the last halt, kept until the next start: none 0, bias time-out 1, calibration
+       time-out 2, calibration fail 3, bias lost 4, calibration aborted 5
      - 0x00
    * - 0x0B
      - CALCFG
      - settle[3:0] (10), count[7:4] (4)
      - 0xFF
 
+sck, csn and mosi each pass a two-flop synchroniser, and the slave acts on an sck rise once the synchroniser
+has taken it at a clk250 edge, up to one cycle (4 ns) after the rise. The address is decoded as the command
+byte completes at the eighth sck rise, the register is read into the slave a cycle later and loaded into the
+shift register the cycle after that, and its top bit drives miso. Bit 7 of the data byte is therefore on miso
+five clk250 cycles after the edge that takes the eighth rise, and each later bit three cycles after the edge
+that takes the rise at which the host sampled the bit before it. miso is low while csn is high and through the
+command byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus timing at 25 MHz
+     - Min
+     - Max
+   * - sck high and low time
+     - 20 ns
+     -
+   * - csn fall to the first sck rise, last sck fall to csn rise
+     - 40 ns, 20 ns
+     -
+   * - mosi setup and hold at an sck rise
+     - 20 ns
+     -
+   * - csn high between frames
+     - 40 ns
+     -
+   * - eighth sck rise to the first miso bit, at the logic's pins
+     - 20 ns
+     - 24 ns
+   * - sck rise to the next miso bit, at the logic's pins
+     - 12 ns
+     - 16 ns
+   * - clk250 pin to miso pin, routed logic
+     - 0.84 ns (fast)
+     - 2.80 ns (slow)
+   * - eighth sck rise to the first miso bit at the miso pin
+     - 20.8 ns
+     - 26.8 ns
+   * - left to the pad, board and host setup
+     - 13.2 ns
+     -
+
+The sck, csn and mosi figures are those of the logic bench's master, and shorter ones were not simulated. The
+pin figures are OpenROAD timing reports of the routed logic of the ``flow`` bench at its slow and fast corners
+with the 5 % derate, taken with a query run on that bench's routed result. A first synchroniser flop that
+samples sck as it changes settles either way. Settling high gives the shortest delay and settling low moves
+the rise to the next edge, which gives the same 24 ns as an sck rise just after an edge, so metastability adds
+no cycle as long as the flop settles within one cycle. The logic bench's spi_read_timing case reads CALCFG
+(0xB4) with the eighth sck rise at 16 phases 0.25 ns apart across one clk250 period, and at the coincident
+phase with the first flop forced each way, and checks every bit and the 24 ns bound. The first bit came 20.25
+to 24.00 ns after the eighth rise over the sweep, and 20.00 and 24.00 ns for the two forced outcomes.
+
 The sequencer alone drives drv_en and bias_en, and CTRL has no enable. After SEQ.start it raises bias_en and
-waits up to 2^14 cycles for bias_ok, raises drv_en and settles the driver for 2^8 cycles, and then starts the
-phase correction and gives it 2^22 cycles. A calibration that ends in ready leaves both enables high. A
-time-out, bias_ok lost while the driver settles, or a calibration that ends with fail (an abort included) sets
-its flag, halts with the driver and bias off, and holds there until the next SEQ.start. The time-out of the
-calibration step aborts the loop.
-The logic bench runs both the bias time-out and the calibration time-out, the latter at the longest settle and
-count codes with a silent comparator, for the full 2^22 cycles. It also aborts a search over the bus, aborts the
-calibration step of a bring-up, and commits a CALCFG write inside a strobe window, which must leave the trims
-and the cycle count of the undisturbed run unchanged (30 cases in all, 0 failures, 0 unknown outputs after
-reset, logic bench of the clean-clone run).
+waits up to 2^14 cycles for bias_ok, raises drv_en and lets the driver settle for 2^8 cycles, and then starts
+the phase correction and gives it 2^22 cycles. A calibration that ends in ready leaves both enables high.
+bias_ok comes from tx_bias through two flops and is watched in the driver, calibration and ready steps. Every
+halt leaves drv_en and bias_en low and holds until the next SEQ.start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SEQ.flag
+     - Halt
+     - Phase-correction loop
+   * - 1 bias time-out
+     - bias_ok not high within 2^14 cycles of SEQ.start
+     - not started
+   * - 2 calibration time-out
+     - the loop still busy 2^22 cycles after it started
+     - aborted, start trims restored
+   * - 3 calibration fail
+     - a search reached the end of its range, in the calibration step or in a calibration started over the bus
+       in ready
+     - ended with CAL.sat naming the trim, start trims kept
+   * - 4 bias lost
+     - bias_ok low in the driver, calibration or ready step
+     - aborted, start trims restored
+   * - 5 calibration aborted
+     - CAL.abort written during the calibration step
+     - aborted, start trims restored
+
+The driver step waits for nothing, so it has no time-out of its own, and a loss of bias there halts with flag 4.
+SEQ.stop moves the sequencer to idle from any state, with both enables low and a running calibration aborted,
+and leaves the flag of an earlier halt as it was. Nothing but SEQ.start leaves idle or halt, so a bias_ok that
+rises after a stop starts nothing. An aborted calibration (sat 0) never sets flag 3.
+
+While drv_en is low, b0..b7 are held at zero and pe_en low at the logic's pins, whatever CTRL and PE hold, so
+the serialiser, pre-driver and pulse generator rest while words and clocks keep arriving. The b0..b7 register,
+the clk250 buffer and the logic keep their clock. CAL.start over the bus is taken only in ready, where it
+recalibrates the running lane, because the loop measures the driven lane and the sequencer starts it itself in
+the calibration step. Such a calibration halts the lane with flag 3 if it saturates a trim, and an abort of it
+hands back the trims it started from and leaves the lane in ready.
+
+The logic bench runs the bias and calibration time-outs (the latter at the longest settle and count codes with a
+silent comparator, for the full 2^22 cycles), a stop committed in each of the five steps, bias_ok falling in the
+driver, calibration and ready steps, an abort of a search over the bus in ready and of the calibration step of a
+bring-up, a CALCFG write inside a strobe window (which must leave the trims and the cycle count of the
+undisturbed run unchanged), and a halted lane with words arriving from each source in turn, which must not move
+b0..b7 or pe_en in 1000 cycles and must then send the calibration's patterns when it comes up again.
 
 Power-down
 ----------
@@ -551,28 +640,28 @@ core count, and it took 7.8 minutes and 18.1 CPU minutes there.
      - Fast corner (ff_n40C_1v95)
    * - cells, flops
      -
-     - 2,057 and 466
+     - 2,133 and 481
      - the same
    * - cell area
      -
-     - 24,565 um2 at 49 % utilisation
+     - 24,836 um2 at 48 % utilisation
      - the same
    * - worst setup slack
      - at least 0
-     - 0.063 ns
-     - 1.403 ns
+     - 0.137 ns
+     - 1.405 ns
    * - worst hold slack
      - at least 0
-     - 0.184 ns
-     - 0.141 ns
+     - 0.171 ns
+     - 0.132 ns
    * - b0..b7 setup to the buffered clk250 fall, least
      - at least 0
-     - 0.294 ns
-     - 1.403 ns
+     - 0.288 ns
+     - 1.405 ns
    * - b0..b7 hold to the buffered clk250 rise, least
      - at least 0
-     - 1.173 ns
-     - 0.247 ns
+     - 1.179 ns
+     - 0.248 ns
    * - routing violations
      - 0
      - 0
@@ -613,12 +702,12 @@ OR and NOR cells, o41 and a2111) are kept out of synthesis, because at the slow 
      - the largest tx_mux84 gate and 200 um of route
    * - other outputs
      - within the cycle, 20 fF
-     - codes and enables are levels, and miso and cmp_clk are resynchronised or slow
+     - codes and enables are levels, and miso and cmp_clk are flop outputs read many cycles later
 
 The b0..b7 register runs on clk250_buffered, so tx_mux84 and the register that feeds it share one buffer, and
 the byte window does not move with the logic's clock tree. With the other process's buffer delay on the same
-corner, which no die has, the worst setup slack is -0.031 ns at the slow corner and the worst hold slack
-0.106 ns at the fast one. These are printed by the flow bench and not judged.
+corner, which no die has, the worst setup slack is 0.137 ns at the slow corner and the worst hold slack
+0.092 ns at the fast one. These are printed by the flow bench and not judged.
 
 The lane simulates tx_gearbox, mertx_gearbox synthesised alone, in place of the routed logic, which a
 transistor lane cannot carry. Its output flops are clocked by the same buffered clk250 as the routed b0..b7
@@ -629,56 +718,162 @@ b0..b7 setup and hold slacks above show that window held at both corners.
 Training
 --------
 
-The firmware (fw/mertx_fw.c, built by g++ into build/fw/libmertx_fw.so and called through ctypes) checks ID,
+The firmware (fw/mertx_fw.c, built by g++ into build/fw/libmertx_fw.so and called through ctypes) reads ID,
 writes CALCFG with its reset value, for which the caller's poll budget is sized, and brings the lane up with
-SEQ.start. It polls SEQ until the sequencer is ready or halted. A halt is reported with its flag, and a
-calibration halt also returns CAL, whose sat names the trim. After ready it reads the trims, sets CTRL.src to
-PRBS and tries every swing and pulse code (264 in all) in order of the supply current that the link model
-measures for each code. It keeps the first whose reported margin clears 75 mV and 0.55 UI, which leaves the
-transistor lane its 60 mV and 0.5 UI with the 20 % model agreement, and then puts the word source back. Every
-write is read back and compared through the write mask. When no code clears, it returns failure with the best
-margin seen and leaves that code in the registers.
+SEQ.start. It polls SEQ until the sequencer is ready or halted. After ready it reads the trims, sets CTRL.src
+to PRBS and tries every swing and pulse code (264 in all) in order of the supply current that the link model
+measures for each code. For each code it writes SWING and PE, waits the settle time and asks the receiver
+for its margin over the sideband. It keeps the first code whose margin clears 75 mV and 0.55 UI, which leaves
+the transistor lane its 60 mV and 0.5 UI with the 20 % model agreement. It then puts the word source back and
+reads SEQ a last time. Every register write is read back and compared through the write mask.
 
-On any error the firmware writes CAL.abort and then the reset values of CALCFG, SWING, PE, TRIM0..3 and CTRL,
-so the registers, the loop and b0..b7 are idle at reset. The default poll budget is 2000 polls of 1000 cycles.
-The longest calibration at the reset CALCFG is about 1.3 M cycles, so the budget covers it after the bias and
-driver steps and ends before the sequencer's own calibration time-out.
+When no code clears, the firmware returns status 1 with the best margin seen and leaves that code running.
+SEQ is read after every sideband answer, good or bad, and before the firmware returns. A halt seen at any of
+these reads is returned as an error with its flag, ahead of any margin, because a lane that the sequencer
+has turned off shows the receiver a shut eye and not the margin of its code.
+
+Sideband protocol
+~~~~~~~~~~~~~~~~~
+
+The firmware sends a request with a number, and the receiver answers with one line::
+
+   MARGIN n=<number> h=<height, 0.1 mV> w=<width, 0.01 UI> ck=<two hex digits>
+
+ck is the sum of the bytes before `` ck=`` modulo 256, in upper or lower case. The number is a decimal
+integer from 1, one higher for every request of a training run, and the answer repeats it. Heights may be
+negative. Numbers have at most seven digits and a line at most 63 characters.
+
+A request opens the receiver's measurement window. The receiver reports the statistical eye at BER 1e-12 of
+the codes that were on the lane when the window opened. A code change inside the window is answered with the
+old code's eye, and a window in which drv_en was low or the source was not PRBS at any time is answered with
+a shut eye (h=0 w=0). The firmware therefore changes no register between a request and its answer, and it
+sends a request only after the settle time that follows a code change, which covers the settling of the
+common-mode loop.
+
+An answer is accepted when its line parses, its checksum holds and its number is that of the request. A
+garbled line, a line with another number or no line within the answer wait is asked for again with a new
+number. After three requests for one code without an accepted answer, training stops with an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Held in
+   * - measurement window
+     - 1024 clk250 cycles (4.1 us) from the request
+     - the receiver, mertx.sideband.WINDOW_CYCLES
+   * - settle time
+     - 2048 cycles (8.2 us) from the last register write of a code to its first request
+     - firmware.Limits.settle_cycles
+   * - answer wait
+     - 2048 cycles, twice the window
+     - firmware.Limits.answer_cycles
+   * - requests for one code
+     - at most 3
+     - the firmware
+   * - one code, answered at once
+     - about 3900 cycles (15.6 us) with the SPI traffic at 25 MHz
+     - training bench, tt
+   * - a search of all 264 codes
+     - about 1.03 M cycles (4.1 ms)
+     - training bench, tt
+
+The settle time is provisional until the common-mode bench measures the loop's settling after a code change.
+
+Hardware abstraction
+~~~~~~~~~~~~~~~~~~~~
+
+``mertx_train(hal, result)`` takes the callbacks and limits below. Every callback returns 0 on success.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Use
+   * - write, read
+     - one register access over the serial bus
+   * - margin_request(number)
+     - drops every sideband line received so far, then sends the request
+   * - margin_answer(cycles, line, size)
+     - waits at most the given clk250 cycles and returns MERTX_ANSWER_LINE (0) with the first line received,
+       MERTX_ANSWER_NONE (1) when none arrived, or any other value when the call failed
+   * - wait(cycles)
+     - lets the given clk250 cycles pass
+   * - supply_current(code)
+     - the lane's supply current at a code, in mA, which sets the search order
+   * - target_height_mv, target_width
+     - the margin to clear, in mV and 0.01 UI
+   * - bring_up_polls, poll_cycles
+     - SEQ polls during bring-up and the cycles between them (2000 of 1000)
+   * - settle_cycles, answer_cycles
+     - as in the table above
+
+The result holds the status, the code and trims, the margin of the kept code, the codes tried, the requests
+sent and how many of them were repeats, CAL and SEQ at their last reads, and the register of a failed
+read-back.
+
+Status and the lane left behind
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On every error after a good ID read the firmware writes SEQ.stop and CAL.abort and then the reset values of
+CALCFG, SWING, PE, TRIM0..3 and CTRL, trying every write whatever failed before it. The lane is then off in
+the circuit (sequencer idle, drv_en and bias_en low, b0..b7 and pe_en held low at the pins) and stays off,
+because only SEQ.start leaves idle. The halt flag stays readable in SEQ until the next start. After a wrong ID
+or a failed first read nothing is written, because the device that answered may not be a mertx, and the
+result holds no codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Status
      - Meaning
+     - Lane left
    * - 0 ok
      - a code clears the target
+     - ready, trained code, word source
    * - 1 no code
-     - no code clears; the best margin is returned
+     - no code clears, the best margin is returned
+     - ready, best code, word source
    * - 2 HAL
      - a register, sideband or wait call failed
+     - off, codes at reset
    * - 3 ID
      - ID does not read 0x4D
+     - untouched
    * - 4 read-back
-     - a read-back differs through the write mask; the register is returned
+     - a read-back differs through the write mask, the register is returned
+     - off, codes at reset
    * - 5 sideband
-     - a garbled or badly summed sideband line
+     - three requests for one code drew garbled or misnumbered lines (at least one line arrived)
+     - off, codes at reset
    * - 6 time-out
      - neither ready nor a halt within the poll budget
+     - off, codes at reset
    * - 7 calibration
-     - the sequencer halted on a failed or aborted calibration; CAL is returned
+     - halt with flag cal_fail, CAL is returned and its sat names the trim
+     - off, codes at reset
    * - 8 bias
-     - bias_ok did not rise within 2^14 cycles
-   * - 9 driver
-     - bias_ok fell while the driver settled
+     - halt with flag bias_timeout, bias_ok did not rise within 2^14 cycles
+     - off, codes at reset
+   * - 9 bias lost
+     - halt with flag bias_lost, bias_ok fell in the driver, calibration or ready step
+     - off, codes at reset
    * - 10 calibration time-out
-     - the sequencer's calibration step ran out
+     - halt with flag cal_timeout
+     - off, codes at reset
    * - 11 halt
-     - the sequencer halted with no flag
+     - the sequencer halted with an unknown flag, or left ready without a halt
+     - off, codes at reset
+   * - 12 calibration aborted
+     - halt with flag cal_aborted, CAL.abort was written during the calibration step
+     - off, codes at reset
+   * - 13 no answer
+     - three requests for one code drew no line within the answer wait
+     - off, codes at reset
 
-In the co-simulation the sideband answers a shut eye (0 mV, 0 UI) while drv_en is low or the source is not
-PRBS, as a receiver would.
-
-The receiver's margin arrives over the sideband as ``MARGIN h=<0.1 mV> w=<0.01 UI> ck=<hex>``, where ck is the
-sum of the preceding bytes modulo 256.
+Status 9 replaces the former driver time-out, which the sequencer no longer has. A failed first read appears
+as status 2 with nothing written.
 
 Codes
 -----

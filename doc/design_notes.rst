@@ -783,3 +783,62 @@ by 2.6 mV, KLU found another operating point at pe_i 3, zeroed pad-diode resista
 and one replica operating point per code saved only 1 to 8 % of the iterations, so the bench is unchanged. The
 power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1 ns one.
 ci_run_time stands in signoff/pending with these figures.
+
+Sequencer stop and bias watch
+-----------------------------
+
+The failures below were probed on the logic before this change (commit 4c8e85f) with a cocotb module run
+outside the project on the same harness as the logic bench. With bias_ok pulled low 2000 cycles into the
+calibration step, the sequencer stayed in that step with drv_en and bias_en high and the loop busy, and moved to
+ready when the loop ended 175,000 cycles later. bias_ok pulled low in ready left it in ready with the driver on.
+SEQ had no stop bit, and a write of 0x02 to SEQ in the calibration step changed nothing. In halt after a bias
+time-out, with words arriving, b0..b7 changed on 991 of 1000 clk250 cycles and pe_en stayed at its reset value
+of 1, so the serialiser and pulse generator of a lane that was off in its registers kept switching. A CAL.abort
+written in the calibration step halted the sequencer with the calibration-fail flag, so a deliberate abort read
+as a saturated trim.
+
+The sequencer now watches bias_ok in the driver, calibration and ready steps and halts with flag bias lost,
+aborting a running loop. SEQ.stop takes it to idle from any state and aborts the loop. An abort that ends the
+loop with sat 0 gives its own flag (calibration aborted). SEQ has room for start, stop, the state and one flag
+code, so the five flags of the plan's register table became one 3-bit code. A halt ends the run, so only one
+cause is ever held. The plan's driver time-out was dropped, because the driver step waits for nothing. The
+b0..b7 register loads zero and pe_en is gated while drv_en is low.
+
+Holding b0..b7 at zero made every bus-started calibration of the logic bench measure a lane that was not
+driving, and in silicon the parked phases and the resting pre-driver give the comparator nothing to read. CAL.start
+from the bus is therefore taken only in ready, and the bench's calibrations start through SEQ.start with bias_ok
+high. On four phase models (three with skew, offset and ripple, one beyond the trim range) the trims, done, fail
+and sat came out identical to the bus-started runs of the previous logic, with three more cycles counted from
+the loop's start, so the phase bench's trims do not move.
+
+Serial-bus read delay
+---------------------
+
+Before this change the first read bit left six clk250 cycles after the synchroniser took the eighth sck rise:
+the second synchroniser flop, the registered sck edge and the command register took a cycle each, the fetch
+through the address decode into read_latch two, and a retiming flop on miso the sixth. The logic bench's
+spi_read_timing case, run on the previous logic, saw the first bit 24.25 to 28.00 ns after the eighth rise over
+16 phases of sck against clk250, and 24.00 and 28.00 ns at the coincident phase with the first flop forced each
+way. With the routed clk250-to-miso delay at the slow corner this left the host about 9.3 ns of the 25 MHz
+period. The 32 ns given for a metastable synchroniser added a cycle to the late outcome, which the sweep
+already contains.
+
+The retiming flop on miso is gone, because shift_out's top bit is itself a flop output, and shift_out is held
+clear while csn is high, so miso stays low between frames. The read byte keeps its two-cycle fetch, but the
+address is now decoded into the one-hot select as the command completes, so the read mux is an AND-OR of
+registered selects in front of read_latch. The first bit comes 20.25 to 24.00 ns after the eighth rise, which
+leaves the host 13.2 ns at the miso pin.
+
+Routed logic after the sequencer change
+---------------------------------------
+
+The sequencer's stop and bias watch and the held b0..b7 added only a few gates, but the routed logic's worst
+setup slack at the slow corner fell from 0.063 to -0.376 ns, on the phase loop's centring walk (a 6-bit
+decrement through two or3_1 cells of about 1 ns each). The path had passed by 63 ps only because placement
+had favoured it. The decremented count is now registered a cycle ahead, since a centring step comes at most
+every third cycle. The next worst path was strobes_full, a 16-way pick of the strobe count by count_run through
+two mux4 cells of 1.4 ns each (-0.138 ns), which now ANDs the count with a one-hot copy of count_run taken when
+the loop starts. Then the read path from the command register through the address decode into read_latch
+missed by 35 ps, and with the one-hot select registered as the command completes the slow corner ends at
+0.137 ns of setup slack and the fast corner at 0.132 ns of hold slack. On four phase models the loop's trims,
+flags and cycle counts did not change.

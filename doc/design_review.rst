@@ -431,7 +431,10 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
      - breaks power-down
      - b0..b7 held and pe_en forced low while not driving, drv_en stopping the phase buffers, and the power
        bench reading every rail with words and clocks arriving.
-     - Not built yet.
+     - The logic's part is built: logic bench cases halted_lane_holds_still (words from each source in
+       halt, no change of b0..b7 or pe_en in 1000 cycles, then the calibration's patterns) and
+       sequencer_stop_in_* (b0..b7 and pe_en low after a stop), and register_reset_values (pe_en low
+       after reset). The phase buffers' en and the power bench with every rail are not built yet.
    * - X3
      - The driver's decoupling sits about 400 um from the driver in the floorplan while every bench joins it to
        the driver's pins. With the route's R and L the driver rail rings 93 mV pp at ff against 21 mV.
@@ -460,28 +463,41 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
      - A firmware error leaves the sequencer ready with the driver on, and SEQ has no stop.
      - a failed lane turns itself on
      - SEQ.stop from any state, written by the firmware on every error after the ID check.
-     - Not built yet.
+     - Logic bench cases sequencer_stop_in_bias, _driver, _cal, _ready and _halt. Firmware tests
+       test_three_garbled_lines_stop_training, test_every_answer_lost_stops_training and
+       test_bring_up_given_up_in_the_bias_step_stays_off, and the training co-simulation's
+       test_error_after_ready_leaves_the_lane_off (three_garbled, all_lost) and
+       test_two_garbled_lines_then_a_good_one_train, in ``tests/test_firmware.py`` and
+       ``tests/test_training.py``.
    * - X8
      - bias_ok lost during calibration is never seen, and the sequencer steps on to ready.
      - reports a falsehood
      - bias_ok watched in every step after the bias step, with its own flag.
-     - Not built yet.
+     - Logic bench cases sequencer_bias_lost_in_driver, _cal and _ready, and the training
+       co-simulation's test_bias_lost_during_the_search_is_a_halt.
    * - X9
      - A receiver answering with the previous code's eye makes the firmware keep a code whose true margin is
        under the target.
      - reports a falsehood
      - Numbered margin requests, answered from a measurement made wholly after the request.
-     - Not built yet.
+     - test_stale_answer_is_rejected in the firmware tests and in the training co-simulation,
+       test_answer_to_another_request_is_rejected, test_request_waits_for_the_settle_time_and_numbers_run_on,
+       the co-simulation's test_answers_come_from_codes_held_through_the_window, and the receiver model's
+       own tests in ``tests/test_sideband.py``.
    * - X10
      - A wrong ID still gets nine restore writes.
      - can corrupt another device on the bus
      - Nothing written after a wrong ID or a failed first read.
-     - Not built yet.
+     - test_wrong_identity_writes_nothing and test_failed_first_read_writes_nothing in the firmware
+       tests, and the co-simulation's test_wrong_identity_writes_nothing, which counts the write frames
+       that reach the logic.
    * - X11
      - The first read-data bit leaves 8 to 12 ns of the 25 MHz SPI cycle for the pad, board and host.
      - degrades the bus margin
      - The read delay stated in the datasheet, or the read data fetched a cycle earlier.
-     - Not built yet.
+     - The first read bit leaves a cycle earlier (20 to 24 ns), and the delay is stated in the datasheet's
+       bus timing. Logic bench case spi_read_timing (16 phases of sck against clk250 and both outcomes of
+       the first synchroniser flop, bound 24 ns).
    * - X12
      - On another host the channel fit differed from the committed ladders in the sixth digit, so the text
        comparison of the generated files failed and the AC check missed its 1e-6 tolerance by 1.1e-6.
@@ -533,11 +549,16 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
        tx_mux84 toggles.
      - blocks the power-down row
      - Parked phases leave lane 3's gate on, b0..b7 forced to zero, and those blocks in the power bench.
-     - Not built yet.
+     - The logic's part (b0..b7 forced to zero) is covered by the logic bench case
+       halted_lane_holds_still. The parked phases and the power bench are not built yet.
    * - Y5
      - No cell makes bias_ok, an aborted calibration sets the calibration-fail flag, and the firmware stops
        reading SEQ at ready.
      - reports a falsehood
      - tx_bias drives bias_ok from a replica leg, an abort never sets cal_fail, and the firmware reads SEQ
        after every margin answer.
-     - Not built yet.
+     - The logic and firmware parts are built: logic bench cases sequencer_calibration_abort (flag
+       calibration aborted, not calibration fail) and sequencer_stop_in_cal, firmware tests
+       test_bias_lost_during_the_search_is_a_halt, test_bias_lost_after_the_search_overrides_a_found_code
+       and test_every_answer_lost_stops_training, and the co-simulation's bias_lost case. tx_bias's
+       bias_ok leg and the power bench with iref removed are not built yet.

@@ -10,6 +10,7 @@
 #define CODE_COUNT (SWING_CODES * (1 + PULSE_CURRENT_CODES * PULSE_DURATION_CODES))
 #define LINE_SIZE 64
 #define NUMBER_DIGITS 7
+#define MARGIN_REQUESTS 3
 
 /* the caller sizes bring_up_polls for this CALCFG, so it is written before every bring-up */
 #define TRAINING_CALCFG MERTX_CALCFG_RESET
@@ -23,8 +24,10 @@ struct candidate {
 struct session {
     const struct mertx_hal *hal;
     struct mertx_result *result;
+    int identified;
     int written_swing;
     int written_pe;
+    int request_number;
 };
 
 static const int trim_address[4] = {
@@ -68,12 +71,13 @@ static int write_checked(struct session *session, int address, int value, int wr
     return MERTX_OK;
 }
 
-/* the loop ignores trim writes while it runs, so it is stopped first; the reset values go back
-   whatever failed, so every write is tried */
-static void restore_reset_values(struct session *session)
+/* The sequencer and the loop are stopped before the reset codes go back, because the loop
+   ignores trim writes while it runs. Every write is tried, whatever failed before it. */
+static void stop_lane(struct session *session)
 {
     const struct mertx_hal *hal = session->hal;
 
+    hal->write(hal->context, MERTX_SEQ_ADDR, place(1, MERTX_SEQ_STOP_SHIFT, MERTX_SEQ_STOP_MASK));
     hal->write(hal->context, MERTX_CAL_ADDR, place(1, MERTX_CAL_ABORT_SHIFT, MERTX_CAL_ABORT_MASK));
     hal->write(hal->context, MERTX_CALCFG_ADDR, MERTX_CALCFG_RESET);
     hal->write(hal->context, MERTX_SWING_ADDR, MERTX_SWING_RESET);
@@ -85,14 +89,14 @@ static void restore_reset_values(struct session *session)
 
 /* sideband line */
 
-static int parse_number(const char **cursor, int *value)
+static int parse_number(const char **cursor, int *value, int signed_value)
 {
     const char *text = *cursor;
     int negative = 0;
     int digits = 0;
     long number = 0;
 
-    if (*text == '-') {
+    if (signed_value && *text == '-') {
         negative = 1;
         text++;
     }
@@ -130,14 +134,16 @@ static int skip(const char **cursor, const char *text)
     return 0;
 }
 
-static int parse_margin(const char *line, int *height, int *width)
+static int parse_margin(const char *line, int *number, int *height, int *width)
 {
     const char *cursor = line;
     unsigned sum = 0;
 
-    if (skip(&cursor, "MARGIN h=") != 0 || parse_number(&cursor, height) != 0)
+    if (skip(&cursor, "MARGIN n=") != 0 || parse_number(&cursor, number, 0) != 0)
         return -1;
-    if (skip(&cursor, " w=") != 0 || parse_number(&cursor, width) != 0)
+    if (skip(&cursor, " h=") != 0 || parse_number(&cursor, height, 1) != 0)
+        return -1;
+    if (skip(&cursor, " w=") != 0 || parse_number(&cursor, width, 1) != 0)
         return -1;
     for (const char *byte = line; byte < cursor; byte++)
         sum += (unsigned char)*byte;
@@ -153,37 +159,47 @@ static int parse_margin(const char *line, int *height, int *width)
     return 0;
 }
 
-static int read_margin(struct session *session, int *height, int *width)
-{
-    const struct mertx_hal *hal = session->hal;
-    char line[LINE_SIZE];
-
-    memset(line, 0, sizeof line);
-    if (hal->margin(hal->context, line, LINE_SIZE) != 0)
-        return MERTX_ERROR_HAL;
-    if (line[LINE_SIZE - 1] != '\0' || parse_margin(line, height, width) != 0)
-        return MERTX_ERROR_SIDEBAND;
-    return MERTX_OK;
-}
-
-/* bring-up: bias, driver and phase correction by the sequencer */
+/* bring-up and the sequencer's state */
 
 static int halt_status(struct session *session, int sequence)
 {
-    int flags = field(sequence, MERTX_SEQ_TIMEOUT_SHIFT, MERTX_SEQ_TIMEOUT_MASK);
-    int status = MERTX_OK;
+    int status = read_register(session, MERTX_CAL_ADDR, &session->result->calibration);
 
-    if (flags & MERTX_SEQ_TIMEOUT_CAL_FAIL) {
-        status = read_register(session, MERTX_CAL_ADDR, &session->result->calibration);
-        return status != MERTX_OK ? status : MERTX_ERROR_CALIBRATION;
-    }
-    if (flags & MERTX_SEQ_TIMEOUT_BIAS)
+    if (status != MERTX_OK)
+        return status;
+    switch (field(sequence, MERTX_SEQ_FLAG_SHIFT, MERTX_SEQ_FLAG_MASK)) {
+    case MERTX_SEQ_FLAG_BIAS_TIMEOUT:
         return MERTX_ERROR_BIAS;
-    if (flags & MERTX_SEQ_TIMEOUT_DRIVER)
-        return MERTX_ERROR_DRIVER;
-    if (flags & MERTX_SEQ_TIMEOUT_CAL)
+    case MERTX_SEQ_FLAG_CAL_TIMEOUT:
         return MERTX_ERROR_CAL_TIMEOUT;
-    return MERTX_ERROR_HALT;
+    case MERTX_SEQ_FLAG_CAL_FAIL:
+        return MERTX_ERROR_CALIBRATION;
+    case MERTX_SEQ_FLAG_BIAS_LOST:
+        return MERTX_ERROR_BIAS_LOST;
+    case MERTX_SEQ_FLAG_CAL_ABORTED:
+        return MERTX_ERROR_CAL_ABORTED;
+    default:
+        return MERTX_ERROR_HALT;
+    }
+}
+
+/* after bring-up the lane must stay ready */
+static int check_ready(struct session *session)
+{
+    int sequence = 0;
+    int status = read_register(session, MERTX_SEQ_ADDR, &sequence);
+
+    if (status != MERTX_OK)
+        return status;
+    session->result->sequence = sequence;
+    switch (field(sequence, MERTX_SEQ_STATE_SHIFT, MERTX_SEQ_STATE_MASK)) {
+    case MERTX_SEQ_STATE_READY:
+        return MERTX_OK;
+    case MERTX_SEQ_STATE_HALT:
+        return halt_status(session, sequence);
+    default:
+        return MERTX_ERROR_HALT;
+    }
 }
 
 static int bring_up(struct session *session)
@@ -216,6 +232,47 @@ static int bring_up(struct session *session)
             return read_register(session, MERTX_CAL_ADDR, &session->result->calibration);
     }
     return MERTX_ERROR_TIMEOUT;
+}
+
+/* margin over the sideband */
+
+/* A halt seen after an answer is reported ahead of the answer, because a lane that the sequencer
+   has turned off shows the receiver a shut eye, which is no margin of the code. */
+static int measure_margin(struct session *session, int *height, int *width)
+{
+    const struct mertx_hal *hal = session->hal;
+    struct mertx_result *result = session->result;
+    int status = MERTX_ERROR_NO_ANSWER;
+
+    for (int request = 0; request < MARGIN_REQUESTS; request++) {
+        char line[LINE_SIZE];
+        int number = ++session->request_number;
+        int answered = -1;
+        int answer = 0;
+
+        result->requests++;
+        if (request > 0)
+            result->repeats++;
+        if (hal->margin_request(hal->context, number) != 0)
+            return MERTX_ERROR_HAL;
+        memset(line, 0, sizeof line);
+        answer = hal->margin_answer(hal->context, hal->answer_cycles, line, LINE_SIZE);
+        if (answer != MERTX_ANSWER_LINE && answer != MERTX_ANSWER_NONE)
+            return MERTX_ERROR_HAL;
+
+        int sequence_status = check_ready(session);
+        if (sequence_status != MERTX_OK)
+            return sequence_status;
+        if (answer == MERTX_ANSWER_NONE)
+            continue;
+
+        /* a line with another number answers an earlier request, measured on another code */
+        if (line[LINE_SIZE - 1] == '\0' && parse_margin(line, &answered, height, width) == 0
+            && answered == number)
+            return MERTX_OK;
+        status = MERTX_ERROR_SIDEBAND;
+    }
+    return status;
 }
 
 /* code search */
@@ -255,7 +312,8 @@ static int list_candidates(struct session *session, struct candidate *list)
     return MERTX_OK;
 }
 
-static int apply_code(struct session *session, const struct mertx_code *code)
+/* returns MERTX_OK and sets changed when a register was written */
+static int apply_code(struct session *session, const struct mertx_code *code, int *changed)
 {
     int swing = place(code->swing, MERTX_SWING_SWING_SHIFT, MERTX_SWING_SWING_MASK);
     int pe = place(code->pe_en, MERTX_PE_PE_EN_SHIFT, MERTX_PE_PE_EN_MASK)
@@ -263,17 +321,20 @@ static int apply_code(struct session *session, const struct mertx_code *code)
         | place(code->pe_dur, MERTX_PE_PE_DUR_SHIFT, MERTX_PE_PE_DUR_MASK);
     int status = MERTX_OK;
 
+    *changed = 0;
     if (swing != session->written_swing) {
         status = write_checked(session, MERTX_SWING_ADDR, swing, MERTX_SWING_WMASK);
         if (status != MERTX_OK)
             return status;
         session->written_swing = swing;
+        *changed = 1;
     }
     if (pe != session->written_pe) {
         status = write_checked(session, MERTX_PE_ADDR, pe, MERTX_PE_WMASK);
         if (status != MERTX_OK)
             return status;
         session->written_pe = pe;
+        *changed = 1;
     }
     return MERTX_OK;
 }
@@ -302,13 +363,16 @@ static int search(struct session *session)
     for (int k = 0; k < CODE_COUNT; k++) {
         int height = 0;
         int width = 0;
+        int changed = 0;
 
-        status = apply_code(session, &list[k].code);
+        status = apply_code(session, &list[k].code, &changed);
         if (status != MERTX_OK)
             return status;
-        if (hal->wait(hal->context, hal->settle_cycles) != 0)
+
+        /* the common-mode loop settles before the receiver's window opens */
+        if (changed && hal->wait(hal->context, hal->settle_cycles) != 0)
             return MERTX_ERROR_HAL;
-        status = read_margin(session, &height, &width);
+        status = measure_margin(session, &height, &width);
         if (status != MERTX_OK)
             return status;
         result->codes_tried++;
@@ -329,7 +393,8 @@ static int search(struct session *session)
     }
 
     /* leave the best code in the registers, since the link may still run with it */
-    status = apply_code(session, &list[best].code);
+    int changed = 0;
+    status = apply_code(session, &list[best].code, &changed);
     return status != MERTX_OK ? status : MERTX_NO_CODE;
 }
 
@@ -357,6 +422,7 @@ static int run(struct session *session)
         return status;
     if (identity != MERTX_ID_RESET)
         return MERTX_ERROR_ID;
+    session->identified = 1;
 
     status = bring_up(session);
     if (status != MERTX_OK)
@@ -374,7 +440,12 @@ static int run(struct session *session)
         return status;
 
     int source = write_checked(session, MERTX_CTRL_ADDR, word, MERTX_CTRL_WMASK);
-    return source != MERTX_OK ? source : status;
+    if (source != MERTX_OK)
+        return source;
+
+    /* a halt outranks both a found code and none found */
+    int sequence_status = check_ready(session);
+    return sequence_status != MERTX_OK ? sequence_status : status;
 }
 
 int mertx_train(const struct mertx_hal *hal, struct mertx_result *result)
@@ -385,12 +456,16 @@ int mertx_train(const struct mertx_hal *hal, struct mertx_result *result)
     result->register_address = -1;
     session.hal = hal;
     session.result = result;
+    session.identified = 0;
     session.written_swing = -1;
     session.written_pe = -1;
+    session.request_number = 0;
 
+    /* after a wrong ID or a failed first read nothing is written, since the device that answered
+       may not be a mertx */
     result->status = run(&session);
-    if (result->status != MERTX_OK && result->status != MERTX_NO_CODE) {
-        restore_reset_values(&session);
+    if (result->status != MERTX_OK && result->status != MERTX_NO_CODE && session.identified) {
+        stop_lane(&session);
         result->code.swing = field(MERTX_SWING_RESET, MERTX_SWING_SWING_SHIFT, MERTX_SWING_SWING_MASK);
         result->code.pe_en = field(MERTX_PE_RESET, MERTX_PE_PE_EN_SHIFT, MERTX_PE_PE_EN_MASK);
         result->code.pe_i = field(MERTX_PE_RESET, MERTX_PE_PE_I_SHIFT, MERTX_PE_PE_I_MASK);
@@ -415,19 +490,23 @@ const char *mertx_status_name(int status)
     case MERTX_ERROR_READBACK:
         return "read-back differs through the write mask";
     case MERTX_ERROR_SIDEBAND:
-        return "garbled sideband answer";
+        return "garbled or misnumbered sideband answer to every request";
     case MERTX_ERROR_TIMEOUT:
         return "no ready or halt within the poll budget";
     case MERTX_ERROR_CALIBRATION:
         return "calibration failed";
     case MERTX_ERROR_BIAS:
         return "bias time-out";
-    case MERTX_ERROR_DRIVER:
-        return "bias lost while the driver settled";
+    case MERTX_ERROR_BIAS_LOST:
+        return "bias lost after the bias step";
     case MERTX_ERROR_CAL_TIMEOUT:
         return "calibration time-out in the sequencer";
     case MERTX_ERROR_HALT:
-        return "sequencer halted without a flag";
+        return "sequencer halted or stopped without a known flag";
+    case MERTX_ERROR_CAL_ABORTED:
+        return "calibration aborted";
+    case MERTX_ERROR_NO_ANSWER:
+        return "no sideband answer to any request";
     default:
         return "unknown status";
     }

@@ -42,13 +42,14 @@ module mertx_logic (
   mertx_sync sync_bias (.clk250, .rst_n(rst_sync_n), .d(bias_ok), .q(bias_ok_sync));
 
   // serial bus
-  logic [6:0] address;
+  logic [6:0] address_next;
+  logic       address_load;
   logic [7:0] read_data, write_data;
   logic       write;
 
   mertx_spi spi (
     .clk250, .rst_n(rst_sync_n), .sck, .csn, .mosi, .miso,
-    .address, .read_data, .write, .write_data
+    .address_next, .address_load, .read_data, .write, .write_data
   );
 
   // registers
@@ -87,8 +88,10 @@ module mertx_logic (
       seq_start_write <= write && selected[MERTX_SEQ_ADDR] && |(write_data & MERTX_SEQ_START_MASK);
       seq_stop_write  <= write && selected[MERTX_SEQ_ADDR] && |(write_data & MERTX_SEQ_STOP_MASK);
 
-      // the address is decoded while the data byte still shifts in
-      selected <= address < 7'd12 ? 12'h001 << address : 12'h000;
+      // the address is decoded as the command loads, a cycle ahead of the read fetch and while
+      // the data byte of a write still shifts in
+      if (address_load)
+        selected <= address_next < 7'd12 ? 12'h001 << address_next : 12'h000;
 
       if (write && selected[MERTX_CTRL_ADDR])    ctrl        <= write_data & MERTX_CTRL_WMASK;
       if (write && selected[MERTX_SWING_ADDR])   swing_reg   <= write_data & MERTX_SWING_WMASK;
@@ -109,25 +112,31 @@ module mertx_logic (
       end
     end
 
-  always_comb
-    case (address)
-      MERTX_ID_ADDR:      read_data = MERTX_ID_RESET;
-      MERTX_CTRL_ADDR:    read_data = ctrl;
-      MERTX_SWING_ADDR:   read_data = swing_reg;
-      MERTX_PE_ADDR:      read_data = pe_reg;
-      MERTX_TRIM0_ADDR:   read_data = {2'b00, trim_reg[0]};
-      MERTX_TRIM1_ADDR:   read_data = {2'b00, trim_reg[1]};
-      MERTX_TRIM2_ADDR:   read_data = {2'b00, trim_reg[2]};
-      MERTX_TRIM3_ADDR:   read_data = {2'b00, trim_reg[3]};
-      MERTX_PATTERN_ADDR: read_data = pattern_reg;
-      MERTX_CAL_ADDR:
-        read_data = 8'(loop_busy) << MERTX_CAL_BUSY_SHIFT | 8'(loop_done) << MERTX_CAL_DONE_SHIFT
-                  | 8'(loop_fail) << MERTX_CAL_FAIL_SHIFT | 8'(loop_sat) << MERTX_CAL_SAT_SHIFT;
-      MERTX_SEQ_ADDR:
-        read_data = 8'(seq_state) << MERTX_SEQ_STATE_SHIFT | 8'(seq_flag) << MERTX_SEQ_FLAG_SHIFT;
-      MERTX_CALCFG_ADDR:  read_data = calcfg;
-      default:            read_data = 8'h00;
-    endcase
+  // the read mux works from the registered one-hot select, so no address decode stands in
+  // front of the bus's read register
+  logic [7:0] register_value [12];
+
+  always_comb begin
+    for (int k = 0; k < 12; k++)
+      register_value[k] = 8'h00;
+    register_value[MERTX_ID_ADDR]      = MERTX_ID_RESET;
+    register_value[MERTX_CTRL_ADDR]    = ctrl;
+    register_value[MERTX_SWING_ADDR]   = swing_reg;
+    register_value[MERTX_PE_ADDR]      = pe_reg;
+    register_value[MERTX_TRIM0_ADDR]   = {2'b00, trim_reg[0]};
+    register_value[MERTX_TRIM1_ADDR]   = {2'b00, trim_reg[1]};
+    register_value[MERTX_TRIM2_ADDR]   = {2'b00, trim_reg[2]};
+    register_value[MERTX_TRIM3_ADDR]   = {2'b00, trim_reg[3]};
+    register_value[MERTX_PATTERN_ADDR] = pattern_reg;
+    register_value[MERTX_CAL_ADDR]     = 8'(loop_busy) << MERTX_CAL_BUSY_SHIFT | 8'(loop_done) << MERTX_CAL_DONE_SHIFT
+                                       | 8'(loop_fail) << MERTX_CAL_FAIL_SHIFT | 8'(loop_sat) << MERTX_CAL_SAT_SHIFT;
+    register_value[MERTX_SEQ_ADDR]     = 8'(seq_state) << MERTX_SEQ_STATE_SHIFT | 8'(seq_flag) << MERTX_SEQ_FLAG_SHIFT;
+    register_value[MERTX_CALCFG_ADDR]  = calcfg;
+
+    read_data = 8'h00;
+    for (int k = 0; k < 12; k++)
+      if (selected[k]) read_data = read_data | register_value[k];
+  end
 
   // phase-correction loop and sequencer
   // the bus and the sequencer reach the loop through one flop each, which keeps their OR out

@@ -63,14 +63,17 @@ module mertx_phase_loop (
   // settle and count as they were when the loop started, so a bus write changes nothing until
   // the next start
   logic [3:0]  settle_run, count_run;
+  logic [15:0] count_bit;
 
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       settle_run <= 4'd0;
       count_run  <= 4'd0;
+      count_bit  <= 16'h0001;
     end else if (start && !busy) begin
       settle_run <= settle;
       count_run  <= count;
+      count_bit  <= 16'h0001 << count;
     end
 
   assign votes_start = 16'h7FFF & ~(16'h8000 >> (5'd16 - count_run));
@@ -108,7 +111,7 @@ module mertx_phase_loop (
       settle_group <= {elapsed[{2'd3, settle_run[1:0]}], elapsed[{2'd2, settle_run[1:0]}],
                        elapsed[{2'd1, settle_run[1:0]}], elapsed[{2'd0, settle_run[1:0]}]};
       settled      <= settle_group[settle_run[3:2]];
-      strobes_full <= strobes[count_run];
+      strobes_full <= |(strobes & count_bit);
       drained      <= strobe_pipe == 4'b0000;
     end
 
@@ -165,7 +168,7 @@ module mertx_phase_loop (
   logic        top1, top2, top3, bottom1, bottom2, bottom3;
   logic signed [1:0] first_error, stop_error;
   logic [6:0]  span;
-  logic [5:0]  centre;
+  logic [5:0]  centre, centre_less;
   logic        centred, centring;
   logic        preparing, applying, then_measure, then_down;
   trim_move_t  move1, move2, move3;
@@ -175,8 +178,9 @@ module mertx_phase_loop (
   logic [1:0]  up_sat, down_sat;
   logic        decided, seek, at_edge;
 
-  // neighbours, range ends and the end of the centring walk, registered a cycle after they
-  // change so that a step needs no adder or compare in front of its registers
+  // neighbours, range ends and the centring walk's next count, registered a cycle after they
+  // change so that a step needs no adder or compare in front of its registers; a centring step
+  // comes at most every third cycle, so each is ready in time
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       {plus1, plus2, plus3}       <= {3{6'd33}};
@@ -184,12 +188,14 @@ module mertx_phase_loop (
       {top1, top2, top3}          <= 3'b000;
       {bottom1, bottom2, bottom3} <= 3'b000;
       centred                     <= 1'b1;
+      centre_less                 <= 6'd63;
     end else begin
       {plus1, plus2, plus3}       <= {trim1 + 6'd1, trim2 + 6'd1, trim3 + 6'd1};
       {minus1, minus2, minus3}    <= {trim1 - 6'd1, trim2 - 6'd1, trim3 - 6'd1};
       {top1, top2, top3}          <= {trim1 == 6'd63, trim2 == 6'd63, trim3 == 6'd63};
       {bottom1, bottom2, bottom3} <= {trim1 == 6'd0, trim2 == 6'd0, trim3 == 6'd0};
       centred                     <= centre == 6'd0;
+      centre_less                 <= centre - 6'd1;
     end
 
   always_comb
@@ -260,7 +266,7 @@ module mertx_phase_loop (
       end
       if (at_edge) centre <= span[6:1];
     end else if (centring) begin
-      centre <= centre - 6'd1;
+      centre <= centre_less;
     end
 
   // the trims see only registered selects, which keeps the search's decode out of their path

@@ -5,7 +5,8 @@ module mertx_spi (
   input  logic       csn,
   input  logic       mosi,
   output logic       miso,
-  output logic [6:0] address,
+  output logic [6:0] address_next,
+  output logic       address_load,
   input  logic [7:0] read_data,
   output logic       write,
   output logic [7:0] write_data
@@ -14,11 +15,11 @@ module mertx_spi (
   logic       sck_sync, csn_sync, mosi_sync;
   logic       sck_last, csn_last;
   logic       sck_rise, frame_start, frame_end, load_read, latch_read;
-  logic [7:0] read_latch;
   logic [4:0] bit_count;
   logic [7:0] command;
   logic [7:0] shift_in;
   logic [7:0] shift_out;
+  logic [7:0] read_latch;
 
   mertx_sync sync_sck  (.clk250, .rst_n, .d(sck),  .q(sck_sync));
   mertx_sync #(.RESET_VALUE(1'b1)) sync_csn (.clk250, .rst_n, .d(csn), .q(csn_sync));
@@ -54,7 +55,8 @@ module mertx_spi (
       if (bit_count == 5'd7) command <= {shift_in[6:0], mosi_sync};
     end
 
-  assign address    = command[6:0];
+  assign address_next = {shift_in[5:0], mosi_sync};
+  assign address_load = sck_rise && bit_count == 5'd7;
   assign write_data = shift_in;
 
   // only a whole 16-bit write frame commits
@@ -62,8 +64,9 @@ module mertx_spi (
     if (!rst_n) write <= 1'b0;
     else        write <= frame_end && bit_count == 5'd16 && !command[7];
 
-  // read data is fetched over two cycles once the command is in, leaves MSB first, and moves
-  // on one clk250 cycle after the master's sampling edge
+  // the logic decodes the address as the command loads, so the read byte is registered a cycle
+  // later and loaded the cycle after that; it leaves MSB first. shift_out drives miso without a
+  // retiming flop and is held clear while csn is high, so miso is low between frames.
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       latch_read <= 1'b0;
@@ -71,10 +74,10 @@ module mertx_spi (
       read_latch <= 8'h00;
       shift_out  <= 8'h00;
     end else begin
-      latch_read <= sck_rise && bit_count == 5'd7;
+      latch_read <= address_load;
       load_read  <= latch_read;
       read_latch <= read_data;
-      if (frame_start)
+      if (csn_sync)
         shift_out <= 8'h00;
       else if (load_read)
         shift_out <= command[7] ? read_latch : 8'h00;
@@ -82,8 +85,6 @@ module mertx_spi (
         shift_out <= {shift_out[6:0], 1'b0};
     end
 
-  always_ff @(posedge clk250 or negedge rst_n)
-    if (!rst_n) miso <= 1'b0;
-    else        miso <= !csn_sync && shift_out[7];
+  assign miso = shift_out[7];
 
 endmodule

@@ -148,18 +148,25 @@ def test_supply_current_and_energy():
 
 
 def test_sideband_line_and_checksum():
-    line = link.sideband_line(116.96, 0.7249)
-    assert line == "MARGIN h=1170 w=72 ck=89"
+    line = link.sideband_line(7, 116.96, 0.7249)
+    assert line == "MARGIN n=7 h=1170 w=72 ck=8B"
     body = line.split(" ck=")[0]
     assert int(line[-2:], 16) == sum(body.encode("ascii")) % 256
-    assert link.sideband_line(0.0, 0.0) == "MARGIN h=0 w=0 ck=B7"
+    assert link.sideband_line(0, 0.0, 0.0) == "MARGIN n=0 h=0 w=0 ck=B2"
+    assert link.sideband_line(1234567, -0.04, 0.0) == "MARGIN n=1234567 h=0 w=0 ck=EE"
+
+
+def test_sideband_line_rejects_a_bad_number():
+    for number in (-1, 2.0, True, "3"):
+        with pytest.raises(ValueError):
+            link.sideband_line(number, 10.0, 0.5)
 
 
 def test_sideband_of_a_model_carries_its_margin():
     model = link.LinkModel(ideal_driver(), LosslessLine(), load_farad=0.0)
     margin = model.margin(Codes(pe_en=0))
-    line = model.sideband(Codes(pe_en=0))
-    assert line.startswith(f"MARGIN h={round(margin.height_mv * 10)} w={round(margin.width_ui * 100)} ck=")
+    line = model.sideband(Codes(pe_en=0), 12)
+    assert line.startswith(f"MARGIN n=12 h={round(margin.height_mv * 10)} w={round(margin.width_ui * 100)} ck=")
 
 
 def test_save_and_load_round_trip(tmp_path):

@@ -57,7 +57,8 @@ def test_bench_fails_without_its_tools(tmp_path):
 def test_register_map_follows_the_table():
     assert logicsim.REGISTERS["CAL"]["wmask"] == 0
     assert logicsim.REGISTERS["TRIM2"]["reset"] == 32
-    assert logicsim.field_code("SEQ", "timeout", "cal_fail") == 8
+    assert logicsim.field_code("SEQ", "flag", "cal_fail") == 3
+    assert logicsim.field_bits("SEQ", "flag", 4) == 0x80
     assert logicsim.field_bits("CALCFG", "count", 4) | logicsim.field_bits("CALCFG", "settle", 10) == 0x4A
 
 

@@ -30,7 +30,7 @@ FIELDS = {
     "CTRL_SRC": (1, 0x06), "CTRL_PRBS31": (3, 0x08),
     "PE_PE_EN": (0, 0x01), "PE_PE_I": (1, 0x06), "PE_PE_DUR": (3, 0x38),
     "CAL_START": (0, 0x01), "CAL_BUSY": (1, 0x02), "CAL_DONE": (2, 0x04), "CAL_FAIL": (3, 0x08),
-    "CAL_SAT": (4, 0x30), "CAL_ABORT": (6, 0x40), "SEQ_START": (0, 0x01), "SEQ_STATE": (1, 0x0E), "SEQ_TIMEOUT": (4, 0xF0),
+    "CAL_SAT": (4, 0x30), "CAL_ABORT": (6, 0x40), "SEQ_START": (0, 0x01), "SEQ_STOP": (1, 0x02), "SEQ_STATE": (2, 0x1C), "SEQ_FLAG": (5, 0xE0),
     "CALCFG_SETTLE": (0, 0x0F), "CALCFG_COUNT": (4, 0xF0), "TRIM2_TRIM": (0, 0x3F), "PATTERN_PAT": (0, 0x0F),
 }
 

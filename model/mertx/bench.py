@@ -179,16 +179,24 @@ def lane_command(arguments):
 
 
 def print_training(corner, result):
+    from mertx import firmware, sideband
+
     first = next(iter(result.margins.values()))
+    limits = firmware.Limits()
     print(f"model: statistical eye at BER {first.ber:g}, {first.noise_mv:g} mV rms receiver noise, "
           f"{first.jitter_ps:g} ps rms random jitter; energy from the model's supply currents")
+    print(f"sideband: receiver window {sideband.WINDOW_CYCLES} cycles after each request, request "
+          f"{limits.settle_cycles} cycles after a code change, answer awaited {limits.answer_cycles} cycles, "
+          f"at most 3 requests a code")
     for name, outcome in result.outcomes.items():
         case, trained, codes = outcome.case, outcome.training, outcome.training.codes
         margin = result.margins[name]
         print(f"{name}: {case.trace} trace, target {case.height_mv:g} mV and {case.width_ui:g} UI, "
-              f"{trained.status_name}, {trained.codes_tried} codes tried; swing {codes.swing}, "
+              f"{trained.status_name}, {trained.codes_tried} codes tried in {trained.requests} requests "
+              f"({trained.repeats} repeated); swing {codes.swing}, "
               f"pe_en {codes.pe_en}, pe_i {codes.pe_i}, pe_dur {codes.pe_dur}, "
               f"trims {' '.join(str(t) for t in codes.trims)}")
+        print(f"{name}_requests = {trained.requests}")
         print(f"{name}_height_mv = {margin.height_mv:.2f}")
         print(f"{name}_width_ui = {margin.width_ui:.3f}")
         print(f"{name}_energy_pj_per_bit = {result.energy_pj_per_bit[name]:.3f}")

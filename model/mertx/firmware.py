@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from mertx import lane
+from mertx import lane, sideband
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = ROOT / "build" / "fw" / "libmertx_fw.so"
@@ -33,19 +33,29 @@ def header_constants(path=REGISTER_HEADER):
     return constants
 
 
-def status_codes(path=FIRMWARE_HEADER):
+def enum_values(name, required, path=FIRMWARE_HEADER):
     text = Path(path).read_text()
-    body = re.search(r"enum\s+mertx_status\s*\{(.*?)\}", text, re.S)
+    body = re.search(rf"enum\s+{name}\s*\{{(.*?)\}}", text, re.S)
     if body is None:
-        raise FirmwareError(f"{path} has no enum mertx_status")
-    codes = {name: int(value) for name, value in re.findall(r"(MERTX_\w+)\s*=\s*(\d+)", body.group(1))}
-    if "MERTX_OK" not in codes or "MERTX_NO_CODE" not in codes:
-        raise FirmwareError(f"{path}: enum mertx_status lacks MERTX_OK or MERTX_NO_CODE")
-    return codes
+        raise FirmwareError(f"{path} has no enum {name}")
+    values = {key: int(value) for key, value in re.findall(r"(MERTX_\w+)\s*=\s*(\d+)", body.group(1))}
+    missing = [key for key in required if key not in values]
+    if missing:
+        raise FirmwareError(f"{path}: enum {name} lacks {' or '.join(missing)}")
+    return values
+
+
+def status_codes(path=FIRMWARE_HEADER):
+    return enum_values("mertx_status", ("MERTX_OK", "MERTX_NO_CODE"), path)
+
+
+def answer_codes(path=FIRMWARE_HEADER):
+    return enum_values("mertx_answer", ("MERTX_ANSWER_LINE", "MERTX_ANSWER_NONE"), path)
 
 
 REGISTERS = header_constants()
 STATUS = status_codes()
+ANSWER_CODES = answer_codes()
 
 
 class Code(ctypes.Structure):
@@ -54,7 +64,8 @@ class Code(ctypes.Structure):
 
 WRITE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int)
 READ = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.POINTER(ctypes.c_int))
-MARGIN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_int)
+REQUEST = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int)
+ANSWER = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p, ctypes.c_int)
 WAIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int)
 SUPPLY = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.POINTER(Code), ctypes.POINTER(ctypes.c_double))
 
@@ -64,7 +75,8 @@ class Hal(ctypes.Structure):
         ("context", ctypes.c_void_p),
         ("write", WRITE),
         ("read", READ),
-        ("margin", MARGIN),
+        ("margin_request", REQUEST),
+        ("margin_answer", ANSWER),
         ("wait", WAIT),
         ("supply_current", SUPPLY),
         ("target_height_mv", ctypes.c_int),
@@ -72,6 +84,7 @@ class Hal(ctypes.Structure):
         ("bring_up_polls", ctypes.c_int),
         ("poll_cycles", ctypes.c_int),
         ("settle_cycles", ctypes.c_int),
+        ("answer_cycles", ctypes.c_int),
     ]
 
 
@@ -83,21 +96,27 @@ class Result(ctypes.Structure):
         ("height", ctypes.c_int),
         ("width", ctypes.c_int),
         ("codes_tried", ctypes.c_int),
+        ("requests", ctypes.c_int),
+        ("repeats", ctypes.c_int),
         ("calibration", ctypes.c_int),
         ("sequence", ctypes.c_int),
         ("register_address", ctypes.c_int),
     ]
 
 
-# at the CALCFG that the firmware writes (the reset one) the longest calibration, every search
+# At the CALCFG that the firmware writes (the reset one) the longest calibration, every search
 # crossing the whole trim range, is about 1.3e6 cycles after the 2^14 of the bias step and the
 # 2^8 of the driver step, so 2000 polls of 1000 cycles cover it and end before the sequencer's
-# own 2^22-cycle time-out
+# own 2^22-cycle time-out.
+# settle_cycles must cover the common-mode loop's settling after a code change, and no other place
+# holds it. 2048 cycles (8.2 us) stands until the common-mode bench measures that settling.
+# The answer wait is twice the receiver's window.
 @dataclass
 class Limits:
     bring_up_polls: int = 2000
     poll_cycles: int = 1000
-    settle_cycles: int = 16
+    settle_cycles: int = 2048
+    answer_cycles: int = 2 * sideband.WINDOW_CYCLES
 
 
 @dataclass
@@ -108,6 +127,8 @@ class Training:
     height_mv: float
     width_ui: float
     codes_tried: int
+    requests: int
+    repeats: int
     calibration: int
     sequence: int
     register_address: int
@@ -136,16 +157,17 @@ class Firmware:
         return self.library.mertx_status_name(status).decode()
 
     def train(self, hal, target_height_mv=TARGET_HEIGHT_MV, target_width_ui=TARGET_WIDTH_UI, limits=None):
-        """Run mertx_train on a Python HAL with write, read, margin, wait and supply_current_ma."""
+        """Run mertx_train on a Python HAL with write, read, margin_request, margin_answer, wait and
+        supply_current_ma. margin_answer(cycles) returns the line received within that many cycles,
+        or None."""
         limits = limits or Limits()
         failures = []
 
-        # an exception cannot cross the C frames, so it is kept, reported to the firmware as a failed
-        # call and raised again once mertx_train has returned
+        # An exception cannot cross the C frames, so it is kept, reported to the firmware as a failed
+        # call and raised again once mertx_train has returned. Later calls still go through, so that
+        # the firmware can turn the lane off after a failure of the sideband alone.
         def guarded(function):
             def call(*arguments):
-                if failures:
-                    return 1
                 try:
                     function(*arguments)
                 except BaseException as error:
@@ -160,9 +182,17 @@ class Firmware:
         def read(_context, address, value):
             value[0] = int(hal.read(address))
 
-        def margin(_context, line, size):
-            text = hal.margin().encode("ascii", errors="replace")
-            ctypes.memmove(line, text + b"\0", min(len(text) + 1, size))
+        def margin_request(_context, number):
+            hal.margin_request(number)
+
+        answered = []
+
+        def margin_answer(_context, cycles, line, size):
+            text = hal.margin_answer(cycles)
+            answered.append(text is not None)
+            if text is not None:
+                text = text.encode("ascii", errors="replace")
+                ctypes.memmove(line, text + b"\0", min(len(text) + 1, size))
 
         def wait(_context, cycles):
             hal.wait(cycles)
@@ -172,11 +202,16 @@ class Firmware:
             codes = lane.Codes(swing=entry.swing, pe_en=entry.pe_en, pe_i=entry.pe_i, pe_dur=entry.pe_dur)
             milliamps[0] = float(hal.supply_current_ma(codes))
 
+        def answer(context, cycles, line, size):
+            if guarded(margin_answer)(context, cycles, line, size) != 0:
+                return -1
+            return ANSWER_CODES["MERTX_ANSWER_LINE" if answered[-1] else "MERTX_ANSWER_NONE"]
+
         callbacks = Hal(
-            None, WRITE(guarded(write)), READ(guarded(read)), MARGIN(guarded(margin)),
-            WAIT(guarded(wait)), SUPPLY(guarded(supply_current)),
+            None, WRITE(guarded(write)), READ(guarded(read)), REQUEST(guarded(margin_request)),
+            ANSWER(answer), WAIT(guarded(wait)), SUPPLY(guarded(supply_current)),
             int(target_height_mv), round(target_width_ui * 100),
-            limits.bring_up_polls, limits.poll_cycles, limits.settle_cycles,
+            limits.bring_up_polls, limits.poll_cycles, limits.settle_cycles, limits.answer_cycles,
         )
         result = Result()
         status = self.library.mertx_train(ctypes.byref(callbacks), ctypes.byref(result))
@@ -193,6 +228,8 @@ class Firmware:
             height_mv=result.height / 10,
             width_ui=result.width / 100,
             codes_tried=result.codes_tried,
+            requests=result.requests,
+            repeats=result.repeats,
             calibration=result.calibration,
             sequence=result.sequence,
             register_address=result.register_address,

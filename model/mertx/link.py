@@ -727,14 +727,17 @@ class LinkModel:
     def energy_pj_per_bit(self, codes):
         return self.driver.vdd * self.supply_current_ma(codes) * UI * 1e9
 
-    def sideband(self, codes):
+    def sideband(self, codes, number=0):
         margin = self.margin(codes)
-        return sideband_line(margin.height_mv, margin.width_ui)
+        return sideband_line(number, margin.height_mv, margin.width_ui)
 
 
-def sideband_line(height_mv, width_ui):
-    """MARGIN h=<0.1 mV> w=<0.01 UI> ck=<sum of the bytes before ' ck=' modulo 256, two hex digits>."""
-    body = f"MARGIN h={int(round(height_mv * 10))} w={int(round(width_ui * 100))}"
+def sideband_line(number, height_mv, width_ui):
+    """MARGIN n=<request number> h=<0.1 mV> w=<0.01 UI> ck=<sum of the bytes before ' ck=' modulo
+    256, two hex digits>."""
+    if isinstance(number, bool) or not isinstance(number, int) or number < 0:
+        raise ValueError(f"a request number is a whole number from 0, not {number!r}")
+    body = f"MARGIN n={number} h={int(round(height_mv * 10))} w={int(round(width_ui * 100))}"
     return f"{body} ck={sum(body.encode('ascii')) % 256:02X}"
 
 

@@ -47,6 +47,9 @@ BUFFERED_CLOCK_DELAY_NS = 0.4
 # is about 1.3e6 cycles
 CALIBRATION_CYCLE_LIMIT = 1 << 23
 
+# bias step with bias_ok high, then the driver step of 2^8 cycles
+SEQUENCER_START_CYCLES = 512
+
 
 class LogicSimError(RuntimeError):
     pass
@@ -269,12 +272,16 @@ class ComparatorMonitor:
 
 
 async def run_calibration(dut, spi, settle, count, cycle_limit=CALIBRATION_CYCLE_LIMIT):
-    """CAL.start over the bus, wait for the loop, read the result back."""
+    """SEQ.start with bias_ok high, so the sequencer starts the loop after its driver step; wait for
+    the loop and read the result back."""
     await spi.write_register("CALCFG", field_bits("CALCFG", "settle", settle) | field_bits("CALCFG", "count", count))
-    await spi.write_register("CAL", REGISTERS["CAL"]["fields"]["start"][1])
-    started = get_sim_time(unit="ns")
+    dut.bias_ok.value = 1
+    await spi.write_register("SEQ", REGISTERS["SEQ"]["fields"]["start"][1])
     if read_signal(dut.dut.loop_busy) != 1:
-        raise LogicSimError("CAL.start did not start the loop")
+        await First(RisingEdge(dut.dut.loop_busy), Timer(SEQUENCER_START_CYCLES * CLOCK_NS, unit="ns"))
+    if read_signal(dut.dut.loop_busy) != 1:
+        raise LogicSimError(f"the sequencer did not start the loop within {SEQUENCER_START_CYCLES} cycles")
+    started = get_sim_time(unit="ns")
     await First(RisingEdge(dut.dut.loop_finish), Timer(cycle_limit * CLOCK_NS, unit="ns"))
     if read_signal(dut.dut.loop_finish) != 1:
         raise LogicSimError(f"calibration still busy after {cycle_limit} cycles")

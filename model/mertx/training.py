@@ -26,12 +26,22 @@ class TrainingError(RuntimeError):
 
 @dataclass(frozen=True)
 class Case:
+    """A training run on the logic. garbled and lost hold the counts of the requests (1 for the
+    first) whose answers arrive garbled or never, stale makes the receiver answer the first request
+    after a code change with its previous line, identity is what another device on the bus answers
+    at address 0 in place of the logic, and bias_ok falls when request bias_lost_at_request is sent."""
+
     name: str
     trace: str
     height_mv: float = firmware.TARGET_HEIGHT_MV
     width_ui: float = firmware.TARGET_WIDTH_UI
     bias_ok: int = 1
     phase_skew_ps: tuple = (0.0, 0.0, 0.0, 0.0)
+    garbled: tuple = ()
+    lost: tuple = ()
+    stale: bool = False
+    identity: int = None
+    bias_lost_at_request: int = 0
 
 
 CASES = (
@@ -43,10 +53,19 @@ CASES = (
 
 @dataclass
 class Outcome:
+    """ports are the codes at the logic's pins (pe_en is low while the driver is off), registers
+    the codes in its registers, and answers the receiver's measurements that reached the firmware
+    unspoiled, as (codes, height in mV, width in UI)."""
+
     case: Case
     training: firmware.Training
     ports: lane.Codes
+    registers: lane.Codes
     answers: list
+    exchanges: list
+    history: list
+    write_frames: int
+    write_calls: int
     strobes: int
     cycles: int
     cpu_s: float
@@ -120,21 +139,20 @@ def run_cases(cases, phase_model, links, workdir, limits=None, library=firmware.
     records = pickle.loads(answer.read_bytes())
     if [record["name"] for record in records] != [case.name for case in cases]:
         raise TrainingError(f"co-simulation answered {len(records)} of {len(cases)} cases")
-    return {
-        case.name: Outcome(
-            case=case, training=record["training"], ports=record["ports"], answers=record["answers"],
-            strobes=record["strobes"], cycles=record["cycles"], cpu_s=record["cpu_s"], left=record["left"],
-        )
-        for case, record in zip(cases, records)
-    }
+    fields = set(Outcome.__dataclass_fields__) - {"case"}
+    return {case.name: Outcome(case=case, **{key: record[key] for key in fields})
+            for case, record in zip(cases, records)}
 
 
 def check_outcome(outcome):
-    """The firmware's own report must agree with the logic's ports after training."""
-    training, ports = outcome.training, outcome.ports
-    if training.codes != ports:
-        raise TrainingError(f"{outcome.case.name}: firmware reports {training.codes}, logic holds {ports}")
+    """The firmware's own report must agree with the logic's registers, and with its pins when the
+    lane runs, after training."""
+    training, registers = outcome.training, outcome.registers
+    if training.codes != registers:
+        raise TrainingError(f"{outcome.case.name}: firmware reports {training.codes}, logic holds {registers}")
     if training.ok or training.no_code:
+        if outcome.ports != registers:
+            raise TrainingError(f"{outcome.case.name}: the logic drives {outcome.ports} with {registers} written")
         if not outcome.answers:
             raise TrainingError(f"{outcome.case.name}: the firmware asked the sideband nothing")
         return

@@ -7,15 +7,15 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
-from mertx import firmware, lane, link, logicsim
+from mertx import firmware, lane, logicsim, sideband
 from mertx.phase import PhaseModel
+from spoiled_sideband import Faults, SpoiledSideband
 
 RESET_CYCLES = 8
 REGISTERS = firmware.REGISTERS
 CODE_PORTS = ("swing", "pe_en", "pe_i", "pe_dur", "trim0", "trim1", "trim2", "trim3")
-SHUT_EYE = (0.0, 0.0)
 
 
 def port_value(signal):
@@ -33,17 +33,68 @@ def port_codes(dut):
     )
 
 
-class LogicHal:
-    """Each register access is an SPI frame on mertx_logic, and the sideband answers for the codes on its ports."""
+def register_codes(dut):
+    pe = port_value(dut.dut.pe_reg)
+    return lane.Codes(
+        swing=port_value(dut.dut.swing_reg) & REGISTERS["MERTX_SWING_SWING_MASK"],
+        pe_en=(pe & REGISTERS["MERTX_PE_PE_EN_MASK"]) >> REGISTERS["MERTX_PE_PE_EN_SHIFT"],
+        pe_i=(pe & REGISTERS["MERTX_PE_PE_I_MASK"]) >> REGISTERS["MERTX_PE_PE_I_SHIFT"],
+        pe_dur=(pe & REGISTERS["MERTX_PE_PE_DUR_MASK"]) >> REGISTERS["MERTX_PE_PE_DUR_SHIFT"],
+        trims=tuple(port_value(getattr(dut, f"trim{k}")) for k in range(4)),
+    )
 
-    def __init__(self, dut, link, monitor):
+
+def sending_prbs(dut):
+    source = (port_value(dut.dut.ctrl) & REGISTERS["MERTX_CTRL_SRC_MASK"]) >> REGISTERS["MERTX_CTRL_SRC_SHIFT"]
+    return source == REGISTERS["MERTX_CTRL_SRC_PRBS"]
+
+
+def cycle_now():
+    return round(get_sim_time(unit="ns") / logicsim.CLOCK_NS)
+
+
+class LogicHal:
+    """Each register access is an SPI frame on mertx_logic. The receiver's history takes the codes
+    and the data source from the logic's pins and registers after every write and at every edge of
+    drv_en."""
+
+    def __init__(self, dut, link, monitor, case):
         self.dut = dut
         self.spi = logicsim.SpiMaster(dut)
         self.link = link
         self.monitor = monitor
-        self.answers = []
+        self.receiver = sideband.Receiver(link.margin)
+        self.sideband = SpoiledSideband(self.receiver, Faults(case["garbled"], case["lost"], case["stale"]))
+        self.identity = case["identity"]
+        self.bias_lost_at_request = case["bias_lost_at_request"]
         self.late_strobes = 0
+        self.write_frames = 0
+        self.write_calls = 0
         self.guard = None
+        self.watchers = []
+
+    def note(self):
+        state = sideband.LaneState(port_codes(self.dut), port_value(self.dut.drv_en) == 1, sending_prbs(self.dut))
+        self.receiver.record(cycle_now(), state)
+
+    async def watch_driver(self):
+        while True:
+            await self.dut.drv_en.value_change
+            await ReadOnly()
+            self.note()
+
+    async def count_write_frames(self):
+        while True:
+            await RisingEdge(self.dut.dut.write)
+            self.write_frames += 1
+
+    def start(self):
+        self.note()
+        self.watchers = [cocotb.start_soon(self.watch_driver()), cocotb.start_soon(self.count_write_frames())]
+
+    def stop(self):
+        for task in self.watchers:
+            task.cancel()
 
     async def count_late_strobes(self):
         while True:
@@ -59,10 +110,15 @@ class LogicHal:
 
     @resume
     async def write(self, address, value):
+        self.write_calls += 1
         await self.spi.write(address, value)
+        self.note()
 
+    # another device on the bus answers the ID read without a frame reaching the logic
     @resume
     async def read(self, address):
+        if address == REGISTERS["MERTX_ID_ADDR"] and self.identity is not None:
+            return self.identity
         value = await self.spi.read(address)
         if address == REGISTERS["MERTX_CAL_ADDR"] and value & REGISTERS["MERTX_CAL_DONE_MASK"]:
             await self.leave_comparator()
@@ -72,20 +128,22 @@ class LogicHal:
     async def wait(self, cycles):
         await Timer(cycles * logicsim.CLOCK_NS, unit="ns")
 
-    def sending_prbs(self):
-        source = (port_value(self.dut.dut.ctrl) & REGISTERS["MERTX_CTRL_SRC_MASK"]) >> REGISTERS["MERTX_CTRL_SRC_SHIFT"]
-        return port_value(self.dut.drv_en) == 1 and source == REGISTERS["MERTX_CTRL_SRC_PRBS"]
-
-    # the receiver sees nothing while the driver is off or the lane sends anything but PRBS
     @resume
-    async def margin(self):
-        codes = port_codes(self.dut)
-        if not self.sending_prbs():
-            self.answers.append((codes, *SHUT_EYE))
-            return link.sideband_line(*SHUT_EYE)
-        height_mv, width_ui = self.link.margin(codes)[:2]
-        self.answers.append((codes, float(height_mv), float(width_ui)))
-        return self.link.sideband(codes)
+    async def margin_request(self, number):
+        if len(self.sideband.exchanges) + 1 == self.bias_lost_at_request:
+            self.dut.bias_ok.value = 0
+        self.sideband.request(number, cycle_now())
+
+    @resume
+    async def margin_answer(self, cycles):
+        now = cycle_now()
+        due = self.sideband.due()
+        if due is None or due > now + cycles:
+            await Timer(cycles * logicsim.CLOCK_NS, unit="ns")
+            return None
+        if due > now:
+            await Timer((due - now) * logicsim.CLOCK_NS, unit="ns")
+        return self.sideband.answer(cycle_now())
 
     def supply_current_ma(self, codes):
         return self.link.supply_current_ma(codes)
@@ -101,10 +159,6 @@ async def reset(dut, bias_ok):
     await ClockCycles(dut.clk250, RESET_CYCLES)
 
 
-def cycle_now():
-    return round(get_sim_time(unit="ns") / logicsim.CLOCK_NS)
-
-
 def skewed(model, skew_ps):
     values = model.to_dict()
     values["edges_ps"] = [edge + skew for edge, skew in zip(values["edges_ps"], skew_ps)]
@@ -116,10 +170,13 @@ def loop_state(dut):
     return {
         "drv_en": port_value(dut.drv_en),
         "bias_en": port_value(dut.bias_en),
+        "pe_en": port_value(dut.pe_en),
         "loop_busy": port_value(dut.dut.loop_busy),
         "b": port_value(dut.b),
         "ctrl": port_value(dut.dut.ctrl),
         "calcfg": port_value(dut.dut.calcfg),
+        "seq_state": port_value(dut.dut.seq_state),
+        "seq_flag": port_value(dut.dut.seq_flag),
     }
 
 
@@ -139,14 +196,18 @@ async def train_cases(dut):
         await reset(dut, case["bias_ok"])
         monitor = logicsim.ComparatorMonitor(dut, skewed(model, case["phase_skew_ps"]))
         monitor.start()
-        hal = LogicHal(dut, links[case["trace"]], monitor)
+        hal = LogicHal(dut, links[case["trace"]], monitor, case)
+        hal.start()
 
         first_cycle = cycle_now()
         started = time.process_time()
         training = await bridge(fw.train)(hal, case["height_mv"], case["width_ui"], limits)
+        cpu_s = time.process_time() - started
+        cycles = cycle_now() - first_cycle
         await hal.leave_comparator()
         await ClockCycles(dut.clk250, 4)
         left = loop_state(dut)
+        hal.stop()
         hal.guard.cancel()
         assert hal.late_strobes == 0, f"{hal.late_strobes} comparator strobes after the loop finished"
 
@@ -154,11 +215,16 @@ async def train_cases(dut):
             "name": case["name"],
             "training": training,
             "ports": port_codes(dut),
+            "registers": register_codes(dut),
             "left": left,
-            "answers": hal.answers,
+            "answers": [(entry.codes, entry.height_mv, entry.width_ui) for entry in hal.sideband.delivered()],
+            "exchanges": hal.sideband.exchanges,
+            "history": hal.receiver.history,
+            "write_frames": hal.write_frames,
+            "write_calls": hal.write_calls,
             "strobes": monitor.strobes,
-            "cycles": cycle_now() - first_cycle,
-            "cpu_s": time.process_time() - started,
+            "cycles": cycles,
+            "cpu_s": cpu_s,
         })
 
     Path(os.environ["MERTX_TRAINING_OUTPUT"]).write_bytes(pickle.dumps(outcomes))

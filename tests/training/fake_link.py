@@ -1,23 +1,11 @@
-from mertx.link import sideband_line
-
-
 class TableLink:
     """A link with a known margin and supply current for every code."""
-
-    def __init__(self, garbled_from=None):
-        self.garbled_from = garbled_from
 
     def margin(self, codes):
         pulse = codes.pe_en * (8 * (codes.pe_i + 1) - abs(codes.pe_dur - 2))
         height = 20 + 10 * codes.swing + pulse
         width = 0.40 + codes.pe_en * (0.05 * codes.pe_i + 0.02 * (3 - abs(codes.pe_dur - 2)))
         return height, width
-
-    def sideband(self, codes):
-        line = sideband_line(*self.margin(codes))
-        if self.garbled_from is not None and codes.swing >= self.garbled_from:
-            return line[:-1] + ("0" if line[-1] != "0" else "1")
-        return line
 
     def supply_current_ma(self, codes):
         return 2.3 + 0.5 * codes.swing + codes.pe_en * 1.5 * (1 + codes.pe_i) * (0.2 + 0.05 * codes.pe_dur)
