@@ -19,7 +19,7 @@ xout vcmfb o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40
 xsink vcmfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3
 xdiode vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=2 m=2
 
-* miller network, zero near 0.5 MHz
+* miller network, zero near 80 kHz at tt
 xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=450
 xcc cz vcmfb sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 

@@ -578,7 +578,7 @@ tx_cmfb holds the pads' common mode at vcmref through the top sources' gates. It
 pair with a mirror load, and its second stage drives vcmfb with a 300 uA sink against a two-unit lvt diode,
 which sets the stage's output resistance and bounds its output so that a saturated amplifier asks for at most
 1.5 times the nominal top current. A Miller network of 43 kohm (res_generic_po, 0.5 by 450 um) and 40 pF
-(cap_mim_m3_1, 141 by 141 um) puts its zero near 90 kHz. The centre tap carries 100 pF in tx_driver: 20 pF of
+(cap_mim_m3_1, 141 by 141 um) puts its zero near 80 kHz at tt. The centre tap carries 100 pF in tx_driver: 20 pF of
 MIM and an 80 pF NMOS gate capacitor. With the pads alone that capacitance holds the crossover near 4 to 5 MHz,
 and with the long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave
 resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the zero has returned the phase.
@@ -605,6 +605,65 @@ resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the z
 The loop is judged by the cmloop bench (see Block figures). It breaks the loop at the amplifier input and
 loads it with the long trace, the short trace and the pads alone (100 ohm and 200 fF a side, as at wafer
 probe), at swing 0, 3 and 7 and pe_i 0 and 3, and takes every unity-gain crossing from 1 kHz to 1 GHz.
+
+A code change moves the operating point that the loop holds, and the pad common mode returns in two parts: a
+fast one of a few hundred ns, and a tail set by the Miller network, whose zero is 82, 56 and 117 kHz at tt, ss
+and ff (time constants 1.95, 2.83 and 1.36 us). Probed at ss on the long trace after swing 7 to 0, the common
+mode's error equals the voltage across the Miller resistor within 0.3 mV through the whole tail, and the tail
+starts at about 50 mV, the move of the first stage's output between the two codes. The codestep bench steps the
+codes as the firmware does, on each of the three loads, with the extracted driver, the package and the
+decoupling, and times the pad common mode (averaged over the 1 us data period) from the code gate's mid-rail
+crossing until it stays within 20 mV, and 5 mV, of its level at the new code's operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, load (20 mV / 5 mV, ns)
+     - tt
+     - ss
+     - ff
+   * - swing 7 to 0, long trace
+     - 2577 / 5096
+     - 3844 / 7984
+     - 1350 / 3048
+   * - swing 7 to 0, short trace
+     - 2413 / 5213
+     - 3284 / 7632
+     - 1176 / 3062
+   * - swing 7 to 0, pads alone
+     - 2400 / 5217
+     - 3420 / 7780
+     - 1211 / 3120
+   * - swing 0 to 7, long trace
+     - 2569 / 5857
+     - 3512 / 11094
+     - 1242 / 3134
+   * - swing 0 to 7, short trace
+     - 2473 / 5779
+     - 2827 / 10275
+     - 1167 / 3138
+   * - swing 0 to 7, pads alone
+     - 2456 / 5760
+     - 3044 / 10262
+     - 1209 / 3184
+   * - pe_i 3 on at swing 7, each load
+     - 0 / 600 to 641
+     - 0 / 672 to 769
+     - 0 / 0 to 539
+   * - pe_i 3 off at swing 7, on and off at swing 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+The figures are from ``signoff sim signoff/mertx.toml codestep --corner C`` (extracted driver, every other block
+from its schematic). The firmware's 8192 ns cover the worst 20 mV figure by 2.1 times. They do not cover the
+5 mV figure after swing 0 to 7 at ss, where vcmfb keeps drifting 8.5 mV through the tail (the top sources near
+triode at swing 7 are the inferred cause). A pulse-current step's kick lasts about 0.2 us and the 1 us average
+spreads it below 20 mV. The bench's data put a pulse on the pads every 500 ns, and a denser pattern (1100 at
+2 Gb/s, pads alone, tt, a run outside the bench) gave 201 ns and 1472 ns after pe_i 3 on at swing 7, so the
+5 mV figures of the pulse steps are low for PRBS7 while still well inside the swing steps'. Dividing every
+step ceiling by 3 moved the worst figure by 11, 29 and -2 ns at tt, ss and ff. A run costs about 54 CPU seconds
+a corner, more than half of it on the short trace, whose delay line needs a 3 ns ceiling.
 
 Phase correction
 ----------------
@@ -779,7 +838,9 @@ number. After three requests for one code without an accepted answer, training s
      - about 1.03 M cycles (4.1 ms)
      - training bench, tt
 
-The settle time is provisional until the common-mode bench measures the loop's settling after a code change.
+The settle time covers the common-mode loop's settling within 20 mV after any code change, which the codestep
+bench measures (see Common-mode loop), and the code_settle row holds that bench to these 8192 ns at every
+corner.
 
 Hardware abstraction
 ~~~~~~~~~~~~~~~~~~~~
@@ -1524,5 +1585,6 @@ With the package, the main sources leave saturation for about 43 ps at every edg
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
 takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
-common-mode step. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
+common-mode step. The cmloop and power benches feed their three lanes from one reference source, so their
+figures are read at about a third of the bias current until each lane gets a source of its own. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
 run at the same time, 91 % against an aim of 60 % (see the design notes, CI run time).

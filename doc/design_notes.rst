@@ -842,3 +842,70 @@ the loop starts. Then the read path from the command register through the addres
 missed by 35 ps, and with the one-hot select registered as the command completes the slow corner ends at
 0.137 ns of setup slack and the fast corner at 0.132 ns of hold slack. On four phase models the loop's trims,
 flags and cycle counts did not change.
+
+Firmware errors and the sideband
+--------------------------------
+
+The firmware failures below were probed on the previous firmware (commit 4c8e85f) through its own test fake,
+with a script run outside the project that adapted the old single margin call to each case.
+
+A failed lane kept driving (review case X7). The firmware's error path restored the codes but never touched
+the sequencer, so after a garbled answer the lane stayed ready with drv_en and bias_en high, and a bring-up
+given up in the bias step ran on to the calibration step by itself once bias_ok rose. SEQ.stop was added to
+the logic and the firmware writes it, with CAL.abort, before it restores the codes. A garbled line is now asked
+for again before training stops.
+
+A margin was not tied to the code it measured (review case X9). A receiver that answered the first request
+after a code change with its previous line made the firmware keep a code on the eye of the one before it, and
+with the test table it kept (1, 1, 2, 6) at a reported 80 mV and 0.57 UI whose own margin was 50 mV and
+0.48 UI. Requests now carry numbers that the answer repeats, a line with another number is rejected, the
+receiver measures only after the request, and the firmware requests only after the settle time.
+
+A wrong ID still drew nine restore writes to whatever device had answered (review case X10). The error path
+now runs only after a good ID read.
+
+A dead bias was reported as a margin (review case Y5). The firmware read SEQ only until ready, so when bias_ok
+fell during the search the receiver's shut eyes were taken as margins and training ended with no code found
+and SEQ reading ready. The logic now halts with flag bias_lost, and the firmware reads SEQ after every answer
+and before it returns. A request with no answer within the wait counts toward the three requests.
+
+An exception in a Python HAL call (a closed sideband port, for example) made the ctypes wrapper refuse every
+later call, so the firmware's stop and restore writes never reached the lane. The wrapper now passes every
+call through and raises the first exception once mertx_train has returned.
+
+pe_en at the pins is gated by drv_en, so a lane turned off after an error shows pe_en 0 at its pins while the
+firmware reports the reset PE value. The co-simulation therefore compares the firmware's report with the
+registers, and with the pins only when the lane runs.
+
+Common-mode tail after a code change
+------------------------------------
+
+The firmware waited 16 clk250 cycles (64 ns) after a code change before it asked for a margin, while the
+codestep bench shows the pad common mode taking up to 3.84 us at ss to come within 20 mV after swing 7 to 0
+(long trace, extracted driver). Probed there, the first stage's output o1 reaches its new level within 0.5 us,
+while the Miller node between the zero resistor and the MIM capacitor lags it, and through the whole tail the
+pad common mode's error equals the voltage across that resistor within 0.3 mV (53 mV at 0.5 us, 19.5 mV at 4 us,
+5.1 mV at 8 us). The first stage needs that input error to carry the current that charges the capacitor through
+the resistor, so the error decays with the compensation zero's own time constant (2.83 us at ss). The tail's
+height is o1's move between the codes, about 50 mV. At ss after swing 0 to 7, vcmfb drifts 8.5 mV through the
+tail and the 5 mV settling takes 11.1 us. That the top sources, near triode at swing 7 at ss, cause the drift is
+inferred and not probed.
+
+The firmware now waits 2^11 cycles (8192 ns), and the code_settle row holds the bench to that. The cells are
+unchanged. A larger first-stage gm times the zero resistor would lower the tail at the same zero, top sources
+whose current depends less on Vsd would shrink o1's move, and a higher zero is not open while the long trace
+needs it for its phase margin. None of these was simulated.
+
+Getting the figures steady took two changes to the deck. The trapezoidal rule left the package and decoupling
+resonance ringing, so a figure moved by up to 120 ns with the step ceiling, and the bench integrates with
+Gear's method. The kit's pad-to-vdd diode in tx_pad passed current in steps of 2^-16 A (0 to -15.3 uA from one
+time point to the next, held alone at 0.95 V, against about 1 pA at the operating point), which moved a single
+load's figure by up to 118 ns with the ceiling. Its very small series resistance in the model is the likely
+cause (inferred). With the diodes left out the same check moved every figure by 9 ns or less, and with them in
+the worst figure moves by 29 ns or less, so they stay in.
+
+The same work found that the cmloop and power benches feed their three lanes (long trace, short trace, pads
+alone) from one 100 uA reference source, so each tx_bias takes about 33 uA (vbn 0.736 V against 0.858 V in the
+power bench at tt). The loop's phase margin, the power-up settling and the power-down current are therefore
+read at about a third of the bias current. The codestep bench runs one lane a transient from its own source.
+The two benches are unchanged here and the item stands in signoff/pending.

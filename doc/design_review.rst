@@ -483,7 +483,8 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
      - test_stale_answer_is_rejected in the firmware tests and in the training co-simulation,
        test_answer_to_another_request_is_rejected, test_request_waits_for_the_settle_time_and_numbers_run_on,
        the co-simulation's test_answers_come_from_codes_held_through_the_window, and the receiver model's
-       own tests in ``tests/test_sideband.py``.
+       own tests in ``tests/test_sideband.py``. The settle time of 8192 ns is held by the code_settle row
+       (codestep bench, worst 3844 ns at ss).
    * - X10
      - A wrong ID still gets nine restore writes.
      - can corrupt another device on the bus

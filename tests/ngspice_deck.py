@@ -20,3 +20,11 @@ def run_ngspice(directory, text):
     log = result.stdout + result.stderr
     failed = result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines())
     return {name: float(value) for name, value in FIGURE.findall(log)}, failed, log
+
+
+def set_params(text, **values):
+    """The deck with each named .param value replaced once."""
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", text, count=1)
+        assert count == 1, name
+    return text

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from ngspice_deck import run_ngspice
+from ngspice_deck import run_ngspice, set_params
 from test_cells import offending_elements, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,10 +35,7 @@ def defaults():
 
 
 def standin(**values):
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", text, count=1)
-        assert count == 1, name
+    text = set_params(STANDIN.read_text(), **values)
     # the cells' own port lists, as the deck instantiates them
     for cell in BLOCKS:
         header = re.search(rf"^\.subckt {cell} .*$", (ROOT / "cells" / f"{cell}.spice").read_text(), flags=re.M)

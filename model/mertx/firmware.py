@@ -108,9 +108,9 @@ class Result(ctypes.Structure):
 # crossing the whole trim range, is about 1.3e6 cycles after the 2^14 of the bias step and the
 # 2^8 of the driver step, so 2000 polls of 1000 cycles cover it and end before the sequencer's
 # own 2^22-cycle time-out.
-# settle_cycles must cover the common-mode loop's settling after a code change, and no other place
-# holds it. 2048 cycles (8.2 us) stands until the common-mode bench measures that settling.
-# The answer wait is twice the receiver's window.
+# settle_cycles covers the common-mode loop's settling within 20 mV after a code change, at most
+# 3.8 us in the codestep bench (ss, long trace, swing 7 to 0); the code_settle row holds that bench to
+# these 8192 ns. The answer wait is twice the receiver's window.
 @dataclass
 class Limits:
     bring_up_polls: int = 2000
