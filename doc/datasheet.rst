@@ -223,7 +223,8 @@ silent comparator, for the full 2^22 cycles), a stop committed in each of the fi
 driver, calibration and ready steps, an abort of a search over the bus in ready and of the calibration step of a
 bring-up, a CALCFG write inside a strobe window (which must leave the trims and the cycle count of the
 undisturbed run unchanged), and a halted lane with words arriving from each source in turn, which must not move
-b0..b7 or pe_en in 1000 cycles and must then send the calibration's patterns when it comes up again.
+b0..b7 or pe_en in 1000 cycles and must then send the calibration's patterns when it comes up again (41 cases
+and 305 checks in all, 0 failures, 0 unknown outputs after reset, logic bench of the clean-clone run).
 
 Power-down
 ----------
@@ -655,8 +656,9 @@ crossing until it stays within 20 mV, and 5 mV, of its level at the new code's o
      - 0 / 0
      - 0 / 0
 
-The figures are from ``signoff sim signoff/mertx.toml codestep --corner C`` (extracted driver, every other block
-from its schematic). The firmware's 8192 ns cover the worst 20 mV figure by 2.1 times. They do not cover the
+The figures are from the codestep bench (extracted driver, every other block from its schematic). The worst at
+each corner (2577, 3844 and 1350 ns) is the clean-clone CI run's, and the rest are from ``signoff sim
+signoff/mertx.toml codestep --corner C`` on the same netlists. The firmware's 8192 ns cover the worst 20 mV figure by 2.1 times. They do not cover the
 5 mV figure after swing 0 to 7 at ss, where vcmfb keeps drifting 8.5 mV through the tail (the top sources near
 triode at swing 7 are the inferred cause). A pulse-current step's kick lasts about 0.2 us and the 1 us average
 spreads it below 20 mV. The bench's data put a pulse on the pads every 500 ns, and a denser pattern (1100 at
@@ -688,7 +690,7 @@ bench of signoff/mertx.toml, with flow/config.mk and flow/mertx_logic.sdc). The 
 that the logic bench and the training co-simulation run. Every figure below is from the routed design, timed at
 each Liberty corner in a session of its own with a 5 % derate, early and late, in the ``flow`` bench of the
 clean-clone CI run. The flow runs on four threads on every machine, so the routed result does not depend on the
-core count, and it took 7.8 minutes and 18.1 CPU minutes there.
+core count, and it took 4.2 minutes and 9.3 CPU minutes there.
 
 .. list-table::
    :header-rows: 1

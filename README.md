@@ -55,12 +55,13 @@ run of the previous version, whose benches had ideal supplies and no wires betwe
 | termination legs, imbalance | at most 2 % | 50.03 ohm, 0.0002 % | 62.08 ohm, 0.003 % | 41.21 ohm, under 0.0001 % | the same | extracted driver, termination |
 | common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 71.3 degrees | 71.6 degrees | 69.3 degrees | the same | extracted driver, cmloop |
 | top and bottom source Vsd - Vdsat, default and trained swing, static | at least 50 mV at ss (own) | 190 mV | 59 mV | 314 mV | the same | extracted driver, driver |
+| common-mode settling within 20 mV after a code change, worst of swing 0 to 7 and back and pe_i 3 on and off, three loads | at most 8192 ns (own), the firmware's settle time | 2577 ns | 3844 ns | 1350 ns | not run | extracted driver, codestep |
 | supply current with both enables low | at most 100 uA (own) | 0.13 uA | 1.91 uA | 0.005 uA | the same | extracted driver, power |
 | worst via and strap current over the kit's rating halved for 105 C, swing 7 and pe_i 3 at ss | at most 1 (own) | 0.862 and 0.694 | | | the same | drawn layout, make layout-current |
 | short-trace saving | at least 1 % | 31.6 % | 31.9 % | 33.7 % | 31.7 / 31.9 / 33.7 % | model, training |
 | UI error after the phase loop, worst of 5 samples | at most 20 ps | 10.5 ps | 18.2 ps | 13.7 ps | 11.5 / 18.2 / 14.8 ps | schematic, phase |
 | failure reported on an unreachable target | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
-| routed logic, worst setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.063 / 0.141 ns | | | | routed mertx_logic, flow |
+| routed logic, worst setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.137 / 0.132 ns | | | | routed mertx_logic, flow |
 | routed logic, routing violations | 0 | 0 | | | | routed mertx_logic, flow |
 | long-trace training clears 75 mV and 0.55 UI | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
 
@@ -104,11 +105,14 @@ lane and its blocks, and `signoff/tx_driver.toml` for the drawn driver's DRC, LV
 fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
-A clean-clone `.ci/run` took 14.5 minutes and 82 CPU minutes alone on that host, and 89 CPU minutes while it shared
-the host with a run of the previous version: the phase bench's 15 samples take about 35, the transistor lane 16 to 19,
-the flow 8, the planted faults 7, the training 5 and pytest about 1. The same host ran one version at 80 to 133 CPU
-minutes from hour to hour, so run times are compared only between runs made at the same time. A 2-core machine
-needs about half the CPU time, so 41 to 45 minutes, and 65 to 71 on a slow host, against CI's 120. A figure that
+A clean-clone `.ci/run` of this version took 19.8 minutes and 102 CPU minutes alone on that host. The previous
+version took 14.5 and 82 there, alone, at another hour: the phase bench's 15 samples take about 35, the transistor
+lane 16 to 19, the flow 8, the planted faults 7, the training 7 and pytest about 2. This version adds the codestep
+bench (about 1 CPU minute a corner), a settle time and a receiver window for every margin request in the training
+co-simulation (about 0.5 CPU minute a corner) and the new logic and firmware cases, about 6 CPU minutes in all. The
+same host ran one version at 80 to 133 CPU minutes from hour to hour, so run times are compared only between runs
+made at the same time. A 2-core machine needs about half the CPU time, so about 51 minutes here and about 82 on a
+slow host, against CI's 120. A figure that
 needs one more transistor lane a corner belongs in a make target whose result is recorded, such as `make lane-tt`
 (about 7 CPU minutes a corner), and not in CI.
 
