@@ -13,7 +13,7 @@ mertx pad common mode after swing and pulse-current code steps, long trace, shor
 * pulse current on and off at swing 7, swing 7 to 0, pulse current on and off at swing 0, swing 0 to 7
 * swing 0 to 7 comes last, because its tail is the slower one (about 5 us at ss) and would still
 * move the figures of the steps after it
-.param lead=4u pulse_hold=3u swing_hold=14u
+.param lead=4u pulse_hold=4u swing_hold=14u
 .param t_pulse_on7={lead} t_pulse_off7={t_pulse_on7+pulse_hold} t_swing_down={t_pulse_off7+pulse_hold}
 .param t_pulse_on0={t_swing_down+swing_hold} t_pulse_off0={t_pulse_on0+pulse_hold}
 .param t_swing_up={t_pulse_off0+pulse_hold} t_end={t_swing_up+swing_hold}

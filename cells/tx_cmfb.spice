@@ -14,14 +14,19 @@ xinc o1 vctr tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xldr mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldc o1 mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, 200 uA to drive the top source gates
+* second stage: a wide lvt source to drive the top source gates, and a 600 uA sink from vbn
 xout vcmfb o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsink vcmfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3
+xsink vcmfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6
+
+* two top units as a diode on vcmfb, which sets the second pole and bounds the output
+* the sink is three times the diode's nominal current, so a saturated amplifier asks for at most three
+* times the nominal top current. At swing 7, 1.71 V and -40 C the top sources sit near triode, and
+* vcmfb falls to where the diode carries about twice its nominal current.
 xdiode vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=2 m=2
 
-* miller network, zero near 80 kHz at tt
-xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=450
-xcc cz vcmfb sky130_fd_pr__cap_mim_m3_1 w=141 l=141
+* miller network, zero near 120 kHz at tt
+xrz o1 cz sky130_fd_pr__res_generic_po w=0.5 l=260
+xcc cz vcmfb sky130_fd_pr__cap_mim_m3_1 w=150 l=160
 
 * disabled: output parked at vdd, which turns every top source off
 xoffo o1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
