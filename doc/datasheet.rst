@@ -259,16 +259,17 @@ supply current below.
      - extracted driver, power
    * - pad common mode within 20 mV after drv_en, worst load
      - at most 1024 ns (own, open)
-     - 5.59 us, long trace
-     - 5.48 us, long trace
-     - 4.88 us, long trace
+     - 6.73 us, short trace
+     - 6.57 us, pads alone
+     - 6.82 us, long trace
      - extracted driver, power
 
 The 100 uA limit is the leakage of the off devices at 105 C. The crossed ff corner at 105 C and 1.71 V
 draws 79 uA on the schematic (where it flows was not split out). The power bench powers the driver, amplifier
 and bias down, raises bias_en at 100 ns and drv_en at 1.1 us, and follows the pad common mode on the long trace, the
-short trace and the pads alone for 6.9 us after drv_en. The common mode settles in about five times the
-driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
+short trace and the pads alone for 6.9 us after drv_en, and takes the last sample as the final level. The
+figures lie within 0.35 us of that last sample, while the pads still drift, so the bench does not resolve the
+settling; it takes more than six times the driver step of the sequencer, which is open (see Open items). The calibration that follows the driver step
 reads the pre-driver and not the pads, so the slow pad common mode does not disturb it.
 
 Supply, package and decoupling
@@ -335,32 +336,34 @@ bench, extracted driver).
      - 4.35 ohm, 296 MHz, 0.47
    * - driver and pre-driver rail ring, worst pe_i
      - 
-     - 21.3 and 16.5 mV pp
-     - 21.5 and 15.1 mV pp
-     - 20.7 and 18.1 mV pp
+     - 21.2 and 16.5 mV pp
+     - 21.4 and 15.1 mV pp
+     - 20.7 and 18.0 mV pp
    * - joined ground against the board, worst pe_i
      - 
-     - 15.0 mV pp
-     - 11.8 mV pp
-     - 19.0 mV pp
+     - 13.6 mV pp
+     - 12.0 mV pp
+     - 18.8 mV pp
    * - PRBS7 burst at pe_i 3, driver and pre-driver rail ring
      - 
-     - 28.1 and 25.0 mV pp
-     - 25.5 and 24.0 mV pp
-     - 28.5 and 25.8 mV pp
+     - 28.0 and 25.0 mV pp
+     - 25.4 and 24.0 mV pp
+     - 28.5 and 25.7 mV pp
    * - PRBS7 burst at pe_i 3, pad common mode over the burst
      - 
-     - 70.4 mV pp
-     - 72.6 mV pp
-     - 32.4 mV pp
+     - 70.6 mV pp
+     - 72.7 mV pp
+     - 31.9 mV pp
 
 The burst's common mode is read over the whole 25 ns, not in the 2 ns after each edge that the cm_ripple row
 judges, and it includes the slow common-mode loop's response to the pattern. Its cause was not probed.
 
 The figures below moved when the package, the decoupling and the wires came in. The "without" columns come from
-this version's cells with the benches as they were before (boost and pulse decks of the previous commit, and
-``bench.py lane --no-package --no-wires`` with the same trained codes), run once outside CI; the "with" columns
-are the clean-clone run. Every lane figure is from 127 bits simulated on the extracted driver.
+the cells of the version that brought the package in, with the benches as they were before it (boost and pulse
+decks of the commit before, and ``bench.py lane --no-package --no-wires`` with the same trained codes), run once
+outside CI; the "with" columns are that version's clean-clone run. Both predate tx_cmfb's 600 uA sink, and the
+figures of this version are under Results and Block figures. Every lane figure is from 127 bits simulated on
+the extracted driver.
 
 .. list-table::
    :header-rows: 1
@@ -426,8 +429,8 @@ are the clean-clone run. Every lane figure is from 127 bits simulated on the ext
      - 6.49 / 6.64 pJ/bit
      - lane
 
-The driver rail's idle current at the board includes the common-mode amplifier (about 0.3 mA), which the old
-bench fed from another supply.
+The driver rail's idle current at the board includes the common-mode amplifier (about 0.3 mA in that version,
+about 0.6 mA with the 600 uA sink), which the boost bench before the package fed from another supply.
 
 Floorplan
 ---------
@@ -576,13 +579,17 @@ Common-mode loop
 ----------------
 
 tx_cmfb holds the pads' common mode at vcmref through the top sources' gates. Its first stage is a 4 uA lvt
-pair with a mirror load, and its second stage drives vcmfb with a 300 uA sink against a two-unit lvt diode,
+pair with a mirror load, and its second stage drives vcmfb with a 600 uA sink against a two-unit lvt diode,
 which sets the stage's output resistance and bounds its output so that a saturated amplifier asks for at most
-1.5 times the nominal top current. A Miller network of 43 kohm (res_generic_po, 0.5 by 450 um) and 40 pF
-(cap_mim_m3_1, 141 by 141 um) puts its zero near 80 kHz at tt. The centre tap carries 100 pF in tx_driver: 20 pF of
-MIM and an 80 pF NMOS gate capacitor. With the pads alone that capacitance holds the crossover near 4 to 5 MHz,
-and with the long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave
-resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the zero has returned the phase.
+three times the nominal top current. The sink is three times the diode's nominal current because at swing 6 and
+7, 1.71 V and -40 C the top sources and their switches sit near triode and need vcmfb near 0.78 V to carry the
+bottom sources' current. Probed there at ss and swing 7 (a copy of the swingcm deck, run outside CI), vcmfb sits
+at 0.783 V with the diode at 1.9 times its nominal current and the first stage's output at 0.73 V, inside its
+range. A Miller network of 28 kohm (res_generic_po, 0.5 by 260 um) and 48 pF (cap_mim_m3_1, 150 by 160 um) puts
+its zero at 117, 80 and 168 kHz at tt, ss and ff. The centre tap carries 100 pF in tx_driver: 20 pF of MIM and an
+80 pF NMOS gate capacitor. With the pads alone that capacitance holds the crossover near 4 to 5 MHz, and with the
+long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave resonance near
+16 MHz, the crossover falls to about 0.2 to 0.3 MHz, where the zero has returned the phase.
 
 .. list-table::
    :header-rows: 1
@@ -591,11 +598,11 @@ resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the z
      - Size
      - Area
    * - Miller capacitor, tx_cmfb
-     - 40 pF MIM
-     - 19,900 um2
+     - 48 pF MIM
+     - 24,000 um2
    * - zero resistor, tx_cmfb
-     - 43 kohm poly
-     - 225 um2 of body (tx_cmfb is not drawn)
+     - 28 kohm poly
+     - 130 um2 of body (tx_cmfb is not drawn)
    * - centre-tap MIM, tx_driver
      - 20 pF, 12 units of 29 um
      - 10,100 um2
@@ -603,18 +610,48 @@ resonance near 16 MHz, the crossover falls to about 0.25 to 0.3 MHz, where the z
      - about 80 pF, 96 units of 10 by 10 um
      - 9,600 um2 of gate, under the MIM rows
 
+tx_cmfb's 160 by 170 um outline in the floorplan holds the 150 by 160 um Miller capacitor with a 10 um strip on
+two sides for the devices, about 120 um2 of gate, and the resistor's 130 um2.
+
 The loop is judged by the cmloop bench (see Block figures). It breaks the loop at the amplifier input and
 loads it with the long trace, the short trace and the pads alone (100 ohm and 200 fF a side, as at wafer
 probe), at swing 0, 3 and 7 and pe_i 0 and 3, and takes every unity-gain crossing from 1 kHz to 1 GHz.
 
+The swingcm bench holds the loop's range at every swing code where the top sources have the least headroom:
+typical and slow transistors at 1.71 V and -40 C with the passives each takes, one lane on its own 100 uA
+reference with the long trace, whose series resistance gives the largest swing of the three loads, data held
+high and low, pe_i 1, and 10 mismatch samples. It reads the pad common mode at swing 0 to 7 from the operating
+point and the loop's DC gain from the common mode's move over a 10 mV step of vcmref. Figures are from the
+clean-clone run (extracted driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, 1.71 V, -40 C
+     - ss, 1.71 V, -40 C
+   * - pad common mode, swing 0 to 7, 10 mismatch samples
+     - 0.84 to 0.96 V
+     - 0.896 to 0.905 V
+     - 0.895 to 0.906 V
+   * - least DC loop gain, swing 0 to 7, 10 mismatch samples
+     - at least 30 dB (own)
+     - 47.5 dB
+     - 41.0 dB
+
+``benches/crossed/swingcm_extremes.toml`` runs the same bench at the ten other ends of the supply and
+temperature ranges at tt, ss and ff. Run once outside CI on the nominal sample, it gave 0.8996 to 0.9014 V and
+at least 43.6 dB.
+
 A code change moves the operating point that the loop holds, and the pad common mode returns in two parts: a
-fast one of a few hundred ns, and a tail set by the Miller network, whose zero is 82, 56 and 117 kHz at tt, ss
-and ff (time constants 1.95, 2.83 and 1.36 us). Probed at ss on the long trace after swing 7 to 0, the common
-mode's error equals the voltage across the Miller resistor within 0.3 mV through the whole tail, and the tail
-starts at about 50 mV, the move of the first stage's output between the two codes. The codestep bench steps the
-codes as the firmware does, on each of the three loads, with the extracted driver, the package and the
-decoupling, and times the pad common mode (averaged over the 1 us data period) from the code gate's mid-rail
-crossing until it stays within 20 mV, and 5 mV, of its level at the new code's operating point.
+fast one of a few hundred ns, and a tail set by the Miller network, whose time constants are 1.36, 1.98 and
+0.95 us at tt, ss and ff. Probed at ss on the long trace after swing 7 to 0 (a copy of the codestep deck, run
+outside CI), the common mode's error is 1.72 to 1.73 times the voltage across the Miller resistor from 1 to
+6 us after the code gate, 52 mV at 1 us and 4.6 mV at 6 us. The codestep bench steps the codes as the firmware
+does, on each of the three loads, with the extracted driver, the package and the decoupling, and times the pad
+common mode (averaged over the 1 us data period) from the code gate's mid-rail crossing until it stays within
+20 mV, and 5 mV, of its level at the new code's operating point.
 
 .. list-table::
    :header-rows: 1
@@ -624,48 +661,51 @@ crossing until it stays within 20 mV, and 5 mV, of its level at the new code's o
      - ss
      - ff
    * - swing 7 to 0, long trace
-     - 2577 / 5096
-     - 3844 / 7984
-     - 1350 / 3048
+     - 1954 / 3636
+     - 3063 / 5867
+     - 1091 / 2195
    * - swing 7 to 0, short trace
-     - 2413 / 5213
-     - 3284 / 7632
-     - 1176 / 3062
+     - 1794 / 3735
+     - 2680 / 5750
+     - 912 / 2213
    * - swing 7 to 0, pads alone
-     - 2400 / 5217
-     - 3420 / 7780
-     - 1211 / 3120
+     - 1777 / 3736
+     - 2735 / 5785
+     - 936 / 2274
    * - swing 0 to 7, long trace
-     - 2569 / 5857
-     - 3512 / 11094
-     - 1242 / 3134
+     - 1876 / 4151
+     - 2886 / 8275
+     - 931 / 2230
    * - swing 0 to 7, short trace
-     - 2473 / 5779
-     - 2827 / 10275
-     - 1167 / 3138
+     - 1800 / 4121
+     - 2342 / 7690
+     - 852 / 2233
    * - swing 0 to 7, pads alone
-     - 2456 / 5760
-     - 3044 / 10262
-     - 1209 / 3184
-   * - pe_i 3 on at swing 7, each load
-     - 0 / 600 to 641
-     - 0 / 672 to 769
-     - 0 / 0 to 539
-   * - pe_i 3 off at swing 7, on and off at swing 0
+     - 1788 / 4124
+     - 2508 / 7814
+     - 890 / 2277
+   * - pe_i 3 on at swing 7, long, short and pads alone
+     - 0, 511, 587 / 624, 983, 944
+     - 0, 573, 593 / 668, 639, 626
+     - 0, 0, 576 / 1029, 978, 917
+   * - pe_i 3 on at swing 0, long, short and pads alone
+     - 0, 109, 574 / 1746, 1532, 1496
+     - 501, 580, 608 / 2194, 2075, 1998
+     - 0, 0, 80 / 1165, 1081, 1070
+   * - pe_i 3 off at swing 7 and at swing 0, each load
      - 0 / 0
      - 0 / 0
      - 0 / 0
 
-The figures are from the codestep bench (extracted driver, every other block from its schematic). The worst at
-each corner (2577, 3844 and 1350 ns) is the clean-clone CI run's, and the rest are from ``signoff sim
-signoff/mertx.toml codestep --corner C`` on the same netlists. The firmware's 8192 ns cover the worst 20 mV figure by 2.1 times. They do not cover the
-5 mV figure after swing 0 to 7 at ss, where vcmfb keeps drifting 8.5 mV through the tail (the top sources near
-triode at swing 7 are the inferred cause). A pulse-current step's kick lasts about 0.2 us and the 1 us average
-spreads it below 20 mV. The bench's data put a pulse on the pads every 500 ns, and a denser pattern (1100 at
-2 Gb/s, pads alone, tt, a run outside the bench) gave 201 ns and 1472 ns after pe_i 3 on at swing 7, so the
-5 mV figures of the pulse steps are low for PRBS7 while still well inside the swing steps'. Dividing every
-step ceiling by 3 moved the worst figure by 11, 29 and -2 ns at tt, ss and ff. A run costs about 54 CPU seconds
-a corner, more than half of it on the short trace, whose delay line needs a 3 ns ceiling.
+The figures are from the clean-clone run's codestep bench (extracted driver, every other block from its
+schematic). The firmware's 8192 ns cover the worst 20 mV figure (3063 ns at ss) by 2.7 times. They do not cover
+the 5 mV figure after swing 0 to 7 at ss on the long trace (8275 ns). A pulse-current step moves vbn: probed at
+ss on the long trace with pe_i 3 turned on at swing 0, vbn dips from 0.867 to 0.670 V and recovers in about
+400 ns, the 600 uA sink follows it, and vcmfb rises by 0.29 V, so the common mode takes a kick of 9 to 59 mV
+(averaged) that is within 20 mV after 0.6 us at every corner. The bench's data put a pulse on the pads every
+500 ns, so a denser pattern draws more pulse current than the bench does. Dividing every step ceiling by 3 moved
+the worst figure by 6, 7 and -3 ns at tt, ss and ff (runs outside CI); the short trace's delay line keeps its
+ceiling at 3 ns.
 
 Phase correction
 ----------------
@@ -841,8 +881,8 @@ number. After three requests for one code without an accepted answer, training s
      - training bench, tt
 
 The settle time covers the common-mode loop's settling within 20 mV after any code change, which the codestep
-bench measures (see Common-mode loop), and the code_settle row holds that bench to these 8192 ns at every
-corner.
+bench measures (see Common-mode loop), and the code_settle row holds that bench to these 8192 ns at tt, ss and
+ff. The crossed corners, run outside CI, are under Crossed corners.
 
 Hardware abstraction
 ~~~~~~~~~~~~~~~~~~~~
@@ -1061,7 +1101,7 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - extracted driver, lane
    * - far-end eye height
      - at least 60 mV
-     - 112.0 mV
+     - 112.1 mV
      - 130.3 mV
      - 106.2 mV
      - extracted driver, lane
@@ -1069,43 +1109,43 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - at least 0.5 UI (stretch 0.6)
      - 0.864 UI
      - 0.880 UI
-     - 0.860 UI
+     - 0.856 UI
      - extracted driver, lane
    * - far-end data-dependent jitter, zero crossings peak to peak
      - 
      - 67.9 ps
-     - 61.1 ps
-     - 70.9 ps
+     - 60.5 ps
+     - 71.0 ps
      - extracted driver, lane
    * - on-chip rail droop, vdd_drv, vdd_pre, vdd_clk and vdd_dig against their grounds
      - 
      - 23.9, 24.3, 6.3, 9.3 mV pp
-     - 24.7, 23.3, 5.0, 8.3 mV pp
+     - 24.6, 23.3, 5.0, 8.3 mV pp
      - 26.4, 26.9, 7.8, 10.3 mV pp
      - extracted driver, lane
    * - energy per bit, supplies read at the board
      - at most 18 pJ/bit at tt (stretch 10)
-     - 6.02 pJ/bit
-     - 5.58 pJ/bit
-     - 6.64 pJ/bit
+     - 6.30 pJ/bit
+     - 5.84 pJ/bit
+     - 6.93 pJ/bit
      - extracted driver, lane
    * - model eye height, same bits
      - 
-     - 109.4 mV
+     - 109.3 mV
      - 126.2 mV
-     - 104.1 mV
+     - 103.8 mV
      - model, lane
    * - model against transistor eye height
      - at most 20 %
-     - 2.31 %
-     - 3.16 %
-     - 1.97 %
+     - 2.47 %
+     - 3.11 %
+     - 2.20 %
      - model and extracted driver, lane
    * - short-trace saving
      - at least 1 %
-     - 31.6 %
-     - 31.9 %
-     - 33.7 %
+     - 29.9 %
+     - 30.0 %
+     - 32.0 %
      - model, training
    * - failure reported on an unreachable target
      - 1
@@ -1144,10 +1184,22 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - Source and bench
    * - common mode, 10 mismatch samples
      - 0.84 to 0.96 V
-     - 0.894 to 0.902 V
-     - 0.893 to 0.902 V
-     - 0.894 to 0.902 V
+     - 0.897 to 0.905 V
+     - 0.897 to 0.905 V
+     - 0.896 to 0.904 V
      - extracted driver, driver
+   * - common mode at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples
+     - 0.84 to 0.96 V
+     - 0.896 to 0.905 V
+     - 0.895 to 0.906 V
+     - not in CI; 0.8996 to 0.9014 V at the other ends of the ranges, nominal sample
+     - extracted driver, swingcm
+   * - least DC gain of the common-mode loop at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples
+     - at least 30 dB (own)
+     - 47.5 dB
+     - 41.0 dB
+     - not in CI; at least 43.6 dB at the other ends of the ranges, nominal sample
+     - extracted driver, swingcm
    * - swing at the default code
      - 320 to 480 mVpp
      - 392 mVpp
@@ -1210,69 +1262,76 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - extracted driver, pulse
    * - boost at swing 3, pe_i 0 / 3
      - at least 5 dB at pe_i 3
-     - 3.4 / 7.9 dB
+     - 3.4 / 8.0 dB
      - 2.6 / 6.6 dB
      - 4.1 / 9.3 dB
      - extracted driver, boost
    * - boost step, pe_i 3 over pe_i 0
      - at least 3 dB (own)
-     - 4.58 dB
-     - 4.03 dB
+     - 4.59 dB
+     - 4.05 dB
      - 5.20 dB
      - extracted driver, boost
    * - common-mode ripple at the pads, worst pe_i
      - at most 20 mV pp (own)
-     - 14.0 mV
-     - 12.1 mV
-     - 19.5 mV
+     - 14.3 mV
+     - 12.2 mV
+     - 19.2 mV
      - extracted driver, boost
    * - driver rail current at the board at idle (driver, amplifier, bias), every pe_i
      - 
-     - 3.97 mA
-     - 3.89 mA
-     - 4.00 mA
+     - 4.27 mA
+     - 4.19 mA
+     - 4.31 mA
      - extracted driver, boost
    * - least Vsd - Vdsat of the main sources over both edge windows, with the package, swing 3, pe_i 0 to 3
      - at least 50 mV at ss (own, open)
-     - 22.8 mV
-     - -86.2 mV
-     - 180.6 mV
+     - 22.7 mV
+     - -87.7 mV
+     - 181.6 mV
      - extracted driver, boost, replica units
    * - common-mode loop phase margin, worst of long trace, short trace and pads alone, swing 0, 3 and 7,
        pe_i 0 and 3
      - at least 60 degrees (own)
-     - 71.3 degrees at 4.4 MHz (pads alone)
-     - 71.6 degrees at 4.1 MHz (pads alone)
-     - 69.3 degrees at 5.2 MHz (pads alone)
+     - 70.8 degrees at 0.24 MHz (long trace)
+     - 78.3 degrees at 3.8 MHz (pads alone)
+     - 62.6 degrees at 0.29 MHz (long trace)
      - extracted driver, cmloop
    * - common-mode loop phase margin and crossover with the long trace
      - 
-     - 78.5 degrees at 0.26 MHz
-     - 85.2 degrees at 0.24 MHz
-     - 71.7 degrees at 0.31 MHz
+     - 70.8 degrees at 0.24 MHz
+     - 79.4 degrees at 0.22 MHz
+     - 62.6 degrees at 0.29 MHz
      - extracted driver, cmloop
    * - least gain margin of the common-mode loop
      - 
-     - 18.3 dB
-     - 17.3 dB
-     - 18.6 dB
+     - 21.8 dB
+     - 20.8 dB
+     - 22.2 dB
      - extracted driver, cmloop
+   * - common-mode settling within 20 mV after a code change, worst of swing 0 to 7 and back and pe_i 3 on and
+       off, three loads
+     - at most 8192 ns (own), the firmware's settle time
+     - 1954 ns
+     - 3063 ns
+     - 1091 ns
+     - extracted driver, codestep
    * - least Vsd - Vdsat of the main top and bottom sources, default and trained swing
      - at least 50 mV at ss (own)
-     - 190 mV
-     - 59 mV
-     - 314 mV
+     - 189 mV
+     - 57 mV
+     - 313 mV
      - extracted driver, driver, replica units
    * - pads and tails at pe_i 3, swing 3 (highest pad, lowest pad, highest top tail, lowest bottom tail)
      - within 0 V and vdd
-     - 1.144, 0.660, 1.514, 0.266 V
-     - 1.128, 0.676, 1.513, 0.207 V
-     - 1.161, 0.647, 1.507, 0.378 V
+     - 1.146, 0.662, 1.515, 0.265 V
+     - 1.132, 0.679, 1.515, 0.206 V
+     - 1.163, 0.648, 1.508, 0.379 V
      - extracted driver, boost
    * - current delivered at swing 7 and pe_i 3 (main, pulse)
      - at least 95 % (open)
      - 94 %, 80 %
-     - 85 %, 61 %
+     - 86 %, 61 %
      - 96 %, 93 %
      - extracted driver, driver
    * - UI error after the loop, worst UI
@@ -1468,7 +1527,8 @@ Each block's shortest bench was run once outside CI at two crossed corners, from
 ``benches/crossed/crossed.toml`` with ``signoff sim benches/crossed/crossed.toml BENCH --corner C --samples 0``:
 ss at 1.71 V and -40 C with the passives low (ss_cold), and ff at 1.71 V and 105 C with the passives high
 (ff_hot). The mismatch rows were left out. The pulse, boost and driver figures predate the tx_mux4 and tx_mux84
-repair (F4), which changed none of their cells. All figures are schematic.
+repair (F4), which changed none of their cells. All figures are schematic. This table and the next predate
+tx_cmfb's 600 uA sink, and the third gives the common-mode loop with it.
 
 .. list-table::
    :header-rows: 1
@@ -1576,6 +1636,30 @@ between blocks and this version's pulse generator, on the extracted driver, once
      - -60.4 mV, missed
      - -50.4 mV, missed
 
+The common-mode loop with the 600 uA sink was run once outside CI at both crossed corners
+(``signoff sim benches/crossed/crossed.toml cmloop codestep --corner C``, extracted driver, the cmloop bench's
+three lanes on one reference source as under Open items).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - common-mode loop phase margin, worst
+     - at least 60 degrees (own)
+     - 60.1 degrees
+     - 77.4 degrees
+   * - common-mode settling within 20 mV after a code change
+     - at most 8192 ns (own)
+     - not measured; 4811 ns in a copy of the deck
+     - 3157 ns
+
+At ss_cold the codestep bench stops: after pe_i 3 turns on at swing 7 the common mode is not within 5 mV by
+0.5 us before that step's 4 us window closes, and the bench voids such a run. In a copy of the deck with that
+check turned into a warning, the worst 20 mV figure was 4811 ns, and the pulse steps' kicks reached 100 to 107 mV.
+
 Open items
 ----------
 
@@ -1585,7 +1669,7 @@ mismatch, the current delivered at the largest codes and the driver's pad capaci
 still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple.
 With the package, the main sources leave saturation for about 43 ps at every edge while dp and dn cross, and at
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
-takes about 5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
+takes more than 6.5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
 common-mode step. The cmloop and power benches feed their three lanes from one reference source, so their
 figures are read at about a third of the bias current until each lane gets a source of its own. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version

@@ -472,17 +472,17 @@ crossover below the amplifier's second pole:
      - 82.5
      - 70.3
 
-The last row is built. The extra 80 pF is an NMOS gate capacitor in tx_driver. Placed in tx_cmfb it sits on
-the far side of the break, and the bench then reads the loop without it. The diode on vcmfb lowers the second
-stage's output resistance, which moves the amplifier's second pole up, and it bounds the output, so a
-saturated amplifier asks for at most 1.5 times the nominal top current. The Miller capacitor takes about
-20,000 um2 of MIM.
+The last row was built, and its sink and Miller network have since changed (see Common mode at every swing
+code). The extra 80 pF is an NMOS gate capacitor in tx_driver. Placed in tx_cmfb it sits on the far side of the
+break, and the bench then reads the loop without it. The diode on vcmfb lowers the second stage's output
+resistance, which moves the amplifier's second pole up, and it bounds the output.
 
 The enables put a select between vcmfb and every group of top source gates. Run once at the crossed corners,
 the loop gave 36.5 degrees at ss and -40 C with the pads alone. Split there, the select of the always-on main
 group had a pole near 1.3 MHz: a standard-threshold transmission gate passing vcmfb (about 1 V) is nearly off
-at that corner. The top selects are now lvt devices of 0.35 um length, 4 to 16 um wide, and the loop gives 71.4,
-71.6 and 69.5 degrees at tt, ss and ff, and 65.6 and 73.3 degrees at ss_cold and ff_hot, on the schematic.
+at that corner. The top selects are now lvt devices of 0.35 um length, 4 to 16 um wide, and the loop gave 71.4,
+71.6 and 69.5 degrees at tt, ss and ff, and 65.6 and 73.3 degrees at ss_cold and ff_hot, on the schematic,
+before the 600 uA sink.
 
 Power-down
 ----------
@@ -506,7 +506,7 @@ the bias settled 1 us ahead, it took 3.4, 3.3 and 5.6 us on the long trace at tt
 the driver step of 2^8 clk250 cycles (1.02 us). The faster first stage also cut the pads-alone margin to 30 to
 37 degrees. Probed on the pads-alone lane, the amplifier's output stays on its diode clamp and o1 holds still
 while the pad common mode creeps from 1.0 V toward 0.9 V over microseconds, which points at the
-compensation's own zero near 90 kHz (43 kohm and 40 pF). The loop needs that zero below the long trace's
+compensation's own zero, then near 90 kHz (43 kohm and 40 pF). The loop needs that zero below the long trace's
 crossover to hold 60 degrees, and each large common-mode step leaves a tail with its time constant. That the
 zero sets the tail is inferred from these waveforms and was not isolated. The sequencer's driver step would
 need 2^11 cycles to cover it.
@@ -881,20 +881,18 @@ Common-mode tail after a code change
 ------------------------------------
 
 The firmware waited 16 clk250 cycles (64 ns) after a code change before it asked for a margin, while the
-codestep bench shows the pad common mode taking up to 3.84 us at ss to come within 20 mV after swing 7 to 0
-(long trace, extracted driver). Probed there, the first stage's output o1 reaches its new level within 0.5 us,
-while the Miller node between the zero resistor and the MIM capacitor lags it, and through the whole tail the
-pad common mode's error equals the voltage across that resistor within 0.3 mV (53 mV at 0.5 us, 19.5 mV at 4 us,
-5.1 mV at 8 us). The first stage needs that input error to carry the current that charges the capacitor through
-the resistor, so the error decays with the compensation zero's own time constant (2.83 us at ss). The tail's
-height is o1's move between the codes, about 50 mV. At ss after swing 0 to 7, vcmfb drifts 8.5 mV through the
-tail and the 5 mV settling takes 11.1 us. That the top sources, near triode at swing 7 at ss, cause the drift is
-inferred and not probed.
+codestep bench shows the pad common mode taking microseconds to come within 20 mV after a swing step (3063 ns
+at ss after swing 7 to 0 on the long trace, extracted driver). Probed there (a copy of the codestep deck, run
+outside CI), the pad common mode's error is 1.72 to 1.73 times the voltage across the Miller resistor from 1 to
+6 us after the code gate (52 mV at 1 us, 20.5 mV at 3 us, 4.6 mV at 6 us). The first stage needs that input
+error to carry the current that charges the capacitor through the resistor, so the error decays with the
+compensation zero's own time constant (1.98 us at ss); that the ratio is one over the first stage's gm times
+the resistor is inferred and gm was not probed. After swing 0 to 7 at ss, vcmfb drifts 7.5 mV from 1 us after
+the code gate to its end, and the 5 mV settling on the long trace takes 8.3 us.
 
-The firmware now waits 2^11 cycles (8192 ns), and the code_settle row holds the bench to that. The cells are
-unchanged. A larger first-stage gm times the zero resistor would lower the tail at the same zero, top sources
-whose current depends less on Vsd would shrink o1's move, and a higher zero is not open while the long trace
-needs it for its phase margin. None of these was simulated.
+The firmware now waits 2^11 cycles (8192 ns), and the code_settle row holds the bench to that. A larger
+first-stage gm times the zero resistor would lower the tail at the same zero, and a higher zero is not open
+while the long trace needs it for its phase margin. Neither was simulated.
 
 Getting the figures steady took two changes to the deck. The trapezoidal rule left the package and decoupling
 resonance ringing, so a figure moved by up to 120 ns with the step ceiling, and the bench integrates with
@@ -902,10 +900,35 @@ Gear's method. The kit's pad-to-vdd diode in tx_pad passed current in steps of 2
 time point to the next, held alone at 0.95 V, against about 1 pA at the operating point), which moved a single
 load's figure by up to 118 ns with the ceiling. Its very small series resistance in the model is the likely
 cause (inferred). With the diodes left out the same check moved every figure by 9 ns or less, and with them in
-the worst figure moves by 29 ns or less, so they stay in.
+the worst figure moves by 7 ns or less with the present tx_cmfb, so they stay in.
 
 The same work found that the cmloop and power benches feed their three lanes (long trace, short trace, pads
 alone) from one 100 uA reference source, so each tx_bias takes about 33 uA (vbn 0.736 V against 0.858 V in the
 power bench at tt). The loop's phase margin, the power-up settling and the power-down current are therefore
 read at about a third of the bias current. The codestep bench runs one lane a transient from its own source.
 The two benches are unchanged here and the item stands in signoff/pending.
+
+Common mode at every swing code
+-------------------------------
+
+At swing 6 and 7 with slow transistors, 1.71 V and -40 C, the pad common mode fell to 0.664 to 0.739 V at
+swing 7 and 0.746 to 0.853 V at swing 6 (swingcm bench, 10 mismatch samples), and the loop's DC gain was
+-100 dB. The first stage was saturated, so the second stage's 300 uA sink pulled vcmfb down only to where the
+two-unit lvt diode carried it, 0.816 V: that bound allowed 1.5 times the nominal top current, which assumes
+saturated top sources. In the cold at 1.71 V the lvt top sources and their switches sit near triode at swing 6
+and 7 and need vcmfb near 0.78 V to carry the bottom sources' current, so the common mode fell until the top
+current matched. The driver bench reads the common mode at swing 3 only, its slow corner is at 105 C, and the
+cmloop bench feeds three lanes from one reference, so no bench saw it.
+
+The sink is now 600 uA, three times the diode's nominal current. Probed at ss, 1.71 V, -40 C and swing 7 (a copy
+of the swingcm deck, run outside CI), vcmfb sits at 0.783 V with the diode at 1.9 times its nominal current and
+the first stage's output at 0.73 V. With the larger sink the Miller network was retuned for the phase margins,
+and it is now 28 kohm and 48 pF, with its zero at 117, 80 and 168 kHz at tt, ss and ff. The swingcm bench in CI gives 0.895
+to 0.906 V and at least 41.0 dB at ss and 0.896 to 0.905 V and at least 47.5 dB at tt, with mismatch, and
+0.8996 to 0.9014 V and at least 43.6 dB at the ten other ends of the supply and temperature ranges
+(benches/crossed/swingcm_extremes.toml, nominal sample, run outside CI). The amplifier draws about 0.3 mA more
+from the driver rail, which raised the lane's energy by 0.28 pJ/bit at tt. The cmloop bench's worst margin at ff
+moved from 69.3 degrees with the pads alone to 62.6 degrees with the long trace. The sink follows vbn, which
+dips when the pulse current turns on, and the larger sink turns that dip into a larger step of current (probed
+at ss, vcmfb rises 0.29 V against 0.19 V before), so a pulse-current step kicks the common mode by up to 59 mV
+and takes up to 0.6 us to come within 20 mV (codestep bench).

@@ -74,7 +74,7 @@ First review
        3 mA into the output common mode.
      - blocks vcm
      - tx_pulsegen gives pe_pb and pe_nb from the same final stage, so idle opens all four pulse switches.
-     - ``boost`` bench, own row cm_ripple: 12.2, 13.2 and 19.1 mV pp at tt, ss and ff against 20 mV. The
+     - ``boost`` bench, own row cm_ripple: 14.3, 12.2 and 19.2 mV pp at tt, ss and ff against 20 mV. The
        crossed ss corner reads 48.8 mV on the schematic, listed in signoff/pending.
    * - R9
      - At swing 7 and pe_i 3 at ss the pads reach 1.19 V, leaving about 0.5 V for a top source and its switch.
@@ -186,11 +186,12 @@ test that covers each fix. Figures are schematic unless the column says model.
      - A pulse tail that conducts between pulses draws I_pe from vdd all the time, and a cost order weighted by
        pulse duty misranks codes.
      - degrades energy margin and the search order
-     - The sliced tail stops between pulses (idle driver current 3.65 mA at tt at every pe_i). The firmware
+     - The sliced tail stops between pulses (driver rail current at idle 4.27 mA at tt at every pe_i, read at
+       the board with the amplifier and bias). The firmware
        orders codes by the supply current that the model's transistor runs measure.
      - ``boost`` bench idle current; ``tests/test_firmware.py`` search order; ``training`` bench, where the
-       short trace saves 32 to 34 % of the long trace's model energy at every corner; ``lane`` energy
-       5.81 pJ/bit at tt.
+       short trace saves 29.9 to 32.0 % of the long trace's model energy at every corner; ``lane`` energy
+       6.30 pJ/bit at tt.
    * - T4
      - A pulse path two gate delays behind dp and dn starts late.
      - degrades eye margin
@@ -260,15 +261,16 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - The amplifier sets the crossover on chip, with at least 60 degrees at every corner on the long trace,
        the short trace and the pads alone, at swing 0, 3 and 7 and pe_i 0 and 3.
      - ``cmloop`` bench (benches/cmloop.sp), own row cm_phase_margin at tt, ss and ff on the extracted driver:
-       71.3, 71.6 and 69.3 degrees, worst with the pads alone at swing 7 and pe_i 3. The crossed corners gave
-       65.6 and 73.3 degrees on the schematic (ss_cold, ff_hot, run once outside CI).
+       70.8, 78.3 and 62.6 degrees, worst with the long trace at swing 0 and pe_i 3 at tt and ff and with the pads
+       alone at swing 7 and pe_i 3 at ss. The crossed corners gave 60.1 and 77.4 degrees (ss_cold, ff_hot, run
+       once outside CI).
    * - V2
      - At ss the main top source has Vsd 0.285 V against Vdsat 0.301 V at the default code, because the PMOS
        switch drops 0.42 V. The swing row passes only because the loop pulls vcmfb down.
      - degrades swing and output impedance at ss
      - PMOS main switches sized for Vsd - Vdsat of at least 50 mV on both sources at ss, at the default and
        trained codes.
-     - ``driver`` bench, own row source_margin at ss, from replica units fed the driver's tail voltages: 59 mV
+     - ``driver`` bench, own row source_margin at ss, from replica units fed the driver's tail voltages: 57 mV
        on the extracted driver with 75 um PMOS switches (-16 mV before). The current delivered at swing 7 stays
        open (drive_at_largest_codes in signoff/pending).
    * - V3
@@ -290,7 +292,7 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - ``boost`` and ``lane`` benches with every supply and the driver and pre-driver grounds behind 1 nH and
        0.1 ohm, and one tx_decap on each rail. With separate grounds the pad common mode followed the driver
        ground (64.9, 55.7 and 116.5 mV pp), so the two grounds are joined on chip. Own row cm_ripple on the
-       extracted driver: 14.0, 12.1 and 19.5 mV at tt, ss and ff. The lane carries 127 bits with no error at
+       extracted driver: 14.3, 12.2 and 19.2 mV at tt, ss and ff. The lane carries 127 bits with no error at
        every corner, with rail droops of 5 to 27 mV pp printed beside the eye. The crossed ss_cold corner gives
        46.3 mV (open, crossed_ss_cold_cm_ripple in signoff/pending).
    * - V5
@@ -371,7 +373,7 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - degrades swing and boost at ss
      - Sources rated at the remaining headroom, judged in the boost bench with the package.
      - ``boost`` bench, own row source_margin_droop at ss from replica units on the live tails and on-chip
-       rails: -86 mV, because all four main switches are off together for about 43 ps while dp and dn cross, and
+       rails: -88 mV, because all four main switches are off together for about 43 ps while dp and dn cross, and
        on the pulse plateau at pe_i 3 the top source has -9 to -2 mV (schematic). Three attempts on the schematic
        (doubled top units, tail capacitors, doubled NMOS switches) each broke the loop margin, cm_ripple or the
        drain capacitance, and the row stands in signoff/pending. At swing 7 and pe_i 3, 0.55 to 0.64 V is left
@@ -484,7 +486,7 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
        test_answer_to_another_request_is_rejected, test_request_waits_for_the_settle_time_and_numbers_run_on,
        the co-simulation's test_answers_come_from_codes_held_through_the_window, and the receiver model's
        own tests in ``tests/test_sideband.py``. The settle time of 8192 ns is held by the code_settle row
-       (codestep bench, worst 3844 ns at ss).
+       (codestep bench, worst 3063 ns at ss).
    * - X10
      - A wrong ID still gets nine restore writes.
      - can corrupt another device on the bus
@@ -563,3 +565,21 @@ then read against the specification and worked by hand (Y1 to Y5). Rows whose pa
        test_bias_lost_during_the_search_is_a_halt, test_bias_lost_after_the_search_overrides_a_found_code
        and test_every_answer_lost_stops_training, and the co-simulation's bias_lost case. tx_bias's
        bias_ok leg and the power bench with iref removed are not built yet.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - At swing 6 and 7, ss, 1.71 V, -40 C the amplifier saturates and the pad common mode falls to 0.66 V.
+     - blocks vcm
+     - 600 uA sink in tx_cmfb, Miller network retuned.
+     - ``swingcm`` bench, rows vcm_every_swing and cm_loop_gain_every_swing.

@@ -33,33 +33,35 @@ the supply currents are read at the board. tx_driver is drawn, and the tt, ss an
 C-only extraction in place of its schematic, so each of those figures comes from the extracted driver with every
 other block from its schematic netlist. Each figure comes from the bench in the last column, as `signoff run`
 ran it on a clean clone of this version. The column before the last gives the same figure from the clean-clone
-run of the previous version, whose benches had ideal supplies and no wires between blocks.
+run of the previous version, before tx_cmfb's 600 uA sink.
 
 | figure | limit | tt | ss | ff | previous version, tt / ss / ff | source and bench |
 |---|---|---|---|---|---|---|
 | trained long-trace codes (swing, pe_en, pe_i, pe_dur, trims) |  | 0, 1, 2, 3, 32 31 32 31 | 0, 1, 3, 2, 32 31 31 31 | 0, 1, 2, 4, 32 31 32 31 | the same | model and RTL, lane |
 | bit errors | 0 | 0 | 0 | 0 | 0 / 0 / 0 | extracted driver, lane |
 | bits compared | at least 127 | 127 | 127 | 127 | 127 | extracted driver, lane |
-| far-end eye height | at least 60 mV | 112.0 mV | 130.3 mV | 106.2 mV | 113.0 / 132.6 / 106.3 mV | extracted driver, lane |
-| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.864 UI | 0.880 UI | 0.860 UI | 0.860 / 0.880 / 0.860 UI | extracted driver, lane |
-| energy per bit, supplies read at the board | at most 18 pJ/bit at tt (stretch 10) | 6.02 pJ/bit | 5.58 pJ/bit | 6.64 pJ/bit | 5.92 / 5.48 / 6.49 pJ/bit | extracted driver, lane |
-| far-end data-dependent jitter, zero crossings peak to peak |  | 67.9 ps | 61.1 ps | 70.9 ps | not printed | extracted driver, lane |
-| on-chip droop of vdd_drv and vdd_pre |  | 23.9 and 24.3 mV pp | 24.7 and 23.3 mV pp | 26.4 and 26.9 mV pp | ideal supplies | extracted driver, lane |
-| model eye height, same bits |  | 109.4 mV | 126.2 mV | 104.1 mV | 109.5 / 126.6 / 104.1 mV | model, lane |
-| model against transistor eye height | at most 20 % | 2.31 % | 3.16 % | 1.97 % | 3.11 / 4.49 / 2.06 % | model and extracted driver, lane |
-| DC swing at the default code | 320 to 480 mVpp | 392.2 mVpp | 427.5 mVpp | 355.5 mVpp | the same | extracted driver, driver |
-| boost at pe_i 3 | at least 5 dB | 7.95 dB | 6.60 dB | 9.30 dB | 8.05 / 6.72 / 9.39 dB | extracted driver, boost |
-| common-mode ripple at the pads, worst pe_i | at most 20 mV pp (own) | 14.0 mV | 12.1 mV | 19.5 mV | 12.4 / 13.5 / 19.2 mV | extracted driver, boost |
-| Q of the driver rail's resonance with its bond wires | at most 2 (own) | 0.46 | 0.83 | 0.47 | no package | extracted driver, boost |
-| source Vsd - Vdsat over the edges with the package | at least 50 mV at ss (own, open) | 23 mV | -86 mV | 181 mV | not judged | extracted driver, boost |
+| far-end eye height | at least 60 mV | 112.1 mV | 130.3 mV | 106.2 mV | 112.0 / 130.3 / 106.2 mV | extracted driver, lane |
+| far-end eye width | at least 0.5 UI (stretch 0.6) | 0.864 UI | 0.880 UI | 0.856 UI | 0.864 / 0.880 / 0.860 UI | extracted driver, lane |
+| energy per bit, supplies read at the board | at most 18 pJ/bit at tt (stretch 10) | 6.30 pJ/bit | 5.84 pJ/bit | 6.93 pJ/bit | 6.02 / 5.58 / 6.64 pJ/bit | extracted driver, lane |
+| far-end data-dependent jitter, zero crossings peak to peak |  | 67.9 ps | 60.5 ps | 71.0 ps | 67.9 / 61.1 / 70.9 ps | extracted driver, lane |
+| on-chip droop of vdd_drv and vdd_pre |  | 23.9 and 24.3 mV pp | 24.6 and 23.3 mV pp | 26.4 and 26.9 mV pp | the same but 24.7 at ss | extracted driver, lane |
+| model eye height, same bits |  | 109.3 mV | 126.2 mV | 103.8 mV | 109.4 / 126.2 / 104.1 mV | model, lane |
+| model against transistor eye height | at most 20 % | 2.47 % | 3.11 % | 2.20 % | 2.31 / 3.16 / 1.97 % | model and extracted driver, lane |
+| DC swing at the default code | 320 to 480 mVpp | 392.2 mVpp | 427.7 mVpp | 355.5 mVpp | 392.2 / 427.5 / 355.5 mVpp | extracted driver, driver |
+| boost at pe_i 3 | at least 5 dB | 7.97 dB | 6.63 dB | 9.28 dB | 7.95 / 6.60 / 9.30 dB | extracted driver, boost |
+| common-mode ripple at the pads, worst pe_i | at most 20 mV pp (own) | 14.3 mV | 12.2 mV | 19.2 mV | 14.0 / 12.1 / 19.5 mV | extracted driver, boost |
+| Q of the driver rail's resonance with its bond wires | at most 2 (own) | 0.46 | 0.83 | 0.47 | the same | extracted driver, boost |
+| source Vsd - Vdsat over the edges with the package | at least 50 mV at ss (own, open) | 23 mV | -88 mV | 182 mV | 23 / -86 / 181 mV | extracted driver, boost |
 | termination legs, imbalance | at most 2 % | 50.03 ohm, 0.0002 % | 62.08 ohm, 0.003 % | 41.21 ohm, under 0.0001 % | the same | extracted driver, termination |
-| common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 71.3 degrees | 71.6 degrees | 69.3 degrees | the same | extracted driver, cmloop |
-| top and bottom source Vsd - Vdsat, default and trained swing, static | at least 50 mV at ss (own) | 190 mV | 59 mV | 314 mV | the same | extracted driver, driver |
-| common-mode settling within 20 mV after a code change, worst of swing 0 to 7 and back and pe_i 3 on and off, three loads | at most 8192 ns (own), the firmware's settle time | 2577 ns | 3844 ns | 1350 ns | not run | extracted driver, codestep |
+| common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 70.8 degrees | 78.3 degrees | 62.6 degrees | 71.3 / 71.6 / 69.3 degrees | extracted driver, cmloop |
+| pad common mode at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples | 0.84 to 0.96 V | 0.896 to 0.905 V | 0.895 to 0.906 V | not run | not in its CI; this bench on its cells: least 0.855 / 0.664 V (tt / ss, swing 7) | extracted driver, swingcm |
+| least DC gain of the common-mode loop at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples | at least 30 dB (own) | 47.5 dB | 41.0 dB | not run | not in its CI; this bench on its cells: -83.7 / -100 dB (tt / ss, swing 7) | extracted driver, swingcm |
+| top and bottom source Vsd - Vdsat, default and trained swing, static | at least 50 mV at ss (own) | 189 mV | 57 mV | 313 mV | 190 / 59 / 314 mV | extracted driver, driver |
+| common-mode settling within 20 mV after a code change, worst of swing 0 to 7 and back and pe_i 3 on and off, three loads | at most 8192 ns (own), the firmware's settle time | 1954 ns | 3063 ns | 1091 ns | 2577 / 3844 / 1350 ns | extracted driver, codestep |
 | supply current with both enables low | at most 100 uA (own) | 0.13 uA | 1.91 uA | 0.005 uA | the same | extracted driver, power |
 | worst via and strap current over the kit's rating halved for 105 C, swing 7 and pe_i 3 at ss | at most 1 (own) | 0.862 and 0.694 | | | the same | drawn layout, make layout-current |
-| short-trace saving | at least 1 % | 31.6 % | 31.9 % | 33.7 % | 31.7 / 31.9 / 33.7 % | model, training |
-| UI error after the phase loop, worst of 5 samples | at most 20 ps | 10.5 ps | 18.2 ps | 13.7 ps | 11.5 / 18.2 / 14.8 ps | schematic, phase |
+| short-trace saving | at least 1 % | 29.9 % | 30.0 % | 32.0 % | 31.6 / 31.9 / 33.7 % | model, training |
+| UI error after the phase loop, worst of 5 samples | at most 20 ps | 10.5 ps | 18.2 ps | 13.7 ps | the same | schematic, phase |
 | failure reported on an unreachable target | 1 | 1 | 1 | 1 | 1 | model and RTL, training |
 | routed logic, worst setup and hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.137 / 0.132 ns | | | | routed mertx_logic, flow |
 | routed logic, routing violations | 0 | 0 | | | | routed mertx_logic, flow |
@@ -101,7 +103,7 @@ Run the tests and the sign-off, as CI does:
 `build/layout/tx_driver.gds` and the extracted netlist that the benches simulate), runs pytest, checks the
 average current of every via array and strap of the drawn driver against the kit's ratings (`make layout-current`), prints
 `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `signoff/mertx.toml` for the
-lane and its blocks, and `signoff/tx_driver.toml` for the drawn driver's DRC, LVS, termination row and layout faults. With `-j2` pytest runs beside the sign-off, and make
+lane and its blocks, `signoff/swingcm.toml` for the pad common mode and the common-mode loop's gain at every swing code at 1.71 V and -40 C, and `signoff/tx_driver.toml` for the drawn driver's DRC, LVS, termination row and layout faults. With `-j2` pytest runs beside the sign-off, and make
 fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
@@ -123,11 +125,11 @@ needs one more transistor lane a corner belongs in a make target whose result is
 | `cells/` | one SPICE subcircuit per block |
 | `rtl/` | mertx_logic and the register table |
 | `fw/` | training firmware and the generated register header |
-| `benches/` | ngspice decks of the driver, common-mode loop, power-down, termination, pulse, boost and serial benches, the wire estimates between blocks (`wires.spice`, written by `make floorplan`), the trace ladders in `channel/`, the crossed-corner configuration in `crossed/`, and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
+| `benches/` | ngspice decks of the driver, common-mode loop, swing common-mode, code-step, power-down, termination, pulse, boost and serial benches, the wire estimates between blocks (`wires.spice`, written by `make floorplan`), the trace ladders in `channel/`, the crossed-corner configurations in `crossed/` (run outside CI), and the behavioural stand-ins in `behavioural/` (never in a signed-off run) |
 | `model/mertx/` | trace models, link and phase models, command benches (lane, training, phase, model), the floorplan's wire estimates, logic runner, firmware wrapper, measurements, PRBS |
 | `layout/` | the Magic Tcl script that draws tx_driver, and the lane's floorplan (block outlines and the routes between blocks) |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and report script for mertx_logic |
 | `scripts/` | gearbox synthesis and netlist writer, register generator, the extraction's finger merge, the layout's current check, the layout plot |
-| `signoff/` | the signoff configurations of the lane and of the drawn driver, the locked limits and the pending list |
+| `signoff/` | the signoff configurations of the lane, of the common mode at every swing code and of the drawn driver, the locked limits and the pending list |
 | `tests/` | pytest suites, cocotb benches in `logic/` and `training/`, planted faults in `faults/`, inputs in `tests/cases/` |
 | `doc/` | datasheet, review table, design notes and plots |
