@@ -373,7 +373,8 @@ the extracted driver.
      - ss without / with
      - ff without / with
      - Bench
-   * - common-mode ripple at the pads, worst pe_i (at most 20 mV)
+   * - common-mode ripple at the pads after two isolated edges, long trace, worst pe_i (at most 20 mV; fails
+       with the pads alone at ff and under PRBS7 data)
      - 12.4 / 14.0 mV
      - 13.5 / 12.1 mV
      - 19.1 / 19.5 mV
@@ -615,7 +616,9 @@ two sides for the devices, about 120 um2 of gate, and the resistor's 130 um2.
 
 The loop is judged by the cmloop bench (see Block figures). It breaks the loop at the amplifier input and
 loads it with the long trace, the short trace and the pads alone (100 ohm and 200 fF a side, as at wafer
-probe), at swing 0, 3 and 7 and pe_i 0 and 3, and takes every unity-gain crossing from 1 kHz to 1 GHz.
+probe), at swing 0, 3 and 7 and pe_i 0 and 3, and takes every unity-gain crossing from 1 kHz to 1 GHz. Its
+three lanes share one 100 uA reference, so its figures are read at about a third of the bias current; at full
+bias the margin at ff with the pads alone fails the 60 degree target (open, see Open items).
 
 The swingcm bench holds the loop's range at every swing code where the top sources have the least headroom:
 typical and slow transistors at 1.71 V and -40 C with the passives each takes, one lane on its own 100 uA
@@ -825,7 +828,9 @@ SEQ.start. It polls SEQ until the sequencer is ready or halted. After ready it r
 to PRBS and tries every swing and pulse code (264 in all) in order of the supply current that the link model
 measures for each code. For each code it writes SWING and PE, waits the settle time and asks the receiver
 for its margin over the sideband. It keeps the first code whose margin clears 75 mV and 0.55 UI, which leaves
-the transistor lane its 60 mV and 0.5 UI with the 20 % model agreement. It then puts the word source back and
+the transistor lane its 60 mV and 0.5 UI with the 20 % model agreement at the codes it trains to. At long
+pulses, which the search may choose, the model's eye is well above the transistor lane's: the agreement fails
+the 20 % requirement there, and the target does not cover the transistor lane (open, design review X14). It then puts the word source back and
 reads SEQ a last time. Every register write is read back and compared through the write mask.
 
 When no code clears, the firmware returns status 1 with the best margin seen and leaves that code running.
@@ -1007,7 +1012,8 @@ Codes
    * - trim0..3
      - 0..63
      - 32
-     - phase delay, about 2 ps a step at tt
+     - phase delay, about 2.3 to 2.4 ps a step at tt (the phase bench's least reach of 76 ps over the 32
+       codes below code 32 and 71 ps over the 31 above)
 
 Channels
 --------
@@ -1135,7 +1141,7 @@ by ``.ci/run`` on a clean clone, with the bench, corner and mismatch samples tha
      - 126.2 mV
      - 103.8 mV
      - model, lane
-   * - model against transistor eye height
+   * - model against transistor eye height, at the trained codes (fails at long pulses, design review X14)
      - at most 20 %
      - 2.47 %
      - 3.11 %
@@ -1272,7 +1278,8 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 4.05 dB
      - 5.20 dB
      - extracted driver, boost
-   * - common-mode ripple at the pads, worst pe_i
+   * - common-mode ripple at the pads in the 2 ns after two isolated edges, long trace, worst pe_i; with the
+       pads alone at ff and pe_i 3, and under PRBS7 data, it fails the 20 mV target (open)
      - at most 20 mV pp (own)
      - 14.3 mV
      - 12.2 mV
@@ -1291,19 +1298,20 @@ These are rows of the project's own or first-cut targets of the blocks, measured
      - 181.6 mV
      - extracted driver, boost, replica units
    * - common-mode loop phase margin, worst of long trace, short trace and pads alone, swing 0, 3 and 7,
-       pe_i 0 and 3
+       pe_i 0 and 3, read at about a third of the bias current (three lanes on one 100 uA reference); at full
+       bias the margin at ff with the pads alone fails the 60 degree target (open)
      - at least 60 degrees (own)
      - 70.8 degrees at 0.24 MHz (long trace)
      - 78.3 degrees at 3.8 MHz (pads alone)
      - 62.6 degrees at 0.29 MHz (long trace)
      - extracted driver, cmloop
-   * - common-mode loop phase margin and crossover with the long trace
+   * - common-mode loop phase margin and crossover with the long trace, at about a third of the bias current
      - 
      - 70.8 degrees at 0.24 MHz
      - 79.4 degrees at 0.22 MHz
      - 62.6 degrees at 0.29 MHz
      - extracted driver, cmloop
-   * - least gain margin of the common-mode loop
+   * - least gain margin of the common-mode loop, at about a third of the bias current
      - 
      - 21.8 dB
      - 20.8 dB
@@ -1581,7 +1589,7 @@ tx_cmfb's 600 uA sink, and the third gives the common-mode loop with it.
      - 
      - 5.04 pJ/bit
      - 5.43 pJ/bit
-   * - model against transistor eye height
+   * - model against transistor eye height, at the trained codes (fails at long pulses, design review X14)
      - at most 20 %
      - 12.1 %
      - 4.6 %
@@ -1672,5 +1680,8 @@ ss on the pulse plateau, so the source margin with droop is open (see the design
 takes more than 6.5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,
 because the compensation zero that holds the long trace's phase margin leaves a slow tail after each large
 common-mode step. The cmloop and power benches feed their three lanes from one reference source, so their
-figures are read at about a third of the bias current until each lane gets a source of its own. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
+figures are read at about a third of the bias current until each lane gets a source of its own; at full bias
+the common-mode loop's margin at ff with the pads alone fails the 60 degree target. The common-mode ripple
+row is read on the long trace after two isolated edges, and with the pads alone at ff and under PRBS7 data
+it fails its 20 mV target. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
 run at the same time, 91 % against an aim of 60 % (see the design notes, CI run time).

@@ -263,7 +263,9 @@ clean-clone run that closed the package work, on the extracted driver unless a r
      - ``cmloop`` bench (benches/cmloop.sp), own row cm_phase_margin at tt, ss and ff on the extracted driver:
        70.8, 78.3 and 62.6 degrees, worst with the long trace at swing 0 and pe_i 3 at tt and ff and with the pads
        alone at swing 7 and pe_i 3 at ss. The crossed corners gave 60.1 and 77.4 degrees (ss_cold, ff_hot, run
-       once outside CI).
+       once outside CI). The bench's three lanes share one 100 uA reference, so these margins are read at about
+       a third of the bias current; at full bias the margin at ff with the pads alone fails the 60 degree target
+       (open, bench_reference_current in signoff/pending).
    * - V2
      - At ss the main top source has Vsd 0.285 V against Vdsat 0.301 V at the default code, because the PMOS
        switch drops 0.42 V. The swing row passes only because the loop pulls vcmfb down.

@@ -46,14 +46,14 @@ run of the previous version, before tx_cmfb's 600 uA sink.
 | far-end data-dependent jitter, zero crossings peak to peak |  | 67.9 ps | 60.5 ps | 71.0 ps | 67.9 / 61.1 / 70.9 ps | extracted driver, lane |
 | on-chip droop of vdd_drv and vdd_pre |  | 23.9 and 24.3 mV pp | 24.6 and 23.3 mV pp | 26.4 and 26.9 mV pp | the same but 24.7 at ss | extracted driver, lane |
 | model eye height, same bits |  | 109.3 mV | 126.2 mV | 103.8 mV | 109.4 / 126.2 / 104.1 mV | model, lane |
-| model against transistor eye height | at most 20 % | 2.47 % | 3.11 % | 2.20 % | 2.31 / 3.16 / 1.97 % | model and extracted driver, lane |
+| model against transistor eye height, at the trained codes; it fails at long pulses (open, review X14) | at most 20 % | 2.47 % | 3.11 % | 2.20 % | 2.31 / 3.16 / 1.97 % | model and extracted driver, lane |
 | DC swing at the default code | 320 to 480 mVpp | 392.2 mVpp | 427.7 mVpp | 355.5 mVpp | 392.2 / 427.5 / 355.5 mVpp | extracted driver, driver |
 | boost at pe_i 3 | at least 5 dB | 7.97 dB | 6.63 dB | 9.28 dB | 7.95 / 6.60 / 9.30 dB | extracted driver, boost |
-| common-mode ripple at the pads, worst pe_i | at most 20 mV pp (own) | 14.3 mV | 12.2 mV | 19.2 mV | 14.0 / 12.1 / 19.5 mV | extracted driver, boost |
+| common-mode ripple at the pads after two isolated edges, long trace, worst pe_i; it fails with the pads alone at ff and under PRBS7 data (open) | at most 20 mV pp (own) | 14.3 mV | 12.2 mV | 19.2 mV | 14.0 / 12.1 / 19.5 mV | extracted driver, boost |
 | Q of the driver rail's resonance with its bond wires | at most 2 (own) | 0.46 | 0.83 | 0.47 | the same | extracted driver, boost |
 | source Vsd - Vdsat over the edges with the package | at least 50 mV at ss (own, open) | 23 mV | -88 mV | 182 mV | 23 / -86 / 181 mV | extracted driver, boost |
 | termination legs, imbalance | at most 2 % | 50.03 ohm, 0.0002 % | 62.08 ohm, 0.003 % | 41.21 ohm, under 0.0001 % | the same | extracted driver, termination |
-| common-mode loop phase margin, worst of long trace, short trace and pads alone | at least 60 degrees (own) | 70.8 degrees | 78.3 degrees | 62.6 degrees | 71.3 / 71.6 / 69.3 degrees | extracted driver, cmloop |
+| common-mode loop phase margin, worst of long trace, short trace and pads alone, at about a third of the bias current; at full bias it fails at ff with the pads alone (open) | at least 60 degrees (own) | 70.8 degrees | 78.3 degrees | 62.6 degrees | 71.3 / 71.6 / 69.3 degrees | extracted driver, cmloop |
 | pad common mode at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples | 0.84 to 0.96 V | 0.896 to 0.905 V | 0.895 to 0.906 V | not run | not in its CI; this bench on its cells: least 0.855 / 0.664 V (tt / ss, swing 7) | extracted driver, swingcm |
 | least DC gain of the common-mode loop at swing 0 to 7, 1.71 V and -40 C, 10 mismatch samples | at least 30 dB (own) | 47.5 dB | 41.0 dB | not run | not in its CI; this bench on its cells: -83.7 / -100 dB (tt / ss, swing 7) | extracted driver, swingcm |
 | top and bottom source Vsd - Vdsat, default and trained swing, static | at least 50 mV at ss (own) | 189 mV | 57 mV | 313 mV | 190 / 59 / 314 mV | extracted driver, driver |
