@@ -588,8 +588,8 @@ bottom sources' current. Probed there at ss and swing 7 (a copy of the swingcm d
 at 0.783 V with the diode at 1.9 times its nominal current and the first stage's output at 0.73 V, inside its
 range. A Miller network of 28 kohm (res_generic_po, 0.5 by 260 um) and 48 pF (cap_mim_m3_1, 150 by 160 um) puts
 its zero at 117, 80 and 168 kHz at tt, ss and ff. The centre tap carries 100 pF in tx_driver: 20 pF of MIM and an
-80 pF NMOS gate capacitor. With the pads alone that capacitance holds the crossover near 4 to 5 MHz, and with the
-long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave resonance near
+80 pF NMOS gate capacitor. In the cmloop bench, at about a third of the bias current (below), that capacitance
+holds the crossover near 4 to 5 MHz with the pads alone, and with the long trace, whose common mode is an open stub of about 300 pF a side below its quarter-wave resonance near
 16 MHz, the crossover falls to about 0.2 to 0.3 MHz, where the zero has returned the phase.
 
 .. list-table::
