@@ -1683,5 +1683,6 @@ common-mode step. The cmloop and power benches feed their three lanes from one r
 figures are read at about a third of the bias current until each lane gets a source of its own; at full bias
 the common-mode loop's margin at ff with the pads alone fails the 60 degree target. The common-mode ripple
 row is read on the long trace after two isolated edges, and with the pads alone at ff and under PRBS7 data
-it fails its 20 mV target. A clean-clone CI run took 89 CPU minutes on an 8-core host against 97.8 for the previous version
-run at the same time, 91 % against an aim of 60 % (see the design notes, CI run time).
+it fails its 20 mV target. A clean-clone CI run of this version
+took 225.6 CPU minutes and 38.2 minutes alone on an 8-core host, on an hour when the host ran slow (see the
+design notes, CI run time); at a slow host's speed it would pass CI's 120 minutes on 2 cores.

@@ -784,6 +784,14 @@ and one replica operating point per code saved only 1 to 8 % of the iterations, 
 power bench's settling times moved by 40 to 450 ns at a 2 ns or 0.5 ns ceiling and keep the 1 ns one.
 ci_run_time stands in signoff/pending with these figures.
 
+With tx_cmfb's 600 uA sink and the swingcm bench, a clean-clone run took 225.6 CPU minutes and 38.2 minutes
+alone. Run at the same time on the same host with ``signoff sim`` at tt, this version and the one before it cost
+481 and 487 CPU seconds for the transistor lane and 237 and 250 for the codestep, cmloop and boost benches
+together, so the cell change costs no time; the swingcm bench adds its 20 operating-point runs. The training
+co-simulation's logic and firmware, which did not change, took 110 to 121 CPU seconds a corner in that run
+against 18 to about 50 before, so the host ran slow. Two clean clones started together on this host ran the
+lane past signoff's 25 minute time-out in both, so no whole-run comparison at the same time stands.
+
 Sequencer stop and bias watch
 -----------------------------
 

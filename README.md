@@ -107,14 +107,16 @@ lane and its blocks, `signoff/swingcm.toml` for the pad common mode and the comm
 fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
-A clean-clone `.ci/run` of this version took 19.8 minutes and 102 CPU minutes alone on that host. The previous
-version took 14.5 and 82 there, alone, at another hour: the phase bench's 15 samples take about 35, the transistor
-lane 16 to 19, the flow 8, the planted faults 7, the training 7 and pytest about 2. This version adds the codestep
-bench (about 1 CPU minute a corner), a settle time and a receiver window for every margin request in the training
-co-simulation (about 0.5 CPU minute a corner) and the new logic and firmware cases, about 6 CPU minutes in all. The
-same host ran one version at 80 to 133 CPU minutes from hour to hour, so run times are compared only between runs
-made at the same time. A 2-core machine needs about half the CPU time, so about 51 minutes here and about 82 on a
-slow host, against CI's 120. A figure that
+A clean-clone `.ci/run` of this version took 38.2 minutes and 225.6 CPU minutes alone on that host (exit 0),
+against 19.8 and 102 for the previous version, alone there on another day. At the same time on the same host the
+two versions cost the same at tt: 481 against 487 CPU seconds for the transistor lane, and 237 against 250 for the
+codestep, cmloop and boost benches together (`signoff sim` outside CI). The training co-simulation's logic and
+firmware, which this version does not change, took 110 to 121 CPU seconds a corner in this run against 18 to
+about 50 in the previous one, so the host's speed sets most of the difference. This version adds the swingcm bench
+(20 operating-point runs, about 4 CPU minutes). The same host has run one version at 80 to 133 CPU minutes from
+hour to hour, so run times are compared only between runs made at the same time. A 2-core machine needs about half
+the CPU time: about 53 minutes, or 85 on a slow host, at the previous run's speed, and about 113 minutes at this
+run's, which a slow host would take past CI's 120 (ci_run_time in `signoff/pending`). A figure that
 needs one more transistor lane a corner belongs in a make target whose result is recorded, such as `make lane-tt`
 (about 7 CPU minutes a corner), and not in CI.
 
