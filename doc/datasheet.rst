@@ -1674,7 +1674,8 @@ Open items
 ``signoff/pending`` lists every row that is not met and every part not yet built, with its figure. The pulse
 start at ss and ff, the clk250 buffer's duty error, the phase buffers' cko to ckob skew, the trim step with
 mismatch, the current delivered at the largest codes and the driver's pad capacitance are the block targets
-still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple.
+still open, and the crossed ss corner misses the pulse step, the pre-driver skew and the common-mode ripple,
+and its codestep run voids itself (see Crossed corners).
 With the package, the main sources leave saturation for about 43 ps at every edge while dp and dn cross, and at
 ss on the pulse plateau, so the source margin with droop is open (see the design notes). The pad common mode
 takes more than 6.5 us after drv_en to settle within 20 mV, against the sequencer's driver step of 2^8 cycles,

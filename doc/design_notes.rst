@@ -939,4 +939,7 @@ from the driver rail, which raised the lane's energy by 0.28 pJ/bit at tt. The c
 moved from 69.3 degrees with the pads alone to 62.6 degrees with the long trace. The sink follows vbn, which
 dips when the pulse current turns on, and the larger sink turns that dip into a larger step of current (probed
 at ss, vcmfb rises 0.29 V against 0.19 V before), so a pulse-current step kicks the common mode by up to 59 mV
-and takes up to 0.6 us to come within 20 mV (codestep bench).
+and takes up to 0.6 us to come within 20 mV (codestep bench). At the crossed ss_cold corner (run outside CI) that
+kick reaches 100 to 107 mV, and after pe_i 3 turns on at swing 7 the common mode does not come within 5 mV
+inside the bench's 4 us window, so the bench voids the run; the cause, the same vbn dip through the sink, is
+inferred and was not probed there, and the item stands in signoff/pending (crossed_ss_cold_codestep).

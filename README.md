@@ -108,7 +108,8 @@ fails if either fails. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
 
 A clean-clone `.ci/run` of this version took 38.2 minutes and 225.6 CPU minutes alone on that host (exit 0),
-against 19.8 and 102 for the previous version, alone there on another day. At the same time on the same host the
+against 19.8 and 102 for the previous version, alone there on another day; both are over the budget of 30
+minutes on 8 cores and 75 to 90 CPU minutes on a fast host, and ci_run_time stays open. At the same time on the same host the
 two versions cost the same at tt: 481 against 487 CPU seconds for the transistor lane, and 237 against 250 for the
 codestep, cmloop and boost benches together (`signoff sim` outside CI). The training co-simulation's logic and
 firmware, which this version does not change, took 110 to 121 CPU seconds a corner in this run against 18 to
